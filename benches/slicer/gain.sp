@@ -1,0 +1,40 @@
+* S2 slicer small-signal gain at the trip point
+
+.param vcm=0.6
+.param trip=0
+
+* input: vcm +- vid/2
+Vcm cm 0 {vcm}
+Vid vid 0 dc {trip} ac 1
+Ep inp cm vid 0 0.5
+En inn cm vid 0 -0.5
+Vhalf half 0 {vdd/2}
+
+* slicer, enabled, 20 fF load
+Vdd vdd 0 {vdd}
+Iref vdd ibias 10u
+Xdut inp inn out vdd ibias vdd 0 slicer
+Cload out 0 20f
+
+.control
+* find the trip point, coarse then fine
+dc Vid -50m 50m 100u
+meas dc coarse when v(out)=v(half) cross=1
+let low = coarse-200u
+let high = coarse+200u
+dc Vid $&low $&high 0.1u
+meas dc trip_v when v(out)=v(half) cross=1
+set trip = "$&trip_v"
+alterparam trip=$trip
+reset
+
+* gain at 1 kHz
+op
+let vout_op = v(out)
+print vout_op
+ac lin 1 1k 1k
+let adc_db = db(v(out))
+print adc_db
+quit
+.endc
+.end
