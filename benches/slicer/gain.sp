@@ -1,6 +1,7 @@
 * S2 slicer small-signal gain at the trip point
 
 .param vcm=0.6
+.param iref=10u
 .param trip=0
 
 * input: vcm +- vid/2
@@ -12,17 +13,21 @@ Vhalf half 0 {vdd/2}
 
 * slicer, enabled, 20 fF load
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+Iref vdd ibias {iref}
 Xdut inp inn out vdd ibias vdd 0 slicer
 Cload out 0 20f
 
 .control
 * find the trip point, coarse then fine
-dc Vid -50m 50m 100u
+dc Vid -50m 50m 1m
 meas dc coarse when v(out)=v(half) cross=1
-let low = coarse-200u
-let high = coarse+200u
-dc Vid $&low $&high 0.1u
+let low = coarse-1.5m
+let high = coarse+1.5m
+dc Vid $&low $&high 10u
+meas dc fine when v(out)=v(half) cross=1
+let low = fine-15u
+let high = fine+15u
+dc Vid $&low $&high 0.03u
 meas dc trip_v when v(out)=v(half) cross=1
 set trip = "$&trip_v"
 alterparam trip=$trip

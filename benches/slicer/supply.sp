@@ -1,11 +1,12 @@
 * S2 slicer supply current: both output states and power-down
 
 .param vcm=0.6
+.param iref=10u
 .param vstep=50m
 
 * enabled, output high
 Vdd1 vdd1 0 {vdd}
-Iref1 vdd1 ibias1 10u
+Iref1 vdd1 ibias1 {iref}
 Vp1 inp1 0 {vcm+vstep/2}
 Vn1 inn1 0 {vcm-vstep/2}
 Xhigh inp1 inn1 out1 vdd1 ibias1 vdd1 0 slicer
@@ -13,7 +14,7 @@ Cl1 out1 0 20f
 
 * enabled, output low
 Vdd2 vdd2 0 {vdd}
-Iref2 vdd2 ibias2 10u
+Iref2 vdd2 ibias2 {iref}
 Vp2 inp2 0 {vcm-vstep/2}
 Vn2 inn2 0 {vcm+vstep/2}
 Xlow inp2 inn2 out2 vdd2 ibias2 vdd2 0 slicer

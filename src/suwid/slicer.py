@@ -25,7 +25,7 @@ TOPOLOGY = (
     ("M1DB", "nmos", "o1p", "vss", "vss", "vss", "a1"),
     ("M1LA", "pmos", "o1n", "o1n", "vdd", "vdd", "a1"),
     ("M1LB", "pmos", "o1p", "o1p", "vdd", "vdd", "a1"),
-    # A2 with cross-coupled load
+    # A2 with cross-coupled load and keep-alive sinks
     ("M2T", "nmos", "t2", "ibias", "vss", "vss", "a2"),
     ("M2S", "nmos", "tail2", "en", "t2", "vss", "a2"),
     ("M2A", "nmos", "o2p", "o1n", "tail2", "vss", "a2"),
@@ -34,6 +34,9 @@ TOPOLOGY = (
     ("M2LB", "pmos", "o2n", "o2n", "vdd", "vdd", "a2"),
     ("M2XA", "pmos", "o2p", "o2n", "vdd", "vdd", "a2"),
     ("M2XB", "pmos", "o2n", "o2p", "vdd", "vdd", "a2"),
+    ("M2KA", "nmos", "o2p", "ibias", "tk", "vss", "a2"),
+    ("M2KB", "nmos", "o2n", "ibias", "tk", "vss", "a2"),
+    ("M2KS", "nmos", "tk", "en", "vss", "vss", "a2"),
     # differential to single-ended stage
     ("M3T", "nmos", "t3", "ibias", "vss", "vss", "se"),
     ("M3S", "nmos", "tail3", "en", "t3", "vss", "se"),

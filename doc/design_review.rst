@@ -1,0 +1,115 @@
+Design review of the slicer plan
+================================
+
+Each row below is a fault that a review of the plan found. A reviewer who had only the requirements and the plan worked a concrete case through it. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a later part of the project, the row says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With ``en`` low, a NAND(x, en) drives ``out`` high and a NOR(x, en) passes NOT x, so the power-down output is not low for both input polarities. The mirror output floats with the tails off.
+     - high
+     - The last gate is NOR(x5, en_b), with en_b from a local inverter. In power-down, PMOS switches tie the mirror gate and the single-ended output to ``vdd``, and an NMOS switch ties the common-source output to ``vss``.
+     - The supply bench measures power-down current with the reference off (pd_current). The wake-up bench and its pd_out_low row at both polarities come with the verify command, so that row stays in the pending list until then.
+   * - 2
+     - A five-transistor stage cannot pull the logic input low. Its output stays above its tail node, about 0.35 V to 0.75 V over the corners, against an inverter threshold near 0.6 V.
+     - high
+     - A PMOS common-source stage with an NMOS current-source load follows the single-ended stage. Its output swings to the rails. The hand check of each stage's output level against the next stage's switching level is in the slicer datasheet.
+     - The delay bench (out_high, out_low) and the supply bench at all seven corners. The level check inside ``suwid size`` comes with that command.
+   * - 3
+     - Cross-coupled A1 loads at a ratio of 0.7, sized for offset, put about 300 fF on each node. A1 alone then needs about 8 ns to recover at ss_hot, against 6 ns.
+     - high
+     - A1 has plain diode loads at a gain near 2.7. Cross-coupling is used only in A2, at a ratio of 0.15 at tt. The delay is taken from the saturated state that a 100 mV step leaves.
+     - delay_rise and delay_fall after extraction at every corner. The sizing transient gate comes with ``suwid size``.
+   * - 4
+     - Dummies whose gate and source sit on ``vss`` are devices that the schematic does not list, so LVS fails.
+     - medium
+     - The dummies M1DA and M1DB are written into slicer.spice with their drawn connections (drain on the pair's drain net, gate, source and bulk on ``vss``).
+     - signoff lvs on the clean build. The no_dummies fault comes with the layout checks.
+   * - 5
+     - The pair_shrunk fault is missed too often. A 40-sample sigma reads 2.0 mV or less in 10 to 14% of the seeds when the shrunk pair gives only 2.3 mV.
+     - medium
+     - The offset budget is dominated by the input pair, so the shrunk pair gives about 2.5 mV (hand estimate in the slicer datasheet). A second fault entry runs the sizing audit of ``suwid size``, which is deterministic.
+     - Faults pair_shrunk and pair_shrunk_audit, which come with ``suwid size``.
+   * - 6
+     - The tool proof's 15% tolerance is eaten by Monte Carlo noise, and an area-only fit is biased low at short channels by the kit's absolute length error.
+     - medium
+     - The proof uses 1000 samples and prints the 95% interval. The mismatch fit includes the absolute length and width terms.
+     - The proof run and the fit's hand check, which come with ``suwid lut`` and ``suwid verify``.
+   * - 7
+     - The table's VSB axis stopped at 0.4 V, while the A2 and later pairs sit at 0.38 V to 0.8 V, so the sizing looked up outside the grid.
+     - medium
+     - VSB runs from 0 to 0.9 V, and a look-up outside the grid raises an error that names the axis and the value.
+     - The look-up tests of ``suwid lut``, which comes in a later issue.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every sign-off corner uses a 10 uA reference and 1.2 V, while the specification allows 8 uA to 12 uA and 1.14 V to 1.26 V. The crossing runs were to use only the shortest bench, which measures no delay. A slicer that just meets the delay at 10 uA misses it at 8 uA and 1.14 V. At 12 uA every bias current grows by 20%, so a slicer that draws 125 uA at 10 uA draws about 150 uA.
+     - high
+     - Every bench with a binding row runs at the crossing corners on the extracted netlist: ss_hot and ss_cold at 8 uA and 1.14 V, and ss_cold and ff_hot at 12 uA. These corners are part of signoff/slicer.toml, so ``signoff run`` holds every binding row there.
+     - The crossing corners of signoff/slicer.toml. The slicer datasheet gives the figures there.
+
+Keep-alive sinks on A2
+----------------------
+
+A2 saturates when a 100 mV step drives its whole tail current into one side. The off side's diode then carries no current, its node rises toward ``vdd``, and the recovery from that swing took about a third of the delay at ss_hot. The change adds two NMOS sinks from the bias net, M2KA on ``o2p`` and M2KB on ``o2n``, with one series switch M2KS on ``en``. A reviewer who had only the requirements and the plan worked the cases below through the change. The reviewer ran single-device operating points with the kit's models and no circuit transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Sinks of W = 4.8 um, L = 2 um against the bias diode's W = 4 um, L = 1 um were meant to carry 6 uA. The longer device has a 26 mV to 29 mV lower threshold (reverse short-channel effect), so each carries 8.2 uA to 10.2 uA over the corners.
+     - high
+     - The sinks use the bias diode's own length (W = 1.6 um, L = 1 um, 4 uA each). Every mirrored branch in the slicer has L = 1 um.
+     - The supply bench at every corner. A per-branch ratio check comes with ``suwid size``.
+   * - 2
+     - At a 12 uA reference every branch grows by 20%. A slicer of 122 uA at 10 uA with wrong sinks draws 155 uA or more at ss_cold, against 150 uA.
+     - high
+     - Sinks of 4 uA, and the budget held at 1.2 times the reference. The slicer now draws 114 uA to 130 uA at 10 uA over the corners (schematic), so at 12 uA and ff_hot it still draws about 156 uA. This case stays open.
+     - The crossing run at 12 uA. Its figures are in the slicer datasheet, and the miss stands in signoff/pending.
+   * - 3
+     - At a cross-coupling ratio r of 0.5, the off-side cross device supplies the sink current and the off-side diode still turns off. A sink keeps the diode on only if it draws more than the tail current times r / (1 - r), which is 20 uA at r = 0.5.
+     - medium
+     - The ratio is held near 0.15 (gm_cross / gm_diode at tt), so the bound is about 3.5 uA against 4 uA of sink. A schematic transient at ss_hot shows the gain (6.3 ns to 5.6 ns with 5 fF on every node).
+     - The delay rows after extraction at every corner.
+   * - 4
+     - A2's gain falls by about a third once its diodes carry the sink current, so the offset of A2's loads and of every later stage, referred to the input, grows.
+     - medium
+     - A2's gain (2.2 at tt) is counted in the offset and delay budgets of the slicer datasheet. The A1 pair was enlarged to W*L = 36 um2 to hold the total.
+     - offset_sigma after extraction, 40 samples at tt.
+   * - 5
+     - The sinks' own mismatch adds about 0.3 mV referred to the input, so the A1 loads and A2 together exceed the 0.5 mV budget.
+     - medium
+     - The budget is recomputed for each device in the slicer datasheet. The total sigma stays under 1.8 mV (40-sample run on the schematic).
+     - offset_sigma after extraction.
+   * - 6
+     - In power-down with the reference on, node ``tk`` floats up. At wake-up the sinks pull charge from the bias net, which dips by about 34 mV and takes about 16 ns to settle.
+     - low
+     - No fix yet. The switch could move to the drain side of each sink. The wake-up bench will show whether the dip matters.
+     - The wakeup stretch row, whose bench comes with the verify command.

@@ -1,0 +1,48 @@
+# suwid
+
+suwid sizes, verifies and lays out the slicers of a duty-cycled OOK impulse receiver on IHP SG13G2. The first block is the S2 slicer of the receiver's demodulator: a clockless comparator that slices the integrator output at half of a recovered threshold, so it is sized for offset. The slicer is a cascade of gain stages with no clock (an NMOS input pair with PMOS diode loads, a second pair with diode and cross-coupled loads, a differential to single-ended stage, a PMOS common-source stage, then an inverter and a NOR gate with the enable). Its datasheet, with the hand calculation behind every size, is doc/slicer.rst.
+
+## Quick start
+
+You need the machine's EDA tools on PATH (ngspice, KLayout, Magic, Netgen and `signoff`) and the IHP SG13G2 kit under `$PDK_ROOT`. Two commands do the work:
+
+| command | does |
+|---|---|
+| `make` | creates `.venv`, writes the slicer netlist and layout under build/slicer and runs `signoff run signoff/slicer.toml` |
+| `make test` | runs the unit tests, rebuilds every netlist and layout from source, then runs `signoff run signoff/slicer.toml` whole |
+
+CI runs `.ci/run`, which installs what it uses, runs `make test` and prints signoff/pending.
+
+## Sign-off
+
+The project signs off with the command `signoff`, which is installed on the machine and is a tool the project needs. It runs the kit's KLayout DRC, a Magic and Netgen LVS, an RC extraction, and the benches of benches/slicer on the extracted netlist over the corners and mismatch samples of the specification table. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the one list of what is not met or not built yet.
+
+The specification is signoff/slicer.limits.toml, a copy of a locked file that the project never edits. signoff/slicer.toml includes it and names the cell, the benches and the planted faults.
+
+## Using suwid
+
+| command | does |
+|---|---|
+| `suwid netlist designs/slicer/sizes.toml --out build/slicer` | writes build/slicer/slicer.spice (subcircuit `slicer`, flat `sg13_lv_nmos` and `sg13_lv_pmos` devices, dummies included) and a copy of the sizes |
+| `suwid layout build/slicer` | writes build/slicer/slicer.gds with klayout.db and the kit's SG13_dev PCells |
+
+To try a bench while you design, run the sign-off command on the schematic, for example `signoff sim signoff/slicer.toml delay --corner ss_hot --schematic`.
+
+The sizes live in designs/slicer/sizes.toml, one table for each device in micrometres. A later release replaces them with `suwid size`, and adds `suwid lut` and `suwid verify`.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| src/suwid/slicer.py | the slicer topology, the sizes reader and the netlist writer |
+| src/suwid/layout/ | PCell access, rows, the common-centroid pair and the floorplan |
+| src/suwid/kit.py, spice.py | kit paths and ngspice batch runs |
+| benches/slicer/ | the ngspice testbenches that `signoff` runs |
+| designs/slicer/sizes.toml | the hand-calculated sizes |
+| signoff/ | the sign-off configuration, the specification and the pending list |
+| tests/ | pytest tests, `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
+| doc/ | the slicer datasheet, the design review table and the CI times |
+
+## Packages
+
+The project imports numpy and klayout from PyPI, and pytest for the tests. KLayout's Python module from PyPI loads the kit's PCell library once the kit's `libs.tech/klayout/python` folders are on `sys.path`.
