@@ -1,5 +1,6 @@
 # Slicer layout tests
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -7,13 +8,17 @@ import klayout.db as db
 import pytest
 
 from suwid import slicer
-from suwid.layout import floorplan, pair
+from suwid.layout import floorplan, pair, pcells, rows
 
 SIZES = Path(__file__).resolve().parents[1] / "designs" / "slicer" / "sizes.toml"
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30}
 LABEL = 25
 ACTIV, POLY, PSD = (1, 0), (5, 0), (14, 0)
 AREA_LIMIT = 5000.0
+SIGNAL_NETS = ("o1n", "o1p", "o2p", "o2n", "m3", "x3", "x4", "x5")
+DIFFERENTIAL = (("o1n", "o1p"), ("o2p", "o2n"))
+ROUTING_LIMIT = 60.0
+MISMATCH_LIMIT = 0.15
 OTHERS = tuple(row[0] for row in slicer.TOPOLOGY if row[0] not in pair.PAIR + pair.DUMMIES)
 
 # Sizes as (w, l, ng) that replace the design's for some devices
@@ -23,6 +28,9 @@ CASES = {
     "long_pair": {"M1A": (4.0, 5.0, 2), "M1B": (4.0, 5.0, 2), "M1DA": (4.0, 5.0, 2), "M1DB": (4.0, 5.0, 2)},
     "wide_pair": {"M1A": (40.0, 0.5, 4), "M1B": (40.0, 0.5, 4), "M1DA": (20.0, 0.5, 2), "M1DB": (20.0, 0.5, 2)},
     "eight_fingers": {"M1A": (16.0, 1.0, 8), "M1B": (16.0, 1.0, 8), "M1DA": (4.0, 1.0, 2), "M1DB": (4.0, 1.0, 2)},
+    "six_fingers": {"M1A": (24.0, 0.75, 6), "M1B": (24.0, 0.75, 6), "M1DA": (8.0, 0.75, 2), "M1DB": (8.0, 0.75, 2)},
+    "short_pair": {"M1A": (8.0, 0.13, 4), "M1B": (8.0, 0.13, 4), "M1DA": (4.0, 0.13, 2), "M1DB": (4.0, 0.13, 2)},
+    "many_fingers": {name: (8.0, 0.5, 8) for name in OTHERS},
 }
 
 
@@ -157,3 +165,73 @@ def test_odd_pair_refused(tmp_path):
     sizes = {name: (6.0, 1.0, 3) for name in pair.PAIR}
     with pytest.raises(slicer.SizesError, match="ng = 3 must be even"):
         lay_out(tmp_path / "odd", resize(SIZES.read_text(), sizes))
+
+
+@pytest.fixture(scope="module")
+def routing() -> dict[str, float]:
+    _, wiring = floorplan.shortest(slicer.devices(SIZES))
+    return wiring
+
+
+def test_signal_routing_short(routing):
+    print("checking that each signal net's routing stays short")
+    for net in SIGNAL_NETS:
+        print(f"  {net}: {routing[net]:.1f} um")
+        assert routing[net] < ROUTING_LIMIT
+
+
+def test_differential_routing_balanced(routing):
+    print("checking that the halves of each differential net are routed alike")
+    for first, second in DIFFERENTIAL:
+        mismatch = abs(routing[first] - routing[second]) / max(routing[first], routing[second])
+        print(f"  {first}/{second}: {mismatch:.0%}")
+        assert mismatch < MISMATCH_LIMIT
+
+
+def device(name: str, drain: str, gate: str, source: str, fingers: int) -> slicer.Device:
+    return slicer.Device(name, "pmos", drain, gate, source, "vdd", "test", 2.0 * fingers, 0.35, fingers)
+
+
+def test_flipped_terminals():
+    print("checking that a flipped device takes its strips down and its gate up")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    unit = device("MX", "x", "g", "vdd", 2)
+    transistor = pcells.transistor(layout, unit.name, unit.kind, unit.width, unit.length, unit.fingers)
+    upright = rows.device_placed(unit, transistor, 0.0)
+    flipped = dataclasses.replace(upright, flipped=True)
+    for item, strips_up in ((upright, True), (flipped, False)):
+        straps = rows.terminals(item)
+        assert all(strap.up == strips_up for strap in straps if not strap.gate)
+        assert all(strap.up != strips_up for strap in straps if strap.gate)
+    assert max(strap.y for strap in rows.terminals(flipped) if strap.gate) > transistor.finger_width
+
+
+def test_tied_device_drops_drain_straps():
+    print("checking that a diode-connected device reaches its net through its gate only")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    unit = device("MD", "d", "d", "vdd", 2)
+    transistor = pcells.transistor(layout, unit.name, unit.kind, unit.width, unit.length, unit.fingers)
+    straps = rows.terminals(rows.device_placed(unit, transistor, 0.0))
+    assert [strap.net for strap in straps if strap.net == "d"] == ["d"]
+    assert all(strap.gate for strap in straps if strap.net == "d")
+
+
+def test_levels_shared_and_spaced():
+    print("checking that tracks share a level apart and that inner nets keep a level between them")
+    spans = {"vdd": [0.0, 2.0], "a": [5.0, 8.0], "b": [6.0, 9.0], "c": [20.0, 22.0]}
+    zone = floorplan.Zone(list(spans), spans=spans)
+    floorplan.levels(zone)
+    print(f"  levels: {zone.levels}")
+    assert zone.levels["vdd"] == zone.levels["a"] == zone.levels["c"] == 0
+    assert zone.levels["b"] == 2
+
+
+def test_riser_in_free_column():
+    print("checking that a riser takes the free column nearest the overlap of its tracks")
+    blocked = [(4.0, 0.51), (4.6, 0.51), (5.2, 0.51)]
+    x = floorplan.riser_x(blocked, ([3.0, 6.0], [4.0, 8.0]))
+    print(f"  riser at {x} um")
+    assert x == pytest.approx(5.71)
+    assert all(abs(x - column) >= reach - 1e-9 for column, reach in blocked)

@@ -1,6 +1,7 @@
 # Slicer floorplan
 
 import dataclasses
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,7 +14,7 @@ from .rows import Placed, Row, Strap
 TOP = "slicer"
 
 # Placement, in um
-DEVICE_SPACE = 0.7
+DEVICE_SPACE = 0.75
 RING_SPACE = 0.5
 WELL_SPACE = 1.2
 WELL_ENCLOSURE = 0.35
@@ -30,31 +31,62 @@ STRIP_EDGE_SPACE = 1.0
 
 # Routing, in um
 TRACK_PITCH = 0.42
-SPINE_PITCH = 0.52
-SPINE_SPACE = 0.45
 TRACK_END = 0.2
+METAL_GAP = 0.22
+TRACK_MINIMUM = 0.75
+RISER_REACH = 1000.0
+RISER_SPACE = 1.5
+CHANNEL_GUESS = 2.0
+FLIP_PASSES = 4
 CLOSE = 0.52
 VIA_CLEAR = 0.45
 LABEL_LENGTH = 0.5
 
-# Shapes tried for the smallest area: row widths in um, and PMOS row counts
+# Shapes tried for the shortest routing: row widths in um, and PMOS row counts
 ROW_WIDTHS = tuple(range(14, 50, 3))
 PMOS_ROWS = (1, 2, 3)
 
 
 @dataclass
 class Zone:
-    """Metal3 tracks, one a net, in a channel between two rows."""
+    """Metal3 tracks in a channel between two rows, on levels that nets share where their spans do not meet.
+
+    under holds, for each net, the nets whose tracks must lie below its own.
+    """
 
     nets: list[str]
+    under: dict[str, set[str]] = field(default_factory=dict)
+    spans: dict[str, list[float]] = field(default_factory=dict)
+    levels: dict[str, int] = field(default_factory=dict)
+    extents: dict[str, tuple[float, float]] = field(default_factory=dict)
     y: float = 0.0
 
     def track(self, net: str) -> float:
-        return shapes.snap(self.y + self.nets.index(net) * TRACK_PITCH)
+        return shapes.snap(self.y + self.levels[net] * TRACK_PITCH)
 
     @property
     def top(self) -> float:
-        return self.track(self.nets[-1]) + shapes.STRAP_END
+        return shapes.snap(self.y + max(self.levels.values()) * TRACK_PITCH) + shapes.STRAP_END
+
+    def reach(self, net: str, x: float) -> None:
+        span = self.spans.setdefault(net, [x, x])
+        span[:] = [min(span[0], x), max(span[1], x)]
+
+    def extent(self, net: str) -> tuple[float, float]:
+        """Where a net's track is drawn: past its outer vias, and long enough for the kit's least Metal3 area."""
+        left, right = self.spans[net][0] - TRACK_END, self.spans[net][1] + TRACK_END
+        grow = max(0.0, TRACK_MINIMUM - (right - left)) / 2
+        return shapes.snap(left - grow), shapes.snap(right + grow)
+
+
+@dataclass
+class Riser:
+    """A Metal2 column that joins a net's tracks in two zones."""
+
+    net: str
+    x: float
+    low: Zone
+    high: Zone
 
 
 @dataclass
@@ -96,6 +128,7 @@ class Plan:
     ties: list[tuple[db.DBox, int]] = field(default_factory=list)
     well_strips: list[db.DBox] = field(default_factory=list)
     channels: list[list[Zone]] = field(default_factory=list)
+    risers: list[Riser] = field(default_factory=list)
     cursor: float = 0.0
     after_zone: bool = False
 
@@ -125,16 +158,16 @@ def net_order(devices: list[slicer.Device]) -> list[str]:
     return found
 
 
-def by_height(devices: list[slicer.Device], kind: str) -> list[slicer.Device]:
-    """Devices of one kind, tallest fingers first; equal neighbours such as matched halves stay together."""
-    return sorted((device for device in devices if device.kind == kind), key=lambda device: -device.finger_width)
+def of_kind(devices: list[slicer.Device], kind: str) -> list[slicer.Device]:
+    """Devices of one kind in the topology's order, which follows the signal from stage to stage."""
+    return [device for device in devices if device.kind == kind]
 
 
 def blocks(layout: db.Layout, devices: list[slicer.Device], pmos_rows: int) -> list[Block]:
     """The pair's two rows in a substrate ring, then the PMOS rows in a well ring."""
     named = {device.name: device for device in devices}
-    found = [Block([[half] for half in pair.rows(layout, named)], 0, named[pair.PAIR[0]].bulk, well=False)]
-    pmos = by_height(devices, "pmos")
+    found = [Block([[half] for half in pair.rows(layout, named, RING_SPACE)], 0, named[pair.PAIR[0]].bulk, well=False)]
+    pmos = of_kind(devices, "pmos")
     if pmos:
         footprints = [device.fingers * (device.length + FINGER_OVERHEAD) + DEVICE_SPACE for device in pmos]
         budget = max(sum(footprints) / pmos_rows, max(footprints))
@@ -149,17 +182,146 @@ def plan(layout: db.Layout, devices: list[slicer.Device], width: float, pmos_row
     found = blocks(layout, devices, pmos_rows)
     budgets = [width - block.width - block.space - 2 * (RING_SPACE + shapes.TAP_WIDTH)
                for block in found for _ in block.items]
-    nmos = [device for device in by_height(devices, "nmos") if device.name not in held]
+    nmos = [device for device in of_kind(devices, "nmos") if device.name not in held]
     packed = rows.pack(layout, nmos, "nmos", budgets + [width], DEVICE_SPACE)
     packed += [Row("nmos", []) for _ in range(len(budgets) - len(packed))]
 
-    # Close rows with their blocks
+    # Close rows with their blocks, each row's own devices pushed against its block
     for block in found:
         used = max(packed[index].width for index in range(block.first, block.last + 1))
         block.x = shapes.snap(used + block.space + shapes.TAP_WIDTH + RING_SPACE) if used else 0.0
         for index, items in enumerate(block.items, block.first):
+            shift = shapes.snap(used - packed[index].width)
+            packed[index].placed = [dataclasses.replace(item, x=item.x + shift) for item in packed[index].placed]
             packed[index].placed += [dataclasses.replace(item, x=block.x + item.x) for item in items]
     return Plan(packed, found)
+
+
+def own_units(row: Row) -> list[list[Placed]]:
+    """The devices of a row's own part, left to right, the A and B halves of a matched pair as one unit."""
+    found: list[list[Placed]] = []
+    for item in (item for item in row.placed if item.joined and item.transistor.kind == row.kind):
+        last = found[-1][-1].name if found else ""
+        if last[:-1] == item.name[:-1] and last[-1:] + item.name[-1:] == "AB":
+            found[-1].append(item)
+        else:
+            found.append([item])
+    return found
+
+
+def repack(row: Row, units: list[list[Placed]]) -> None:
+    """Lay a row's own units out again in the given order, from where its own part starts."""
+    x = min(item.x for unit in units for item in unit)
+    placed = []
+    for item in (item for unit in units for item in unit):
+        placed.append(dataclasses.replace(item, x=x))
+        x = shapes.snap(x + item.transistor.right + DEVICE_SPACE)
+    row.placed = placed + [item for item in row.placed if not (item.joined and item.transistor.kind == row.kind)]
+
+
+def breadth(plan: Plan) -> float:
+    """The widths that the inner nets span from their leftmost pin to their rightmost, summed."""
+    reached: dict[str, list[float]] = {}
+    for item in (item for row in plan.rows for item in row.placed):
+        for net, x in zip(item.strips + item.gates, item.transistor.strips + item.transistor.gates):
+            if net not in slicer.PORTS:
+                reached.setdefault(net, []).append(item.x + x)
+    return round(sum(max(found) - min(found) for found in reached.values()), 4)
+
+
+def arrange(plan: Plan) -> None:
+    """Swap neighbouring units in each row's own part while that narrows the inner nets."""
+    for _ in range(FLIP_PASSES):
+        changed = False
+        for row in plan.rows:
+            units = own_units(row)
+            for index in range(len(units) - 1):
+                before = breadth(plan)
+                units[index], units[index + 1] = units[index + 1], units[index]
+                repack(row, units)
+                if breadth(plan) < before:
+                    changed = True
+                else:
+                    units[index], units[index + 1] = units[index + 1], units[index]
+                    repack(row, units)
+        if not changed:
+            return
+
+
+def channel_heights(plan: Plan) -> list[float]:
+    """A guess at the height of each channel before routing, from the rows under it."""
+    found = [0.0]
+    for row in plan.rows:
+        tallest = max((item.transistor.finger_width for item in row.placed), default=0.0)
+        found.append(found[-1] + tallest + CHANNEL_GUESS)
+    return found
+
+
+def spread(plan: Plan, heights: list[float]) -> tuple[float, int]:
+    """The heights that the inner nets span from their lowest channel to their highest, summed, and the strap count."""
+    reached: dict[str, list[float]] = {}
+    straps = [(index, strap) for index, row in enumerate(plan.rows)
+              for item in row.placed for strap in rows.terminals(item)]
+    for index, strap in straps:
+        if strap.net not in slicer.PORTS:
+            reached.setdefault(strap.net, []).append(heights[index + strap.up])
+    return round(sum(max(found) - min(found) for found in reached.values()), 4), len(straps)
+
+
+def tie_under(plan: Plan, index: int, item: Placed, ground: str) -> str | None:
+    """The net of the substrate or well strip that runs under the whole of an item, if one does."""
+    block = plan.block(index)
+    strips = [(strip(plan, index), ground)] + ([(well_strip(plan, index), block.tie)] if block else [])
+    for span, net in strips:
+        if span and span[0] <= item.x and item.x + item.transistor.right <= span[1]:
+            return net
+    return None
+
+
+def halves(row: Row) -> list[list[int]]:
+    """Positions of the row's flippable items, the A and B halves of a matched pair together."""
+    found: dict[str, list[int]] = {}
+    for position, item in enumerate(row.placed):
+        if item.joined:
+            found.setdefault(item.name[:-1] if item.name[-1:] in ("A", "B") else item.name, []).append(position)
+    return list(found.values())
+
+
+def orient(plan: Plan, ground: str) -> None:
+    """Flip devices, the halves of a matched pair together, upside down or back, while that brings the inner
+    nets into fewer channels.
+
+    A flipped device whose source is the net of the strip under it is grounded: its source strips reach
+    down to the strip on Metal1, and their straps go.
+    """
+    heights = channel_heights(plan)
+    for _ in range(FLIP_PASSES):
+        changed = False
+        for index, row in enumerate(plan.rows):
+            for positions in halves(row):
+                before, kept = spread(plan, heights), [row.placed[position] for position in positions]
+                for position, item in zip(positions, kept):
+                    flipped = not item.flipped
+                    grounded = flipped and tie_under(plan, index, item, ground) == item.strips[0]
+                    row.placed[position] = dataclasses.replace(item, flipped=flipped, grounded=grounded)
+                if spread(plan, heights) < before:
+                    changed = True
+                else:
+                    for position, item in zip(positions, kept):
+                        row.placed[position] = item
+        if not changed:
+            return
+
+
+def draw_grounds(canvas: shapes.Canvas, plan: Plan) -> None:
+    """Metal1 from the source strips of each grounded device down into the strip under its row."""
+    half = shapes.TIE_WIDTH / 2
+    for row in plan.rows:
+        bottom = row.y + rows.BOTTOM - TIE_SPACE - shapes.TAP_WIDTH / 2
+        for item in (item for item in row.placed if item.grounded):
+            for net, strip in zip(item.strips, item.transistor.strips):
+                if net == item.strips[0]:
+                    canvas.box("metal1", item.x + strip - half, bottom, item.x + strip + half, row.y)
 
 
 def strip(plan: Plan, index: int) -> tuple[float, float] | None:
@@ -216,39 +378,71 @@ def channel(ups: list[Strap], downs: list[Strap], order: list[str]) -> list[Zone
     for up in ups:
         above[up.net] |= {down.net for down in downs if down.net != up.net and abs(down.x - up.x) < CLOSE}
 
-    # Rising nets low, falling nets high
+    # Inner nets with more straps from below than from above low, which keeps their straps short
     def rank(net: str) -> tuple[int, int]:
-        return (net in falling) + (net not in rising), order.index(net)
+        lean = sum(strap.net == net for strap in downs) - sum(strap.net == net for strap in ups)
+        return (0 if net in slicer.PORTS else lean), order.index(net)
 
     shared = topological(above, rank)
     if shared is None:
         return [Zone(ordered(nets, order)) for nets in (rising, falling) if nets]
-    return [Zone(shared)]
+    return [Zone(shared, {net: {lower for lower in above if net in above[lower]} for net in shared})]
+
+
+def sides(plan: Plan, ground: str) -> list[tuple[list[Strap], list[Strap]]]:
+    """The straps that reach each channel from below and from above.
+
+    From below come the row's rising terminals and the ties of rings that close there, from above the
+    next row's falling terminals and the tie of the strip under that row.
+    """
+    straps = [[strap for item in row.placed for strap in rows.terminals(item)] for row in plan.rows]
+    found = []
+    for index in range(len(plan.rows) + 1):
+        ups = [strap for strap in straps[index - 1] if strap.up] if index else []
+        ups += [Strap(block.tie, shapes.snap(block.outer[0] + shapes.TAP_WIDTH / 2), 0.0, True)
+                for block in plan.blocks if block.last == index - 1]
+        span = strip(plan, index) if index < len(plan.rows) else None
+        downs = [strap for strap in straps[index] if not strap.up] if index < len(plan.rows) else []
+        downs += [Strap(ground, shapes.snap(span[0] + shapes.TAP_WIDTH / 2), 0.0, False)] if span else []
+        found.append((ups, downs))
+    return found
+
+
+def route(plan: Plan, ground: str, order: list[str]) -> None:
+    """Zones in every channel, the risers between each net's zones, and the levels of the tracks."""
+    reaching = sides(plan, ground)
+    plan.channels = [channel(ups, downs, order) for ups, downs in reaching]
+    for zones, (ups, downs) in zip(plan.channels, reaching):
+        for strap in ups:
+            zones[0].reach(strap.net, strap.x)
+        for strap in downs:
+            zones[-1].reach(strap.net, strap.x)
+    plan.risers = risers(plan.channels, reaching, order)
+    for riser in plan.risers:
+        riser.low.reach(riser.net, riser.x)
+        riser.high.reach(riser.net, riser.x)
+    for zone in (zone for zones in plan.channels for zone in zones):
+        levels(zone)
 
 
 def stack(plan: Plan, ground: str, order: list[str]) -> None:
-    """Place channels, ring edges, strips and rows upwards.
+    """Route, then place channels, ring edges, strips and rows upwards.
 
     Ring edges lie under a channel's tracks. A strip lies at the top of them, as Metal1 under Metal3, and
     costs no height of its own.
     """
-    straps = [[strap for item in row.placed for strap in rows.terminals(item)] for row in plan.rows]
-    for index, row in enumerate(plan.rows + [None]):
+    route(plan, ground, order)
+    for index, zones in enumerate(plan.channels):
         base = plan.cursor
         edge = ring_edges(plan, index)
-        ups = [strap for strap in straps[index - 1] if strap.up] if index else []
-        ups += [Strap(block.tie, block.outer[0] + shapes.TAP_WIDTH / 2, 0.0, True) for block in plan.blocks if block.last == index - 1]
-        span = strip(plan, index) if row else None
-        downs = [strap for strap in straps[index] if not strap.up] if row else []
-        downs += [Strap(ground, span[0] + shapes.TAP_WIDTH / 2, 0.0, False)] if span else []
-        plan.channels.append(channel(ups, downs, order))
-        for zone in plan.channels[-1]:
+        for zone in zones:
             plan.zone(zone)
-        if row is None:
+        if index == len(plan.rows):
             break
 
         # Strip under the row, over the top tracks
-        well = well_strip(plan, index)
+        row = plan.rows[index]
+        span, well = strip(plan, index), well_strip(plan, index)
         if span or well:
             low = max(plan.cursor - shapes.TAP_WIDTH, base + TIE_SPACE if edge is None else edge + STRIP_EDGE_SPACE)
             if span:
@@ -257,6 +451,53 @@ def stack(plan: Plan, ground: str, order: list[str]) -> None:
                 plan.well_strips.append(db.DBox(well[0], low, well[1], low + shapes.TAP_WIDTH))
             plan.cursor, plan.after_zone = low + shapes.TAP_WIDTH, False
         plan.lift(row, TIE_SPACE if span or well else METAL_SPACE)
+
+
+def levels(zone: Zone) -> None:
+    """Give each net of a zone, in the zone's order, the lowest level above the nets under it where its span
+    meets no other.
+
+    Two inner nets do not run on neighbouring levels where their spans overlap, since they would couple.
+    """
+    taken: dict[int, list[tuple[float, float, bool]]] = {}
+
+    def clashes(level: int, left: float, right: float, inner: bool) -> bool:
+        near = [(start, end) for start, end, _ in taken.get(level, [])]
+        if inner:
+            near += [(start, end) for other in (level - 1, level + 1) for start, end, also in taken.get(other, []) if also]
+        return any(left < end + METAL_GAP and start < right + METAL_GAP for start, end in near)
+
+    for net in zone.nets:
+        left, right = zone.extents[net] = zone.extent(net)
+        inner = net not in slicer.PORTS
+        level = max((zone.levels[lower] + 1 for lower in zone.under.get(net, ())), default=0)
+        while clashes(level, left, right, inner):
+            level += 1
+        zone.levels[net] = level
+        taken.setdefault(level, []).append((left, right, inner))
+
+
+def risers(channels: list[list[Zone]], reaching: list[tuple[list[Strap], list[Strap]]],
+           order: list[str]) -> list[Riser]:
+    """A riser between each two zones of a net that follow each other upwards, inner nets first.
+
+    A riser keeps clear of every strap of another net in the channels that it spans, wherever that strap
+    ends, and further from the risers of other inner nets, which it would otherwise run beside.
+    """
+    nodes = [(index, zone) for index, zones in enumerate(channels) for zone in zones]
+    found: list[tuple[Riser, int, int]] = []
+    near = shapes.STRAP_WIDTH + METAL_GAP
+    for net in sorted(order, key=lambda net: (net in slicer.PORTS, order.index(net))):
+        held = [(index, zone) for index, zone in nodes if net in zone.nets]
+        for (low, bottom), (high, top) in zip(held, held[1:]):
+            straps = [strap for ups, downs in reaching[low:high + 1] for strap in ups + downs]
+            blocked = [(strap.x, near) for strap in straps if strap.net != net]
+            blocked += [(riser.x, near if net in slicer.PORTS or riser.net in slicer.PORTS else RISER_SPACE)
+                        for riser, first, last in found if first <= high and low <= last]
+            own = [strap.x for strap in straps if strap.net == net]
+            x = riser_x(blocked, (bottom.spans[net], top.spans[net]), own=own)
+            found.append((Riser(net, x, bottom, top), low, high))
+    return [riser for riser, _, _ in found]
 
 
 def ring_edges(plan: Plan, index: int) -> float | None:
@@ -294,14 +535,14 @@ def draw_ties(canvas: shapes.Canvas, plan: Plan, ground: str) -> list[tuple[Stra
     ties = [(box, plan.channels[index][-1], ground) for box, index in plan.ties]
     ties += [(block.ring, plan.channels[block.last + 1][0], block.tie) for block in plan.blocks]
     for box, zone, net in ties:
-        x, y = box.left + shapes.TAP_WIDTH / 2, box.top - shapes.TAP_WIDTH / 2
+        x, y = shapes.snap(box.left + shapes.TAP_WIDTH / 2), box.top - shapes.TAP_WIDTH / 2
         shapes.via1(canvas, x, y)
         found.append((Strap(net, x, y, False), zone))
     return found
 
 
-def draw_straps(canvas: shapes.Canvas, found: list[tuple[Strap, Zone]]) -> dict[tuple[int, str], list[float]]:
-    """Each strap up or down to its net's track, with a Via2 there; returns the x of the straps on each track.
+def draw_straps(canvas: shapes.Canvas, found: list[tuple[Strap, Zone]], wiring: Counter) -> None:
+    """Each strap up or down to its net's track, with a Via2 there.
 
     Straps of one net that meet a track close together are bridged on Metal2 and share one Via2.
     """
@@ -309,6 +550,7 @@ def draw_straps(canvas: shapes.Canvas, found: list[tuple[Strap, Zone]]) -> dict[
     for strap, zone in found:
         y = zone.track(strap.net)
         shapes.strap(canvas, strap.x, strap.y, y)
+        wiring[strap.net] += abs(y - strap.y)
         others = reach.setdefault((id(zone), strap.net), [])
         near = [x for x in others if abs(x - strap.x) < CLOSE]
         for x in near:
@@ -318,38 +560,115 @@ def draw_straps(canvas: shapes.Canvas, found: list[tuple[Strap, Zone]]) -> dict[
         if not any(abs(x - strap.x) < VIA_CLEAR for x in near):
             shapes.via2(canvas, strap.x, y)
         others.append(strap.x)
-    return reach
 
 
-def spine_columns(spans: dict[str, tuple[float, float]], left: float) -> dict[str, float]:
-    """The x of each net's spine; nets whose spans do not meet share a column."""
-    columns: list[float] = []
-    found = {}
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-        free = [index for index, end in enumerate(columns) if end + 2 * shapes.STRAP_END + ZONE_SPACE <= low]
-        index = free[0] if free else len(columns)
-        columns[index:index + 1] = [high]
-        found[net] = shapes.snap(left - SPINE_SPACE - index * SPINE_PITCH)
-    return found
+def free_intervals(blocked: list[tuple[float, float]]) -> list[tuple[float, float]]:
+    """Where the centre of a riser may lie, as sorted intervals, apart from Metal2 columns given by x and clearance."""
+    found, x = [], -RISER_REACH
+    for left, right in sorted((round(column - reach, 4), round(column + reach, 4)) for column, reach in blocked):
+        if left >= x:
+            found.append((x, left))
+        x = max(x, right)
+    return found + [(x, RISER_REACH)]
 
 
-def draw_tracks(canvas: shapes.Canvas, zones: list[Zone], reach: dict, left: float, order: list[str]) -> dict:
-    """Tracks, and a Metal2 spine at the left for every net on more than one track; returns each net's first track end."""
-    heights = {net: [zone.track(net) for zone in zones if (id(zone), net) in reach] for net in order}
-    spines = spine_columns({net: (min(ys), max(ys)) for net, ys in heights.items() if len(ys) > 1}, left)
-    ends = {}
-    for zone in zones:
+def clear(x: float, blocked: list[tuple[float, float]]) -> bool:
+    return all(abs(column - x) >= reach - 1e-6 for column, reach in blocked)
+
+
+def riser_x(blocked: list[tuple[float, float]], spans: tuple[list[float], list[float]],
+            window: tuple[float, float] = (-RISER_REACH, RISER_REACH), own: list[float] = ()) -> float:
+    """The x of a free Metal2 column inside the window between two tracks of a net that lengthens their spans the least.
+
+    The riser may also run down a strap of its own net at own, merging with it, where nothing else is near.
+    Both the added length and the distance from the middle of the spans' overlap, or of the gap between
+    them, grow away from that middle, so the best point of a free interval is the middle clamped into it.
+    """
+    (low_left, low_right), (high_left, high_right) = spans
+    aim = shapes.snap((max(low_left, high_left) + min(low_right, high_right)) / 2)
+
+    def cost(x: float) -> tuple[float, float]:
+        return sum(max(0.0, start - x, x - end) for start, end in spans), abs(x - aim)
+
+    near = shapes.STRAP_WIDTH + METAL_GAP
+    columns = blocked + [(x, near) for x in own]
+    free = [(shapes.snap_up(max(start, window[0])), shapes.snap_down(min(end, window[1])))
+            for start, end in free_intervals(columns)]
+    found = [min(max(aim, start), end) for start, end in free if start <= end]
+    own = [shapes.snap(x) for x in own]
+    found += [x for x in own if window[0] - 1e-6 <= x <= window[1] + 1e-6 and clear(x, blocked)
+              and all(abs(other - x) < 1e-6 or abs(other - x) >= near - 1e-6 for other in own)]
+    return min(found, key=cost)
+
+
+def pins(found: list[tuple[Strap, Zone]], zone: Zone, net: str) -> list[float]:
+    return [strap.x for strap, reached in found if reached is zone and strap.net == net]
+
+
+def settle(plan: Plan, found: list[tuple[Strap, Zone]]) -> None:
+    """Move each riser, now that every strap has its length, to the free column nearest its net's pins inside
+    the spans that its tracks already have, and shrink the spans to the pins and risers.
+
+    The risers were placed clear of whole channels before the tracks had levels; inside the spans their
+    tracks keep the levels they were given.
+    """
+    boxes = [(strap.net, shapes.strap_box(strap.x, strap.y, zone.track(strap.net))) for strap, zone in found]
+    for riser in plan.risers:
+        low, high = riser.low.spans[riser.net], riser.high.spans[riser.net]
+        window = (max(low[0], high[0]), min(low[1], high[1]))
+        spans = tuple([min(xs), max(xs)] for xs in (pins(found, zone, riser.net) for zone in (riser.low, riser.high)))
+        blocked, own = columns(plan, riser, boxes)
+        riser.x = riser_x(blocked, spans, window, own)
+
+    # Shrink the spans and the tracks inside the room they had
+    for zone in (zone for zones in plan.channels for zone in zones):
+        zone.spans = {}
         for net in zone.nets:
-            xs = reach[(id(zone), net)]
-            start = spines[net] - TRACK_END if net in spines else min(xs) - TRACK_END
-            shapes.track(canvas, zone.track(net), start, max(xs) + TRACK_END)
-            ends.setdefault(net, (start, zone.track(net)))
+            ends = [riser.x for riser in plan.risers if riser.net == net and zone in (riser.low, riser.high)]
+            for x in pins(found, zone, net) + ends:
+                zone.reach(net, x)
+            (left, right), (room_left, room_right) = zone.extent(net), zone.extents[net]
+            shift = max(0.0, room_left - left) - max(0.0, right - room_right)
+            zone.extents[net] = (shapes.snap(left + shift), shapes.snap(right + shift))
 
-    # Join each net's tracks on its spine
-    for net, x in spines.items():
-        shapes.strap(canvas, x, min(heights[net]), max(heights[net]))
-        for y in heights[net]:
-            shapes.via2(canvas, x, y)
+
+def columns(plan: Plan, riser: Riser, boxes: list[tuple[str, db.DBox]]) -> tuple[list[tuple[float, float]], list[float]]:
+    """The x and clearance of the straps and other risers beside which a riser's Metal2 would run, and the x of
+    the straps of its own net there."""
+    probe = riser_box(riser).enlarged(0.0, METAL_GAP)
+    near = shapes.STRAP_WIDTH + METAL_GAP
+    beside = [(net, box) for net, box in boxes if box.bottom < probe.top and probe.bottom < box.top]
+    found = [(box.center().x, near) for net, box in beside if net != riser.net]
+    for other in (other for other in plan.risers if other is not riser):
+        box = riser_box(other)
+        if box.bottom < probe.top and probe.bottom < box.top:
+            inner = riser.net not in slicer.PORTS and other.net not in slicer.PORTS
+            found.append((other.x, RISER_SPACE if inner else near))
+    return found, [shapes.snap(box.center().x) for net, box in beside if net == riser.net]
+
+
+def riser_box(riser: Riser) -> db.DBox:
+    return shapes.strap_box(riser.x, riser.low.track(riser.net), riser.high.track(riser.net))
+
+
+def draw_tracks(canvas: shapes.Canvas, plan: Plan, wiring: Counter) -> dict[str, tuple[float, float]]:
+    """Risers and the tracks over their spans; returns each net's first track end."""
+    for riser in plan.risers:
+        bottom, top = riser.low.track(riser.net), riser.high.track(riser.net)
+        shapes.strap(canvas, riser.x, bottom, top)
+        shapes.via2(canvas, riser.x, bottom)
+        shapes.via2(canvas, riser.x, top)
+        wiring[riser.net] += top - bottom
+
+    # Draw tracks from end to end
+    ends = {}
+    for zone in (zone for zones in plan.channels for zone in zones):
+        for net in zone.nets:
+            left, right = zone.extents[net]
+            shapes.track(canvas, zone.track(net), left, right)
+            ends.setdefault(net, (left, zone.track(net)))
+            start, end = zone.spans[net]
+            wiring[net] += end - start
     return ends
 
 
@@ -363,16 +682,18 @@ def label_ports(canvas: shapes.Canvas, ends: dict[str, tuple[float, float]]) -> 
         canvas.text("metal3_label", port, x + LABEL_LENGTH / 2, y)
 
 
-def build(devices: list[slicer.Device], width: float, pmos_rows: int) -> db.Layout:
-    """The slicer's layout in a new KLayout database, top cell TOP."""
+def build(devices: list[slicer.Device], width: float, pmos_rows: int) -> tuple[db.Layout, Counter]:
+    """The slicer's layout in a new KLayout database, top cell TOP, and the length of each net's routing in um."""
     layout = db.Layout()
     layout.dbu = 0.001
     canvas = shapes.Canvas(layout, layout.create_cell(TOP))
     order = net_order(devices)
     ground = next(device.bulk for device in devices if device.kind == "nmos")
 
-    # Stack rows and channels
+    # Place, order and stack rows
     placed = plan(layout, devices, width, pmos_rows)
+    arrange(placed)
+    orient(placed, ground)
     stack(placed, ground, order)
 
     # Draw devices and ties
@@ -381,29 +702,36 @@ def build(devices: list[slicer.Device], width: float, pmos_rows: int) -> db.Layo
         below, above = placed.channels[index][-1], placed.channels[index + 1][0]
         found += [(strap, above if strap.up else below) for strap in rows.draw(canvas, row)]
     found += draw_ties(canvas, placed, ground)
+    draw_grounds(canvas, placed)
 
     # Route and label
-    reach = draw_straps(canvas, found)
-    zones = [zone for zones in placed.channels for zone in zones]
-    left = min([box.left for box, _ in placed.ties] + [block.ring.left for block in placed.blocks])
-    label_ports(canvas, draw_tracks(canvas, zones, reach, left, order))
-    return layout
+    settle(placed, found)
+    wiring = Counter()
+    draw_straps(canvas, found, wiring)
+    label_ports(canvas, draw_tracks(canvas, placed, wiring))
+    return layout, wiring
 
 
 def area(layout: db.Layout) -> float:
     return layout.cell(TOP).dbbox().area()
 
 
-def smallest(devices: list[slicer.Device]) -> db.Layout:
-    """The layout of least area over the row widths and PMOS row counts tried."""
-    layouts = (build(devices, width, count) for width in ROW_WIDTHS for count in PMOS_ROWS)
-    return min(layouts, key=area)
+def inner_wiring(wiring: Counter) -> float:
+    """The routing of the nets inside the slicer, whose capacitance slows it, in um."""
+    return sum(length for net, length in wiring.items() if net not in slicer.PORTS)
+
+
+def shortest(devices: list[slicer.Device]) -> tuple[db.Layout, Counter]:
+    """The layout with the least inner routing over the row widths and PMOS row counts tried, then the least area,
+    and the routing of each of its nets in um."""
+    built = (build(devices, width, count) for width in ROW_WIDTHS for count in PMOS_ROWS)
+    return min(built, key=lambda found: (round(inner_wiring(found[1])), area(found[0])))
 
 
 def write(folder: Path) -> Path:
     """Lay out the slicer from FOLDER/sizes.toml into FOLDER/slicer.gds."""
     folder = Path(folder)
-    layout = smallest(slicer.devices(folder / "sizes.toml"))
+    layout, _ = shortest(slicer.devices(folder / "sizes.toml"))
     target = folder / "slicer.gds"
     options = db.SaveLayoutOptions()
     options.write_context_info = False

@@ -45,8 +45,11 @@ def row_nets(first: Device, second: Device, fingers: int, flipped: bool) -> tupl
     return strips, gates
 
 
-def rows(layout: db.Layout, devices: dict[str, Device]) -> list[Placed]:
-    """The pair's two rows, ABBA over BAAB, each one PCell with half of each device and a dummy finger at either end."""
+def rows(layout: db.Layout, devices: dict[str, Device], ring_space: float = 0.5) -> list[Placed]:
+    """The pair's two rows, ABBA over BAAB, each one PCell with half of each device and a dummy finger at either end.
+
+    The dummies' outer strips and gates join the tie ring ring_space um beside the rows on Metal1.
+    """
     check(devices)
     first, second = (devices[name] for name in PAIR)
     fingers = first.fingers
@@ -55,5 +58,5 @@ def rows(layout: db.Layout, devices: dict[str, Device]) -> list[Placed]:
     found = []
     for flipped in (False, True):
         strips, gates = row_nets(first, second, fingers, flipped)
-        found.append(Placed(transistor, 0.0, strips, gates, joined=False))
+        found.append(Placed(transistor, 0.0, strips, gates, joined=False, ring_space=ring_space))
     return found

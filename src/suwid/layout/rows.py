@@ -1,5 +1,6 @@
 # Device rows
 
+import dataclasses
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -24,6 +25,7 @@ class Strap:
     x: float
     y: float
     up: bool
+    gate: bool = False
 
 
 @dataclass(frozen=True)
@@ -35,6 +37,15 @@ class Placed:
     strips: tuple[str, ...]
     gates: tuple[str, ...]
     joined: bool
+    name: str = ""
+    tied: bool = False
+    flipped: bool = False
+    grounded: bool = False
+    ring_space: float = 0.0
+
+    def level(self, y: float) -> float:
+        """A height drawn under an upright device, mirrored over a flipped one, from the bottom of its diffusion."""
+        return self.transistor.finger_width - y if self.flipped else y
 
 
 @dataclass
@@ -44,22 +55,23 @@ class Row:
     y: float = 0.0
 
     @property
-    def height(self) -> float:
-        return max(item.transistor.finger_width for item in self.placed)
-
-    @property
     def width(self) -> float:
         return max((item.x + item.transistor.right for item in self.placed), default=0.0)
 
     @property
     def top(self) -> float:
-        return self.y + self.height + TOP_MARGIN
+        margins = (-BOTTOM if item.flipped else TOP_MARGIN for item in self.placed)
+        return self.y + max(item.transistor.finger_width + margin for item, margin in zip(self.placed, margins))
 
 
 def device_placed(device: Device, transistor: pcells.Transistor, x: float) -> Placed:
-    """A device as one PCell: even strips on its source, odd ones on its drain, fingers joined below."""
+    """A device as one PCell: even strips on its source, odd ones on its drain, fingers joined below.
+
+    A diode-connected device has its drain tied to its gate under the diffusion.
+    """
     strips = tuple(device.source if index % 2 == 0 else device.drain for index in range(device.fingers + 1))
-    return Placed(transistor, x, strips, (device.gate,) * device.fingers, joined=True)
+    return Placed(transistor, x, strips, (device.gate,) * device.fingers, joined=True, name=device.name,
+                  tied=device.drain == device.gate)
 
 
 def matched(first: Device, second: Device) -> bool:
@@ -104,22 +116,61 @@ def terminals(item: Placed) -> list[Strap]:
     """Where each S/D strip and gate rises to Metal2, with y from the bottom of the row's diffusion.
 
     Strips rise at the upper edge of the diffusion; gates below it, under every finger or under the
-    middle finger of a joined gate.
+    middle finger of a joined gate. A flipped device has its strips at the lower edge and its gates above.
+    The drain strips of a tied device and the source strips of a grounded one have no strap of their own.
     """
-    top = item.transistor.finger_width
-    found = [Strap(net, shapes.snap(item.x + strip), top, True) for net, strip in zip(item.strips, item.transistor.strips)]
+    rising = [(net, strip) for net, strip in between_ends(item.strips, item.transistor.strips, item.ring_space)
+              if not (item.tied and net == item.gates[0]) and not (item.grounded and net == item.strips[0])]
+    found = [Strap(net, shapes.snap(item.x + strip), item.level(item.transistor.finger_width), not item.flipped)
+             for net, strip in rising]
     centres = [shapes.snap(item.x + gate) for gate in item.transistor.gates]
+    gates = list(between_ends(item.gates, centres, item.ring_space))
     if item.joined:
-        return found + [Strap(item.gates[0], centres[len(centres) // 2], GATE_Y, False)]
-    return found + [Strap(net, centre, GATE_Y, False) for net, centre in zip(item.gates, centres)]
+        gates = [(item.gates[0], centres[len(centres) // 2])]
+    return found + [Strap(net, centre, item.level(GATE_Y), item.flipped, gate=True) for net, centre in gates]
+
+
+def between_ends(nets: tuple[str, ...], places: tuple[float, ...], ring_space: float) -> list[tuple[str, float]]:
+    """Nets with their places, without the outer two where those join a tie ring."""
+    pairs = list(zip(nets, places))
+    return pairs[1:-1] if ring_space else pairs
+
+
+def draw_ring_ties(canvas: shapes.Canvas, item: Placed, y: float) -> None:
+    """Join the outer strips and gates to the tie ring on Metal1, the gates through contacts on their poly heads."""
+    transistor = item.transistor
+    half = shapes.TIE_WIDTH / 2
+    left, right = item.x - item.ring_space, item.x + transistor.right + item.ring_space
+    middle = y + transistor.finger_width / 2
+    bottom, top = middle - shapes.PAD_HEIGHT / 2, middle + shapes.PAD_HEIGHT / 2
+    canvas.box("metal1", left, bottom, item.x + transistor.strips[0] + half, top)
+    canvas.box("metal1", item.x + transistor.strips[-1] - half, bottom, right, top)
+    low, high = y + GATE_Y - shapes.PAD_HEIGHT / 2, y + GATE_Y + shapes.PAD_HEIGHT / 2
+    for gate, end in ((transistor.gates[0], left), (transistor.gates[-1], right)):
+        x = shapes.snap(item.x + gate)
+        shapes.gate_contact(canvas, x, y + GATE_Y, y + HEAD_TOP, transistor.length, via=False)
+        canvas.box("metal1", min(end, x), low, max(end, x), high)
 
 
 def draw_bar(canvas: shapes.Canvas, item: Placed, y: float) -> None:
-    """Join the fingers of one gate on a poly bar under the diffusion."""
+    """Join the fingers of one gate on a poly bar beside the diffusion."""
     half = item.transistor.length / 2
-    bottom = y + GATE_Y - shapes.CONTACT / 2 - shapes.ACTIV_ENCLOSURE
+    outer = y + item.level(GATE_Y - shapes.CONTACT / 2 - shapes.ACTIV_ENCLOSURE)
+    inner = y + item.level(HEAD_TOP)
     left, right = item.x + item.transistor.gates[0] - half, item.x + item.transistor.gates[-1] + half
-    canvas.box("poly", left, bottom, right, y + HEAD_TOP)
+    canvas.box("poly", left, min(outer, inner), right, max(outer, inner))
+
+
+def draw_tie(canvas: shapes.Canvas, item: Placed, y: float) -> None:
+    """Join a diode-connected device's drain strips to its gate contact on Metal1 beside the diffusion."""
+    drains = [item.x + strip for net, strip in zip(item.strips, item.transistor.strips) if net == item.gates[0]]
+    gate = item.x + item.transistor.gates[len(item.transistor.gates) // 2]
+    half = shapes.TIE_WIDTH / 2
+    low, high = sorted(y + item.level(GATE_Y + side * shapes.PAD_HEIGHT / 2) for side in (-1, 1))
+    canvas.box("metal1", min(drains + [gate]) - half, low, max(drains + [gate]) + half, high)
+    edge = y + item.level(0.0)
+    for x in drains:
+        canvas.box("metal1", x - half, min(low, edge), x + half, max(high, edge))
 
 
 def draw(canvas: shapes.Canvas, row: Row) -> list[Strap]:
@@ -129,11 +180,15 @@ def draw(canvas: shapes.Canvas, row: Row) -> list[Strap]:
         canvas.place(item.transistor.cell, item.x, row.y)
         if item.joined and len(item.gates) > 1:
             draw_bar(canvas, item, row.y)
+        if item.tied:
+            draw_tie(canvas, item, row.y)
+        if item.ring_space:
+            draw_ring_ties(canvas, item, row.y)
         for strap in terminals(item):
             y = row.y + strap.y
-            if strap.up:
-                shapes.via1(canvas, strap.x, y)
+            if strap.gate:
+                shapes.gate_contact(canvas, strap.x, y, row.y + item.level(HEAD_TOP), item.transistor.length)
             else:
-                shapes.gate_contact(canvas, strap.x, y, row.y + HEAD_TOP, item.transistor.length)
-            found.append(Strap(strap.net, strap.x, y, strap.up))
+                shapes.via1(canvas, strap.x, y)
+            found.append(dataclasses.replace(strap, y=y))
     return found

@@ -25,12 +25,21 @@ STRAP_END = 0.105
 MINIMUM_STRAP = 0.52
 TRACK_WIDTH = 0.2
 TAP_WIDTH = 0.3
+TIE_WIDTH = 0.16
 
 GRID = 0.005
 
 
 def snap(value: float) -> float:
     return round(round(value / GRID) * GRID, 4)
+
+
+def snap_up(value: float) -> float:
+    return round(math.ceil(round(value / GRID, 6)) * GRID, 4)
+
+
+def snap_down(value: float) -> float:
+    return round(math.floor(round(value / GRID, 6)) * GRID, 4)
 
 
 class Canvas:
@@ -81,21 +90,32 @@ def strap(canvas: Canvas, x: float, start: float, end: float) -> None:
     The strap encloses its cuts by 0.05 um at the sides and only 0.01 um at its ends, which the kit
     allows on two opposite sides, so that straps from above and below can meet on neighbouring tracks.
     """
+    box = strap_box(x, start, end)
+    canvas.box("metal2", box.left, box.bottom, box.right, box.top)
+
+
+def strap_box(x: float, start: float, end: float) -> db.DBox:
+    """The Metal2 of a strap from one via centre to another."""
     low, high = sorted((start, end))
     high = max(high, low + MINIMUM_STRAP - 2 * STRAP_END)
-    canvas.box("metal2", x - STRAP_WIDTH / 2, low - STRAP_END, x + STRAP_WIDTH / 2, high + STRAP_END)
+    return db.DBox(x - STRAP_WIDTH / 2, low - STRAP_END, x + STRAP_WIDTH / 2, high + STRAP_END)
 
 
 def track(canvas: Canvas, y: float, left: float, right: float) -> None:
     canvas.box("metal3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
 
 
-def gate_contact(canvas: Canvas, x: float, y: float, head_top: float, length: float) -> None:
-    """A poly head under one finger, wide enough for a contact, and a contact and Via1 on it."""
+def gate_contact(canvas: Canvas, x: float, y: float, head: float, length: float, via: bool = True) -> None:
+    """A poly head from the finger's end at head to a contact at y, wide enough for it, and a Metal1 pad on the
+    contact with a Via1, or without one where the pad joins Metal1 beside it."""
     half = max(length, CONTACT + 2 * ACTIV_ENCLOSURE) / 2
-    canvas.box("poly", snap(x - half), y - CONTACT / 2 - ACTIV_ENCLOSURE, snap(x + half), head_top)
+    far = y + math.copysign(CONTACT / 2 + ACTIV_ENCLOSURE, y - head)
+    canvas.box("poly", snap(x - half), min(head, far), snap(x + half), max(head, far))
     canvas.square("contact", x, y, CONTACT)
-    via1(canvas, x, y)
+    if via:
+        via1(canvas, x, y)
+    else:
+        canvas.box("metal1", x - PAD_WIDTH / 2, y - PAD_HEIGHT / 2, x + PAD_WIDTH / 2, y + PAD_HEIGHT / 2)
 
 
 def tap_segment(canvas: Canvas, box: db.DBox, implant: bool, trimmed: float = 0.0) -> None:
