@@ -6,7 +6,7 @@ SUWID := $(VENV)/bin/suwid
 SIZES := designs/slicer/sizes.toml
 BUILD := build/slicer
 
-.PHONY: all venv netlist layout signoff test unit clean
+.PHONY: all venv netlist layout signoff crossings test unit clean
 
 all: signoff
 
@@ -28,6 +28,24 @@ layout: netlist
 # Sign-off of what was just built
 signoff: layout
 	signoff run signoff/slicer.toml
+
+# Range crossings on the extracted netlist, outside CI
+CROSSINGS := \
+	"ss_hot --at vdd=1.14 --at iref=8e-6" \
+	"ss_cold --at vdd=1.14 --at iref=8e-6" \
+	"ff_hot --at vdd=1.14 --at iref=8e-6" \
+	"ss_cold --at vdd=1.26 --at iref=12e-6" \
+	"ff_hot --at vdd=1.26 --at iref=12e-6"
+
+crossings: layout
+	mkdir -p build
+	rm -f build/crossings.txt
+	for case in $(CROSSINGS); do \
+	  for bench in supply delay gain; do \
+	    signoff sim signoff/slicer.toml $$bench --corner $$case > build/crossing.last || exit 1; \
+	    cat build/crossing.last | tee -a build/crossings.txt; \
+	  done; \
+	done
 
 # Unit tests, then views and sign-off from source
 unit: venv
