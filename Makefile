@@ -38,14 +38,16 @@ CROSSINGS := \
 	"ff_hot --at vdd=1.26 --at iref=12e-6"
 
 crossings: layout
-	mkdir -p build
 	rm -f build/crossings.txt
+	status=0; \
 	for case in $(CROSSINGS); do \
 	  for bench in supply delay gain; do \
-	    signoff sim signoff/slicer.toml $$bench --corner $$case > build/crossing.last || exit 1; \
-	    cat build/crossing.last | tee -a build/crossings.txt; \
+	    signoff sim signoff/slicer.toml $$bench --corner $$case > build/crossing.last || status=1; \
+	    cat build/crossing.last >> build/crossings.txt; \
 	  done; \
-	done
+	done; \
+	grep -E "^row .*(met|missed)" build/crossings.txt; \
+	exit $$status
 
 # Unit tests, then views and sign-off from source
 unit: venv

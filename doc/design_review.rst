@@ -28,8 +28,8 @@ First review
    * - 3
      - Cross-coupled A1 loads at a ratio of 0.7, sized for offset, put about 300 fF on each node. A1 alone then needs about 8 ns to recover at ss_hot, against 6 ns.
      - high
-     - A1 has plain diode loads at a gain near 2.7. Cross-coupling is used only in A2, at a ratio of 0.15 at tt. The delay is taken from the saturated state that a 100 mV step leaves.
-     - delay_rise and delay_fall after extraction at every corner. The sizing transient gate comes with ``suwid size``.
+     - A1 has plain diode loads at a gain of 3.1 at tt. Cross-coupling is used only in A2, at a ratio near 0.12. The delay is taken from the saturated state that a 100 mV step leaves, and the layout keeps the stage outputs under about 15 fF of wiring.
+     - delay_rise and delay_fall after extraction at every corner (5.18 ns at worst, at ss_hot, in the sign-off run of the extracted layout). The sizing transient gate comes with ``suwid size``.
    * - 4
      - Dummies whose gate and source sit on ``vss`` are devices that the schematic does not list, so LVS fails.
      - medium
@@ -38,8 +38,8 @@ First review
    * - 5
      - The pair_shrunk fault is missed too often. A 40-sample sigma reads 2.0 mV or less in 10 to 14% of the seeds when the shrunk pair gives only 2.3 mV.
      - medium
-     - The offset budget is dominated by the input pair, so the shrunk pair gives about 2.5 mV (hand estimate in the slicer datasheet). A second fault entry runs the sizing audit of ``suwid size``, which is deterministic.
-     - Faults pair_shrunk and pair_shrunk_audit, which come with ``suwid size``.
+     - Partly open. A1's gain is held near 3 by the headroom of its diode loads, so the later stages add 1.2 mV in quadrature and the shrunk pair gives only about 2.2 mV (hand calculation in the slicer datasheet). A 40-sample sigma of the faulted slicer then reads 2.0 mV or less about one time in five. The second fault entry, the sizing audit of ``suwid size``, is deterministic and does not depend on the draw.
+     - Faults pair_shrunk and pair_shrunk_audit, which come with ``suwid size`` and stand in signoff/pending until then.
    * - 6
      - The tool proof's 15% tolerance is eaten by Monte Carlo noise, and an area-only fit is biased low at short channels by the kit's absolute length error.
      - medium
@@ -66,8 +66,8 @@ Second review
    * - 1
      - Every sign-off corner uses a 10 uA reference and 1.2 V, while the specification allows 8 uA to 12 uA and 1.14 V to 1.26 V. The crossing runs were to use only the shortest bench, which measures no delay. A slicer that just meets the delay at 10 uA misses it at 8 uA and 1.14 V. At 12 uA every bias current grows by 20%, so a slicer that draws 125 uA at 10 uA draws about 150 uA.
      - high
-     - Every bench with a binding row runs at the crossing corners on the extracted netlist: ss_hot and ss_cold at 8 uA and 1.14 V, and ss_cold and ff_hot at 12 uA. These corners are part of signoff/slicer.toml, so ``signoff run`` holds every binding row there.
-     - The crossing corners of signoff/slicer.toml. The slicer datasheet gives the figures there.
+     - ``make crossings`` runs every bench with a binding row and one run per corner (supply, delay and gain) on the extracted netlist at ss_hot and ss_cold with 8 uA and 1.14 V, at ff_hot with 8 uA and 1.14 V, and at ss_cold and ff_hot with 12 uA and 1.26 V. The case held: the rising delay at ss_hot, 8 uA and 1.14 V is 6.09 ns, and the supply current at ff_hot, 12 uA and 1.26 V is 164 uA. Both stay open. The crossings are not corners of signoff/slicer.toml, because a row that fails there would have to stand in the pending list whole and would no longer guard the specification's own corners.
+     - The crossing run, outside CI. Its figures are in the slicer datasheet, and both misses stand in signoff/pending.
 
 Keep-alive sinks on A2
 ----------------------
@@ -91,7 +91,7 @@ A2 saturates when a 100 mV step drives its whole tail current into one side. The
    * - 2
      - At a 12 uA reference every branch grows by 20%. A slicer of 122 uA at 10 uA with wrong sinks draws 155 uA or more at ss_cold, against 150 uA.
      - high
-     - Sinks of 4 uA, and the budget held at 1.2 times the reference. The slicer now draws 114 uA to 130 uA at 10 uA over the corners (schematic), so at 12 uA and ff_hot it still draws about 156 uA. This case stays open.
+     - Sinks of 4 uA. The extracted slicer draws 109 uA to 139 uA at 10 uA over the corners, and 164 uA at ff_hot with 12 uA and 1.26 V, so this case stays open.
      - The crossing run at 12 uA. Its figures are in the slicer datasheet, and the miss stands in signoff/pending.
    * - 3
      - At a cross-coupling ratio r of 0.5, the off-side cross device supplies the sink current and the off-side diode still turns off. A sink keeps the diode on only if it draws more than the tail current times r / (1 - r), which is 20 uA at r = 0.5.
