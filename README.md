@@ -1,6 +1,6 @@
 # suwid
 
-suwid sizes, verifies and lays out the slicers of a duty-cycled OOK impulse receiver on IHP SG13G2. The first block is the S2 slicer of the receiver's demodulator: a clockless comparator that slices the integrator output at half of a recovered threshold, so it is sized for offset. The slicer is a cascade of gain stages with no clock (an NMOS input pair with PMOS diode loads, a second pair with diode and cross-coupled loads, a differential to single-ended stage, a PMOS common-source stage, then an inverter and a NOR gate with the enable). Its datasheet, with the hand calculation behind every size, is doc/slicer.rst.
+suwid sizes, verifies and lays out the slicers of a duty-cycled OOK impulse receiver on IHP SG13G2. The first block is the S2 slicer of the receiver's demodulator: a clockless comparator that slices the integrator output at half of a recovered threshold, so it is sized for offset. The slicer is a cascade of gain stages with no clock: an NMOS input pair with PMOS diode loads, a second pair with diode, cross-coupled and keep-alive loads, a differential to single-ended stage, a PMOS common-source stage, then an inverter and a NOR gate with the enable. Its datasheet, with the hand calculation behind every size, is doc/slicer.rst.
 
 ## Quick start
 
@@ -26,7 +26,7 @@ The specification is signoff/slicer.limits.toml, a copy of a locked file that th
 | `suwid netlist designs/slicer/sizes.toml --out build/slicer` | writes build/slicer/slicer.spice (subcircuit `slicer`, flat `sg13_lv_nmos` and `sg13_lv_pmos` devices, dummies included) and a copy of the sizes |
 | `suwid layout build/slicer` | writes build/slicer/slicer.gds with klayout.db and the kit's SG13_dev PCells |
 
-To try a bench while you design, run the sign-off command on the schematic, for example `signoff sim signoff/slicer.toml delay --corner ss_hot --schematic`.
+To try a bench while you design, run the sign-off command on the schematic, for example `signoff sim signoff/slicer.toml delay --corner ss_hot --schematic`. `make crossings` runs the supply, delay and gain benches on the extracted netlist at the crossings of the specification's supply and reference ranges (8 uA with 1.14 V, 12 uA with 1.26 V), outside CI, and writes build/crossings.txt.
 
 The sizes live in designs/slicer/sizes.toml, one table for each device in micrometres. A later release replaces them with `suwid size`, and adds `suwid lut` and `suwid verify`.
 
@@ -36,7 +36,7 @@ The sizes live in designs/slicer/sizes.toml, one table for each device in microm
 |---|---|
 | src/suwid/slicer.py | the slicer topology, the sizes reader and the netlist writer |
 | src/suwid/layout/ | PCell access, rows, the common-centroid pair and the floorplan |
-| src/suwid/kit.py, spice.py | kit paths and ngspice batch runs |
+| src/suwid/kit.py | the kit's folder under `$PDK_ROOT` and its PCell library paths |
 | benches/slicer/ | the ngspice testbenches that `signoff` runs |
 | designs/slicer/sizes.toml | the hand-calculated sizes |
 | signoff/ | the sign-off configuration, the specification and the pending list |
