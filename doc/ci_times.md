@@ -14,4 +14,4 @@ The times below were measured on this machine with `.ci/run` pinned to two cores
 
 The whole CI run takes about 13 minutes against the 60-minute limit. The benches are the largest part. Each offset sample brackets the trip points in 0.5 mV steps and then sweeps through them in 20 uV steps, and the delay bench runs a 61 ns transient, so that the 120 mismatch samples and the 21 delay runs fit in that time.
 
-The crossing runs (`make crossings`) are not part of CI. On 8 cores they took 4 minutes; the target ends with a failure while a crossing misses a row.
+The crossing runs (`make crossings`) are not part of CI. On 8 cores they took 4 minutes. The target fails while a crossing misses a row.
