@@ -192,12 +192,17 @@ def device(name: str, drain: str, gate: str, source: str, fingers: int) -> slice
     return slicer.Device(name, "pmos", drain, gate, source, "vdd", "test", 2.0 * fingers, 0.35, fingers)
 
 
-def test_flipped_terminals():
-    print("checking that a flipped device takes its strips down and its gate up")
+def drawn(unit: slicer.Device) -> pcells.Transistor:
+    """The kit's PCell of one device, in a layout of its own."""
     layout = db.Layout()
     layout.dbu = 0.001
+    return pcells.transistor(layout, unit.name, unit.kind, unit.width, unit.length, unit.fingers)
+
+
+def test_flipped_terminals():
+    print("checking that a flipped device takes its strips down and its gate up")
     unit = device("MX", "x", "g", "vdd", 2)
-    transistor = pcells.transistor(layout, unit.name, unit.kind, unit.width, unit.length, unit.fingers)
+    transistor = drawn(unit)
     upright = rows.device_placed(unit, transistor, 0.0)
     flipped = dataclasses.replace(upright, flipped=True)
     for item, strips_up in ((upright, True), (flipped, False)):
@@ -209,10 +214,8 @@ def test_flipped_terminals():
 
 def test_tied_device_drops_drain_straps():
     print("checking that a diode-connected device reaches its net through its gate only")
-    layout = db.Layout()
-    layout.dbu = 0.001
     unit = device("MD", "d", "d", "vdd", 2)
-    transistor = pcells.transistor(layout, unit.name, unit.kind, unit.width, unit.length, unit.fingers)
+    transistor = drawn(unit)
     straps = rows.terminals(rows.device_placed(unit, transistor, 0.0))
     assert [strap.net for strap in straps if strap.net == "d"] == ["d"]
     assert all(strap.gate for strap in straps if strap.net == "d")
