@@ -6,7 +6,7 @@ SUWID := $(VENV)/bin/suwid
 SIZES := designs/slicer/sizes.toml
 BUILD := build/slicer
 
-.PHONY: all venv netlist layout signoff crossings test unit clean
+.PHONY: all venv views layout signoff crossings test unit clean
 
 all: signoff
 
@@ -18,12 +18,13 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-# Slicer views from source
-netlist: venv
+# Slicer views from source; the planted faults rebuild with views alone, in a copy that has its venv
+views:
 	$(SUWID) netlist $(SIZES) --out $(BUILD)
-
-layout: netlist
 	$(SUWID) layout $(BUILD)
+
+layout: venv
+	$(MAKE) views
 
 # Sign-off of what was just built
 signoff: layout

@@ -1,7 +1,9 @@
 # SG13_dev PCells
 
 import functools
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -40,10 +42,17 @@ def library() -> db.Library:
     # Silence the import, which warns a dozen times that psutil is missing; the kit only uses it to name the host program
     verbosity = tl.Logger.verbosity
     tl.Logger.set_verbosity(-1)
+
+    # The import writes and deletes preprocessed modules under fixed names in the temporary folder, so layout
+    # runs that start together race on them. Give this process a folder of its own for the import.
+    private = tempfile.mkdtemp(prefix="suwid-pcells-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
     try:
         import sg13g2_pycell_lib  # noqa: F401
     finally:
         tl.Logger.set_verbosity(verbosity)
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     found = db.Library.library_by_name(LIBRARY)
     if found is None:
         raise kit.KitError(f"the kit's PCell library {LIBRARY} did not load from {kit.pcell_paths()[0]}")
