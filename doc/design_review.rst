@@ -29,7 +29,7 @@ First review
      - Cross-coupled A1 loads at a ratio of 0.7, sized for offset, put about 300 fF on each node. A1 alone then needs about 8 ns to recover at ss_hot, against 6 ns.
      - high
      - A1 has plain diode loads at a gain of 3.1 at tt. Cross-coupling is used only in A2, at a ratio near 0.12. The delay is taken from the saturated state that a 100 mV step leaves, and the layout keeps the stage outputs under about 15 fF of wiring.
-     - delay_rise and delay_fall after extraction at every corner (5.18 ns at worst, at ss_hot, in the sign-off run of the extracted layout). The sizing transient gate comes with ``suwid size``.
+     - delay_rise and delay_fall after extraction at every corner (5.18 ns at worst, at ss_hot, in the sign-off run of the extracted layout that the slicer datasheet names). The sizing transient gate comes with ``suwid size``.
    * - 4
      - Dummies whose gate and source sit on ``vss`` are devices that the schematic does not list, so LVS fails.
      - medium
@@ -96,7 +96,7 @@ A2 saturates when a 100 mV step drives its whole tail current into one side. The
    * - 3
      - At a cross-coupling ratio r of 0.5, the off-side cross device supplies the sink current and the off-side diode still turns off. A sink keeps the diode on only if it draws more than the tail current times r / (1 - r), which is 20 uA at r = 0.5.
      - medium
-     - The ratio is held near 0.15 (gm_cross / gm_diode at tt), so the bound is about 3.5 uA against 4 uA of sink. A schematic transient at ss_hot shows the gain (6.3 ns to 5.6 ns with 5 fF on every node).
+     - The ratio is held near 0.12 (gm_cross / gm_diode at tt), so the bound is about 2.7 uA against 4 uA of sink. Schematic transients at ss_hot and vcm = 0.5 V, run during sizing with 5 fF added on every internal node (scratch decks, not committed), gave 6.3 ns without the sinks and 5.6 ns with them.
      - The delay rows after extraction at every corner.
    * - 4
      - A2's gain falls by about a third once its diodes carry the sink current, so the offset of A2's loads and of every later stage, referred to the input, grows.
@@ -106,7 +106,7 @@ A2 saturates when a 100 mV step drives its whole tail current into one side. The
    * - 5
      - The sinks' own mismatch adds about 0.3 mV referred to the input, so the A1 loads and A2 together exceed the 0.5 mV budget.
      - medium
-     - The budget is recomputed for each device in the slicer datasheet. The total sigma stays under 1.8 mV (40-sample run on the schematic).
+     - The budget is recomputed for each device in the slicer datasheet. The sign-off run of the extracted layout reads 1.76 mV over 40 samples at tt.
      - offset_sigma after extraction.
    * - 6
      - In power-down with the reference on, node ``tk`` floats up. At wake-up the sinks pull charge from the bias net, which dips by about 34 mV and takes about 16 ns to settle.

@@ -74,7 +74,7 @@ The keep-alive sinks keep A2's off-side diode conducting when a large input stee
 Hand calculation
 ----------------
 
-The figures below are at tt, 27 C, vcm = 0.6 V, from the operating point of the schematic and from the kit's mismatch coefficients. They are the checks behind each size. The measured figures of the sign-off run follow in the next section.
+The figures below are at tt, 27 C, vcm = 0.6 V. The gm, gds and capacitance values come from an ngspice operating point and a 1 kHz AC run of build/slicer/slicer.spice with the input at zero, read from the devices' PSP instances during sizing (a scratch deck, not committed). The mismatch figures come from the kit's coefficients. They are the checks behind each size. The measured figures of the sign-off run follow in the next section.
 
 Current
 ~~~~~~~
@@ -103,7 +103,7 @@ Gain
      - gm(M4P) / (gds(M4P) + gds(M4N)) = 74 uS / 6.2 uS
      - 12
 
-The analog chain gives 3.1 x 2.2 x 15 x 12 = 1230 (62 dB) at ``x4``, and an AC run of the schematic gives 1238. The inverter and the NOR gate add more than 40 dB at the trip point, where both sit at mid-rail, so the gain to ``out`` is above 100 dB against the 60 dB limit.
+The analog chain gives 3.1 x 2.2 x 15 x 12 = 1230 (62 dB) at ``x4``, and the AC run above gives 1238. The inverter and the NOR gate add more than 40 dB at the trip point, where both sit at mid-rail, so the gain to ``out`` is above 100 dB against the 60 dB limit.
 
 Offset
 ~~~~~~
@@ -150,12 +150,12 @@ The kit's mismatch library draws a threshold term of 3.9 mV um / sqrt(W L) for e
      - 3.7
      - 0.26 (x 105/217 / 6.8)
 
-The root sum of squares is 1.61 mV against the 2.0 mV limit. A 40-sample run of the schematic (seeds 1 to 40) reads 1.72 mV, which includes the beta terms that the hand calculation leaves out. With the input pair shrunk fourfold its term becomes 1.84 mV and the total 2.26 mV, so a 40-sample sigma of that faulted slicer reads 2.0 mV or less about one time in five. The budget is not dominated by the pair as far as the plan wanted, because A1's gain is held near 3 by the headroom of its diode loads, and the later stages add 1.2 mV in quadrature.
+The root sum of squares is 1.61 mV against the 2.0 mV limit. ``signoff sim signoff/slicer.toml offset --corner tt --schematic`` (40 samples, the sign-off command's fixed seeds) reads 1.72 mV, which includes the beta terms that the hand calculation leaves out. With the input pair shrunk fourfold its term becomes 1.84 mV and the total 2.26 mV, so a 40-sample sigma of that faulted slicer reads 2.0 mV or less about one time in five. The budget is not dominated by the pair as far as the plan wanted, because A1's gain is held near 3 by the headroom of its diode loads, and the later stages add 1.2 mV in quadrature.
 
 Delay
 ~~~~~
 
-A 100 mV step leaves every stage saturated, so the delay is the sum of each stage's recovery. A1's output node carries the load's gate (14 fF), A2's input (16 fF), the pair's drains (about 15 fF) and about 15 fF of wiring, 60 fF in all. With gm(M1LA) = 163 uS its time constant is 0.37 ns. The saturated differential of A1 is about 230 mV and the final one is 3.1 x 10 mV, so A1 crosses after 0.37 ns x ln(1 + 230/31) = 0.8 ns at tt. A2 and the single-ended stage recover in about 1 ns each, and the last two stages slew their nodes with 10 uA to 30 uA. The wiring matters as much as the devices, so the layout keeps each stage output under about 15 fF.
+A 100 mV step leaves every stage saturated, so the delay is the sum of each stage's recovery. A1's output node carries the load's gate (14 fF), A2's input (16 fF), the pair's drains (about 15 fF) and about 15 fF of wiring (o1n carries 14.6 fF in build/extracted/slicer.spice from ``signoff extract``, summed over its pieces), 60 fF in all. With gm(M1LA) = 163 uS its time constant is 0.37 ns. The saturated differential of A1 is about 230 mV (a scratch transient of the schematic during sizing) and the final one is 3.1 x 10 mV, so A1 crosses after 0.37 ns x ln(1 + 230/31) = 0.8 ns at tt. A2 and the single-ended stage recover in about 1 ns each, and the last two stages slew their nodes with 10 uA to 30 uA. The wiring matters as much as the devices, so the layout keeps each stage output under about 15 fF.
 
 Headroom and levels
 ~~~~~~~~~~~~~~~~~~~
