@@ -160,7 +160,7 @@ A 100 mV step leaves every stage saturated, so the delay is the sum of each stag
 Headroom and levels
 ~~~~~~~~~~~~~~~~~~~
 
-A1's tail keeps 0.16 V at vcm = 0.5 V at ss_cold, above the 0.1 V that the current source and switch need. Each stage's output brackets the next stage's switching level at every corner, read from the operating point at the trip point:
+A1's tail keeps 0.16 V at vcm = 0.5 V at ss_cold, above the 0.1 V that the current source and switch need. Each stage's output brackets the next stage's switching level at every corner, read from operating points of the same scratch deck at each corner, with the input at zero:
 
 .. list-table::
    :header-rows: 1
