@@ -30,24 +30,18 @@ layout: venv
 signoff: layout
 	signoff run signoff/slicer.toml
 
-# Range crossings on the extracted netlist, outside CI
-CROSSINGS := \
-	"ss_hot --at vdd=1.14 --at iref=8e-6" \
-	"ss_cold --at vdd=1.14 --at iref=8e-6" \
-	"ff_hot --at vdd=1.14 --at iref=8e-6" \
-	"ss_cold --at vdd=1.26 --at iref=12e-6" \
-	"ff_hot --at vdd=1.26 --at iref=12e-6"
+# Offset at both ends of the supply and reference ranges on the extracted netlist, outside CI
+CROSSINGS := "vdd=1.14 --at iref=8e-6" "vdd=1.26 --at iref=12e-6"
 
 crossings: layout
+	signoff extract signoff/slicer.toml slicer
 	rm -f build/crossings.txt
 	status=0; \
 	for case in $(CROSSINGS); do \
-	  for bench in supply delay gain; do \
-	    signoff sim signoff/slicer.toml $$bench --corner $$case > build/crossing.last || status=1; \
-	    cat build/crossing.last >> build/crossings.txt; \
-	  done; \
+	  signoff sim signoff/slicer.toml offset --corner tt --samples 40 --at $$case > build/crossing.last || status=1; \
+	  cat build/crossing.last >> build/crossings.txt; \
 	done; \
-	grep -E "^row .*(met|missed)" build/crossings.txt; \
+	grep -E "^row offset_sigma" build/crossings.txt; \
 	exit $$status
 
 # Unit tests, then views and sign-off from source

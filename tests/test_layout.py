@@ -2,6 +2,7 @@
 
 import dataclasses
 import re
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -130,10 +131,10 @@ def test_pair_finger_order():
     assert pair.order(4, True) == [1, 0, 0, 1]
     assert pair.order(8, False) == [0, 1, 1, 0, 0, 1, 1, 0]
     strips, gates = pair.row_nets(first, second, 4, False)
-    assert strips == ("vss", "o1n", "tail1", "o1p", "tail1", "o1n", "vss")
+    assert strips == ("tail1", "o1n", "tail1", "o1p", "tail1", "o1n", "tail1")
     assert gates == ("vss", "inp", "inn", "inn", "inp", "vss")
     strips, gates = pair.row_nets(first, second, 4, True)
-    assert strips == ("vss", "o1p", "tail1", "o1n", "tail1", "o1p", "vss")
+    assert strips == ("tail1", "o1p", "tail1", "o1n", "tail1", "o1p", "tail1")
     assert gates == ("vss", "inn", "inp", "inp", "inn", "vss")
 
 
@@ -238,3 +239,39 @@ def test_riser_in_free_column():
     print(f"  riser at {x} um")
     assert x == pytest.approx(5.71)
     assert all(abs(x - column) >= reach - 1e-9 for column, reach in blocked)
+
+
+def test_matched_halves_face_with_their_sources():
+    print("checking that the A half of a single-finger matched pair is mirrored, so the two sources face")
+    first, second = device("MKA", "a", "a", "vdd", 1), device("MKB", "b", "b", "vdd", 1)
+    placed = rows.pack(db.Layout(), [first, second], "pmos", [50.0], floorplan.DEVICE_SPACE)[0].placed
+    print(f"  strips: {placed[0].strips} {placed[1].strips}")
+    assert placed[0].strips == ("a", "vdd") and placed[1].strips == ("vdd", "b")
+    assert rows.source_pairs(rows.Row("pmos", placed)) == [(placed[0], placed[1])]
+
+
+def test_even_halves_keep_their_order():
+    print("checking that two-finger halves, whose ends are both sources, are not mirrored")
+    first, second = device("MKA", "a", "g", "vdd", 2), device("MKB", "b", "h", "vdd", 2)
+    placed = rows.pack(db.Layout(), [first, second], "pmos", [50.0], floorplan.DEVICE_SPACE)[0].placed
+    assert placed[0].strips == ("vdd", "a", "vdd") and placed[1].strips == ("vdd", "b", "vdd")
+    assert len(rows.source_pairs(rows.Row("pmos", placed))) == 1
+
+
+def test_unmatched_neighbours_get_no_source_bar():
+    print("checking that devices of different pairs, or with other sources, are not joined")
+    others = [device("MKA", "a", "a", "vdd", 1), device("MZB", "b", "b", "vdd", 1)]
+    placed = rows.pack(db.Layout(), others, "pmos", [50.0], floorplan.DEVICE_SPACE)[0].placed
+    assert rows.source_pairs(rows.Row("pmos", placed)) == []
+    tails = [device("MKA", "a", "g", "s1", 2), device("MKB", "b", "h", "s2", 2)]
+    placed = rows.pack(db.Layout(), tails, "pmos", [50.0], floorplan.DEVICE_SPACE)[0].placed
+    assert rows.source_pairs(rows.Row("pmos", placed)) == []
+
+
+def test_late_nets_weigh_more_in_the_shape_choice():
+    print("checking that routing on the slow nets counts more than the same length elsewhere")
+    late, early, port = (floorplan.weighted_wiring(Counter({net: 10.0})) for net in ("x4", "tail1", "vdd"))
+    print(f"  10 um on x4: {late}, on tail1: {early}, on vdd: {port}")
+    assert late == pytest.approx(60.0) and early == pytest.approx(3.0) and port == 0.0
+    assert floorplan.weighted_wiring(Counter(x4=10.0, tail1=30.0)) > floorplan.weighted_wiring(Counter(x4=5.0, tail1=50.0))
+    assert floorplan.weighted_wiring(Counter(x4=5.0, tail1=50.0)) < floorplan.weighted_wiring(Counter(x4=10.0, tail1=30.0))

@@ -54,8 +54,8 @@ def test_every_device_is_written_once_with_its_kit_model():
 def test_dummies_are_written_with_their_drawn_connections():
     cards = {line.split()[0]: line.split() for line in slicer.netlist(SIZES).splitlines() if line.startswith("X")}
     print("checking dummies M1DA and M1DB")
-    assert cards["XM1DA"][1:6] == ["o1n", "vss", "vss", "vss", "sg13_lv_nmos"]
-    assert cards["XM1DB"][1:6] == ["o1p", "vss", "vss", "vss", "sg13_lv_nmos"]
+    assert cards["XM1DA"][1:6] == ["o1n", "vss", "tail1", "vss", "sg13_lv_nmos"]
+    assert cards["XM1DB"][1:6] == ["o1p", "vss", "tail1", "vss", "sg13_lv_nmos"]
     sizes = card_sizes(slicer.netlist(SIZES))
     pair_finger = float(sizes["M1A"]["w"].rstrip("u")) / int(sizes["M1A"]["ng"])
     for dummy in ("M1DA", "M1DB"):

@@ -8,6 +8,12 @@ from pathlib import Path
 PORTS = ("inp", "inn", "out", "en", "ibias", "vdd", "vss")
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
+# Weight of a net's routing in the layout's choice of shape. Nets late in the chain charge with the least
+# current, so a femtofarad there costs the most delay: on the first cut's schematic at ss_hot with 8 uA and
+# 1.14 V, the wiring of x4 cost about 0.06 ns/fF, of x3 and m3 0.05, of A2's outputs 0.02 and of A1's 0.01.
+DELAY_WEIGHTS = {"x4": 6.0, "x3": 5.0, "m3": 5.0, "o2p": 2.0, "o2n": 2.0, "x5": 1.5, "out": 1.5, "o1n": 1.0, "o1p": 1.0}
+OTHER_WEIGHT = 0.3
+
 # Kit limits of sg13_lv devices, in um
 LENGTH_RANGE = (0.13, 10.0)
 FINGER_WIDTH_RANGE = (0.15, 10.0)
@@ -21,8 +27,8 @@ TOPOLOGY = (
     ("M1S", "nmos", "tail1", "en", "t1", "vss", "a1"),
     ("M1A", "nmos", "o1n", "inp", "tail1", "vss", "a1"),
     ("M1B", "nmos", "o1p", "inn", "tail1", "vss", "a1"),
-    ("M1DA", "nmos", "o1n", "vss", "vss", "vss", "a1"),
-    ("M1DB", "nmos", "o1p", "vss", "vss", "vss", "a1"),
+    ("M1DA", "nmos", "o1n", "vss", "tail1", "vss", "a1"),
+    ("M1DB", "nmos", "o1p", "vss", "tail1", "vss", "a1"),
     ("M1LA", "pmos", "o1n", "o1n", "vdd", "vdd", "a1"),
     ("M1LB", "pmos", "o1p", "o1p", "vdd", "vdd", "a1"),
     # A2 with cross-coupled load and keep-alive sinks

@@ -43,7 +43,7 @@ VIA_CLEAR = 0.45
 LABEL_LENGTH = 0.5
 
 # Shapes tried for the shortest routing: row widths in um, and PMOS row counts
-ROW_WIDTHS = tuple(range(14, 50, 3))
+ROW_WIDTHS = tuple(range(14, 50, 2))
 PMOS_ROWS = (1, 2, 3)
 
 
@@ -721,11 +721,17 @@ def inner_wiring(wiring: Counter) -> float:
     return sum(length for net, length in wiring.items() if net not in slicer.PORTS)
 
 
+def weighted_wiring(wiring: Counter) -> float:
+    """The inner routing with each net weighted by what its capacitance costs in delay, in um."""
+    return sum(slicer.DELAY_WEIGHTS.get(net, slicer.OTHER_WEIGHT) * length
+               for net, length in wiring.items() if net not in slicer.PORTS)
+
+
 def shortest(devices: list[slicer.Device]) -> tuple[db.Layout, Counter]:
-    """The layout with the least inner routing over the row widths and PMOS row counts tried, then the least area,
-    and the routing of each of its nets in um."""
+    """The layout with the least weighted inner routing over the row widths and PMOS row counts tried, then the
+    least area, and the routing of each of its nets in um."""
     built = (build(devices, width, count) for width in ROW_WIDTHS for count in PMOS_ROWS)
-    return min(built, key=lambda found: (round(inner_wiring(found[1])), area(found[0])))
+    return min(built, key=lambda found: (round(weighted_wiring(found[1])), area(found[0])))
 
 
 def write(folder: Path) -> Path:

@@ -42,6 +42,7 @@ class Placed:
     flipped: bool = False
     grounded: bool = False
     ring_space: float = 0.0
+    ring: str = ""
 
     def level(self, y: float) -> float:
         """A height drawn under an upright device, mirrored over a flipped one, from the bottom of its diffusion."""
@@ -64,12 +65,15 @@ class Row:
         return self.y + max(item.transistor.finger_width + margin for item, margin in zip(self.placed, margins))
 
 
-def device_placed(device: Device, transistor: pcells.Transistor, x: float) -> Placed:
+def device_placed(device: Device, transistor: pcells.Transistor, x: float, mirrored: bool = False) -> Placed:
     """A device as one PCell: even strips on its source, odd ones on its drain, fingers joined below.
 
-    A diode-connected device has its drain tied to its gate under the diffusion.
+    A diode-connected device has its drain tied to its gate under the diffusion. A mirrored device with an
+    odd finger count has its source strip on the right.
     """
     strips = tuple(device.source if index % 2 == 0 else device.drain for index in range(device.fingers + 1))
+    if mirrored and device.fingers % 2:
+        strips = strips[::-1]
     return Placed(transistor, x, strips, (device.gate,) * device.fingers, joined=True, name=device.name,
                   tied=device.drain == device.gate)
 
@@ -105,7 +109,7 @@ def pack(layout: db.Layout, devices: list[Device], kind: str, budgets: list[floa
             rows.append(Row(kind, placed))
             placed, x = [], 0.0
         for device, transistor in zip(unit, transistors):
-            placed.append(device_placed(device, transistor, x))
+            placed.append(device_placed(device, transistor, x, mirrored=len(unit) == 2 and device is unit[0]))
             x = shapes.snap(x + transistor.right + space)
     if placed:
         rows.append(Row(kind, placed))
@@ -119,32 +123,38 @@ def terminals(item: Placed) -> list[Strap]:
     middle finger of a joined gate. A flipped device has its strips at the lower edge and its gates above.
     The drain strips of a tied device and the source strips of a grounded one have no strap of their own.
     """
-    rising = [(net, strip) for net, strip in between_ends(item.strips, item.transistor.strips, item.ring_space)
+    rising = [(net, strip) for net, strip in between_ends(item.strips, item.transistor.strips, item.ring)
               if not (item.tied and net == item.gates[0]) and not (item.grounded and net == item.strips[0])]
     found = [Strap(net, shapes.snap(item.x + strip), item.level(item.transistor.finger_width), not item.flipped)
              for net, strip in rising]
     centres = [shapes.snap(item.x + gate) for gate in item.transistor.gates]
-    gates = list(between_ends(item.gates, centres, item.ring_space))
+    gates = list(between_ends(item.gates, centres, item.ring))
     if item.joined:
         gates = [(item.gates[0], centres[len(centres) // 2])]
     return found + [Strap(net, centre, item.level(GATE_Y), item.flipped, gate=True) for net, centre in gates]
 
 
-def between_ends(nets: tuple[str, ...], places: tuple[float, ...], ring_space: float) -> list[tuple[str, float]]:
-    """Nets with their places, without the outer two where those join a tie ring."""
+def between_ends(nets: tuple[str, ...], places: tuple[float, ...], ring: str) -> list[tuple[str, float]]:
+    """Nets with their places, without the outer two where those are on the tie ring's net and join it."""
     pairs = list(zip(nets, places))
-    return pairs[1:-1] if ring_space else pairs
+    if ring and pairs[0][0] == ring and pairs[-1][0] == ring:
+        return pairs[1:-1]
+    return pairs
 
 
 def draw_ring_ties(canvas: shapes.Canvas, item: Placed, y: float) -> None:
-    """Join the outer strips and gates to the tie ring on Metal1, the gates through contacts on their poly heads."""
+    """Join the outer gates, and the outer strips where they are on the ring's net, to the tie ring on Metal1.
+
+    The gates join through contacts on their poly heads.
+    """
     transistor = item.transistor
     half = shapes.TIE_WIDTH / 2
     left, right = item.x - item.ring_space, item.x + transistor.right + item.ring_space
-    middle = y + transistor.finger_width / 2
-    bottom, top = middle - shapes.PAD_HEIGHT / 2, middle + shapes.PAD_HEIGHT / 2
-    canvas.box("metal1", left, bottom, item.x + transistor.strips[0] + half, top)
-    canvas.box("metal1", item.x + transistor.strips[-1] - half, bottom, right, top)
+    if item.strips[0] == item.ring:
+        middle = y + transistor.finger_width / 2
+        bottom, top = middle - shapes.PAD_HEIGHT / 2, middle + shapes.PAD_HEIGHT / 2
+        canvas.box("metal1", left, bottom, item.x + transistor.strips[0] + half, top)
+        canvas.box("metal1", item.x + transistor.strips[-1] - half, bottom, right, top)
     low, high = y + GATE_Y - shapes.PAD_HEIGHT / 2, y + GATE_Y + shapes.PAD_HEIGHT / 2
     for gate, end in ((transistor.gates[0], left), (transistor.gates[-1], right)):
         x = shapes.snap(item.x + gate)
@@ -173,8 +183,33 @@ def draw_tie(canvas: shapes.Canvas, item: Placed, y: float) -> None:
         canvas.box("metal1", x - half, min(low, edge), x + half, max(high, edge))
 
 
+def draw_source_bar(canvas: shapes.Canvas, first: Placed, second: Placed, y: float) -> None:
+    """Join the facing source strips of a matched pair's two halves on Metal1, at the edge where they rise.
+
+    Without the bar the two sources met only through the supply routing, whose drop differed between
+    them, and at ff_hot that drop fed the output state back into the first stages as a small hysteresis.
+    """
+    half = shapes.PAD_HEIGHT / 2
+    level = y + first.level(first.transistor.finger_width)
+    left, right = first.x + first.transistor.strips[-1], second.x + second.transistor.strips[0]
+    canvas.box("metal1", left - shapes.TIE_WIDTH / 2, level - half, right + shapes.TIE_WIDTH / 2, level + half)
+
+
+def source_pairs(row: Row) -> list[tuple[Placed, Placed]]:
+    """Neighbouring A and B halves whose facing strips are both on their source net."""
+    found = []
+    for first, second in zip(row.placed, row.placed[1:]):
+        halves = first.name[:-1] == second.name[:-1] and first.name[-1:] + second.name[-1:] == "AB"
+        if halves and first.joined and second.joined and first.flipped == second.flipped \
+                and first.strips[-1] == second.strips[0] and first.strips[-1] not in first.gates:
+            found.append((first, second))
+    return found
+
+
 def draw(canvas: shapes.Canvas, row: Row) -> list[Strap]:
     """The row's PCells, gate bars, gate contacts and Via1s; returns the row's straps at their height."""
+    for first, second in source_pairs(row):
+        draw_source_bar(canvas, first, second, row.y)
     found = []
     for item in row.placed:
         canvas.place(item.transistor.cell, item.x, row.y)
