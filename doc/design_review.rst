@@ -113,3 +113,23 @@ A2 saturates when a 100 mV step drives its whole tail current into one side. The
      - low
      - No fix yet. The switch could move to the drain side of each sink. The wake-up bench will show whether the dip matters.
      - The wakeup stretch row, whose bench comes with the verify command.
+
+Review of the changed plan
+--------------------------
+
+After the first cut, the plan's budgets moved to the two ends of the supply and reference ranges. The finding below is the one of that review that bears on the slicer. Its other findings concern the transconductor and the tool proof, and they are entered with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The first cut's current at ff_hot grew only by 1.18 from 10 uA and 1.2 V to 12 uA and 1.26 V, below the 1.2 of a copy of the reference, so about 14 uA there did not follow the reference. A current target taken from the measured 1.18 would be optimistic.
+     - low
+     - The part was found in scratch operating points of the first cut's schematic: 2.3 uA of leakage through the dummies from A1's outputs to ``vss``, and 9.7 uA of excess in the weak-inversion mirror fingers, which grew only by 4% with the reference. The dummies now end on the tail, and the fingers run in strong inversion (1 um wide at 5 uA), which leaves 3.5 uA of excess at ff_hot. The slicer datasheet gives the figures.
+     - The supply_current_high_end row of signoff/slicer.toml (12 uA and 1.26 V at every corner), and the delay rows at 8 uA and 1.14 V, in CI after extraction.

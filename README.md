@@ -24,9 +24,9 @@ The specification is signoff/slicer.limits.toml, a copy of a locked file that th
 | command | does |
 |---|---|
 | `suwid netlist designs/slicer/sizes.toml --out build/slicer` | writes build/slicer/slicer.spice (subcircuit `slicer`, flat `sg13_lv_nmos` and `sg13_lv_pmos` devices, dummies included) and a copy of the sizes |
-| `suwid layout build/slicer` | writes build/slicer/slicer.gds with klayout.db and the kit's SG13_dev PCells |
+| `suwid layout build/slicer` | writes build/slicer/slicer.gds with klayout.db and the kit's SG13_dev PCells, in the shape whose routing costs the least delay |
 
-To try a bench while you design, run the sign-off command on the schematic, for example `signoff sim signoff/slicer.toml delay --corner ss_hot --schematic`. `make crossings` runs the supply, delay and gain benches on the extracted netlist at the crossings of the specification's supply and reference ranges (8 uA with 1.14 V, 12 uA with 1.26 V), outside CI, and writes build/crossings.txt.
+To try a bench while you design, run the sign-off command on the schematic, for example `signoff sim signoff/slicer.toml delay --corner ss_hot --schematic --at vdd=1.14 --at iref=8e-6`. The ends of the specification's supply and reference ranges (8 uA with 1.14 V for the delay, levels and gain, 12 uA with 1.26 V for the current and gain) are rows of signoff/slicer.toml, so CI holds them. `make crossings` runs what CI does not: the offset bench at both ends, 40 samples at tt on the extracted netlist, and writes build/crossings.txt.
 
 The sizes live in designs/slicer/sizes.toml, one table for each device in micrometres. A later release replaces them with `suwid size`, and adds `suwid lut` and `suwid verify`.
 
