@@ -30,8 +30,9 @@ layout: venv
 signoff: layout
 	signoff run signoff/slicer.toml
 
-# Offset at both ends of the supply and reference ranges on the extracted netlist, outside CI
-CROSSINGS := "vdd=1.14 --at iref=8e-6" "vdd=1.26 --at iref=12e-6"
+# Offset at both ends of the supply and reference ranges on the extracted netlist, outside CI, and at
+# vcm = 0.7 V with 1.14 V and 12 uA, where A1's pair has the least headroom
+CROSSINGS := "vdd=1.14 --at iref=8e-6" "vdd=1.26 --at iref=12e-6" "vdd=1.14 --at iref=12e-6 --at vcm=0.7"
 
 crossings: layout
 	signoff extract signoff/slicer.toml slicer
@@ -41,7 +42,7 @@ crossings: layout
 	  signoff sim signoff/slicer.toml offset --corner tt --samples 40 --at $$case > build/crossing.last || status=1; \
 	  cat build/crossing.last >> build/crossings.txt; \
 	done; \
-	grep -E "^row offset_sigma" build/crossings.txt; \
+	grep -E "^row offset_sigma[:,]" build/crossings.txt; \
 	exit $$status
 
 # Unit tests, then views and sign-off from source

@@ -133,3 +133,40 @@ After the first cut, the plan's budgets moved to the two ends of the supply and 
      - low
      - The part was found in scratch operating points of the first cut's schematic: 2.3 uA of leakage through the dummies from A1's outputs to ``vss``, and 9.7 uA of excess in the weak-inversion mirror fingers, which grew only by 4% with the reference. The dummies now end on the tail, and the fingers run in strong inversion (1 um wide at 5 uA), which leaves 3.5 uA of excess at ff_hot. The slicer datasheet gives the figures.
      - The supply_current_high_end row of signoff/slicer.toml (12 uA and 1.26 V at every corner), and the delay rows at 8 uA and 1.14 V, in CI after extraction.
+
+Range-end changes
+-----------------
+
+To hold the ends of the supply and reference ranges, the slicer changed in five ways: the dummies' outer diffusion moved from ``vss`` to the tail, the tail switches were narrowed fourfold, every mirror was rebuilt from strong-inversion 5 uA fingers, the current was split anew with a shorter single-ended mirror, and the layout joins the sources of matched halves. A reviewer who had only the requirements and the plan worked the cases below through the change, on the schematic (operating points, sweeps, transients and ``signoff sim --schematic``), after the change was drawn and before it was signed off. The reviewer ran nothing on the extracted netlist and did not read the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At vcm = 0.7 V, A1's output sits so close to its tail that the input pair runs in triode (VDS 0.09 V against 0.15 V of saturation voltage at ss_hot and 1.2 V). A1's gain falls to 2.0, or 0.6 at 1.14 V and 12 uA, so the later stages weigh more. The 40-sample offset sigma on the schematic is 2.51 mV at ss_hot, 1.2 V and 10 uA, 3.48 mV at 1.14 V and 8 uA, and 7.40 mV at 1.14 V and 12 uA. The first cut has the same loads and the same headroom. No binding row sees it, because the offset row is held at vcm = 0.6 V.
+     - high
+     - Open. A1's output level is set by the diode loads' VSG, and a lower VSG costs A1's gain. Doubling the loads' width moved the pair's VDS only to 0.12 V. Loads that are not diodes, with common-mode feedback, would need a change of topology. The case is written as the stretch row offset_sigma_high_cm.
+     - The stretch row offset_sigma_high_cm of signoff/slicer.toml (40 samples at tt and ss_hot, vcm = 0.7 V, after extraction), printed by every sign-off run.
+   * - 2
+     - The stages after A1 add 1.39 mV in quadrature at tt, against the plan's 0.85 mV. The single-ended pair gives 0.75 mV, A2's pair 0.73 mV, A1's loads 0.61 mV and the single-ended mirror 0.51 mV. The sigma is 2.08 mV at ff_hot, where offset_sigma_extremes misses.
+     - high
+     - Partly open. Each larger device costs delay that the 1% margin at the low end cannot give (the slicer datasheet lists the trades). The binding row holds, and the 300-sample figure is printed in the datasheet beside the first cut's.
+     - offset_sigma after extraction; the 300-sample run in the datasheet; offset_sigma_extremes, stretch.
+   * - 3
+     - At ff_hot with 12 uA and 1.26 V the schematic draws 148.2 uA, 1.2% under the limit. A one-sigma threshold shift of the bias diode MB (2.8 mV) moves every mirror at once and gives 150.7 uA.
+     - medium
+     - Open. The supply row is held without mismatch, and the extracted slicer draws 146.7 uA there. Less current costs delay at the low end.
+     - supply_current_high_end after extraction, at every corner.
+   * - 4
+     - At ss_cold and 1.14 V, A2's and the single-ended stage's tails run in triode, because a strong-inversion finger needs 0.14 V to 0.16 V. With 8 uA and vcm = 0.5 V they carry 19% and 34% less than their copies. No row fails there: the delay is 3.3 ns and the gain 115 dB.
+     - low
+     - None needed for the rows. The slicer datasheet gives the tail levels.
+     - delay_rise_low_end, delay_fall_low_end and dc_gain_low_end at ss_cold.
+
+The review found these parts sound: the dummies on the tail add nothing to the offset, and power-down reads 87 nA at ff_hot and 1.26 V. Over 112 power-down cases (every corner, 1.2 V and 1.26 V, the reference on and off, vcm = 0.5 V and 0.7 V, both input polarities) ``out`` stays at 0 V, no node floats and no crowbar current flows. Wake-up gives a valid output within 2.0 ns at every corner at both range ends. The narrowed switches drop 12 mV at tt.

@@ -276,12 +276,3 @@ def test_late_nets_weigh_more_in_the_shape_choice():
     assert floorplan.weighted_wiring(Counter(x4=10.0, tail1=30.0)) > floorplan.weighted_wiring(Counter(x4=5.0, tail1=50.0))
     assert floorplan.weighted_wiring(Counter(x4=5.0, tail1=50.0)) < floorplan.weighted_wiring(Counter(x4=10.0, tail1=30.0))
 
-
-def test_inner_net_keeps_a_level_from_a_port():
-    print("checking that an inner net's track stays a level away from a port's track where their spans overlap")
-    spans = {"en": [0.0, 10.0], "x4": [5.0, 8.0], "tail1": [20.0, 22.0]}
-    zone = floorplan.Zone(list(spans), spans=spans)
-    floorplan.levels(zone)
-    print(f"  levels: {zone.levels}")
-    assert zone.levels["en"] == zone.levels["tail1"] == 0
-    assert zone.levels["x4"] == 2

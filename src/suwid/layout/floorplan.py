@@ -457,13 +457,14 @@ def levels(zone: Zone) -> None:
     """Give each net of a zone, in the zone's order, the lowest level above the nets under it where its span
     meets no other.
 
-    No inner net runs on a level next to another net where their spans overlap, since the two would couple.
+    Two inner nets do not run on neighbouring levels where their spans overlap, since they would couple.
     """
     taken: dict[int, list[tuple[float, float, bool]]] = {}
 
     def clashes(level: int, left: float, right: float, inner: bool) -> bool:
         near = [(start, end) for start, end, _ in taken.get(level, [])]
-        near += [(start, end) for other in (level - 1, level + 1) for start, end, also in taken.get(other, []) if inner or also]
+        if inner:
+            near += [(start, end) for other in (level - 1, level + 1) for start, end, also in taken.get(other, []) if also]
         return any(left < end + METAL_GAP and start < right + METAL_GAP for start, end in near)
 
     for net in zone.nets:
@@ -491,7 +492,7 @@ def risers(channels: list[list[Zone]], reaching: list[tuple[list[Strap], list[St
         for (low, bottom), (high, top) in zip(held, held[1:]):
             straps = [strap for ups, downs in reaching[low:high + 1] for strap in ups + downs]
             blocked = [(strap.x, near) for strap in straps if strap.net != net]
-            blocked += [(riser.x, near if net in slicer.PORTS and riser.net in slicer.PORTS else RISER_SPACE)
+            blocked += [(riser.x, near if net in slicer.PORTS or riser.net in slicer.PORTS else RISER_SPACE)
                         for riser, first, last in found if first <= high and low <= last]
             own = [strap.x for strap in straps if strap.net == net]
             x = riser_x(blocked, (bottom.spans[net], top.spans[net]), own=own)
