@@ -131,13 +131,13 @@ After the first cut, the plan's budgets moved to the two ends of the supply and 
    * - 13
      - The first cut's current at ff_hot grew only by 1.18 from 10 uA and 1.2 V to 12 uA and 1.26 V, below the 1.2 of a copy of the reference, so about 14 uA there did not follow the reference. A current target taken from the measured 1.18 would be optimistic.
      - low
-     - The part was found in scratch operating points of the first cut's schematic: 2.3 uA of leakage through the dummies from A1's outputs to ``vss``, and 9.7 uA of excess in the weak-inversion mirror fingers, which grew only by 4% with the reference. The dummies now end on the tail, and the fingers run in strong inversion (1 um wide at 5 uA), which leaves 3.5 uA of excess at ff_hot. The slicer datasheet gives the figures.
+     - The part was found in scratch operating points of the first cut's schematic: 2.3 uA of leakage through the dummies from A1's outputs to ``vss``, and 9.7 uA of excess in the weak-inversion mirror fingers, which grew only by 4% with the reference. The dummies now end on the tail, and the fingers carry twice the current density (1 um wide at 5 uA, closer to moderate inversion), which leaves 3.5 uA of excess at ff_hot. The slicer datasheet gives the figures.
      - The supply_current_high_end row of signoff/slicer.toml (12 uA and 1.26 V at every corner), and the delay rows at 8 uA and 1.14 V, in CI after extraction.
 
 Range-end changes
 -----------------
 
-To hold the ends of the supply and reference ranges, the slicer changed in five ways: the dummies' outer diffusion moved from ``vss`` to the tail, the tail switches were narrowed fourfold, every mirror was rebuilt from strong-inversion 5 uA fingers, the current was split anew with a shorter single-ended mirror, and the layout joins the sources of matched halves. A reviewer who had only the requirements and the plan worked the cases below through the change, on the schematic (operating points, sweeps, transients and ``signoff sim --schematic``), after the change was drawn and before it was signed off. The reviewer ran nothing on the extracted netlist and did not read the layout.
+To hold the ends of the supply and reference ranges, the slicer changed in five ways: the dummies' outer diffusion moved from ``vss`` to the tail, the tail switches were narrowed fourfold, every mirror was rebuilt from 5 uA fingers of twice the current density, the current was split anew with a shorter single-ended mirror, and the layout joins the sources of matched halves. A reviewer who had only the requirements and the plan worked the cases below through the change, on the schematic (operating points, sweeps, transients and ``signoff sim --schematic``), after the change was drawn and before it was signed off. The reviewer ran nothing on the extracted netlist and did not read the layout.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +164,7 @@ To hold the ends of the supply and reference ranges, the slicer changed in five 
      - Open. The supply row is held without mismatch, and the extracted slicer draws 146.7 uA there. Less current costs delay at the low end.
      - supply_current_high_end after extraction, at every corner.
    * - 4
-     - At ss_cold and 1.14 V, A2's and the single-ended stage's tails run in triode, because a strong-inversion finger needs 0.14 V to 0.16 V. With 8 uA and vcm = 0.5 V they carry 19% and 34% less than their copies. No row fails there: the delay is 3.3 ns and the gain 115 dB.
+     - At ss_cold and 1.14 V, A2's and the single-ended stage's tails run in triode, because a finger at the new current density needs 0.14 V to 0.16 V. With 8 uA and vcm = 0.5 V they carry 19% and 34% less than their copies. No row fails there: the delay is 3.3 ns and the gain 115 dB.
      - low
      - None needed for the rows. The slicer datasheet gives the tail levels.
      - delay_rise_low_end, delay_fall_low_end and dc_gain_low_end at ss_cold.

@@ -41,45 +41,49 @@ The sizes are in designs/slicer/sizes.toml, and ``suwid netlist`` writes them in
      - Bias
      - What it does
    * - bias mirror
-     - MB (W = 4 um, L = 1 um)
+     - MB (W = 2 um, L = 1 um, 2 fingers)
      - 10 uA
-     - The reference flows into a diode whose gate ``ibias`` feeds every current source. All mirrored devices share L = 1 um and the same current density, 10 uA for every 4 um of width.
+     - The reference flows into a diode whose gate ``ibias`` feeds every current source. Every mirrored device is built from the diode's finger, W = 1 um and L = 1 um at 5 uA, so each branch is a whole number of fingers.
    * - A1
      - M1A, M1B (W = 60 um, L = 0.6 um, 6 fingers); loads M1LA, M1LB (3.7/0.5)
      - 50 uA tail
      - NMOS pair with plain PMOS diode loads, gain 3.1 at tt. Holds most of the area because it sets the offset. The pair is common-centroid with dummies M1DA and M1DB.
    * - A2
-     - M2A, M2B (10/0.5, 2 fingers); diodes M2LA, M2LB (3.5/0.75); cross-coupled M2XA, M2XB (0.35/0.75); sinks M2KA, M2KB (1.6/1)
-     - 20 uA tail, 2 x 4 uA sinks
-     - NMOS pair with diode loads in parallel with a weak cross-coupled pair (gm_cross / gm_diode near 0.12) and two keep-alive sinks. Gain 2.2 at tt.
+     - M2A, M2B (12/0.5, 2 fingers); diodes M2LA, M2LB (3.5/0.75); cross-coupled M2XA, M2XB (0.35/0.75); sinks M2KA, M2KB (0.6/1)
+     - 20 uA tail, 2 x 3 uA sinks
+     - NMOS pair with diode loads in parallel with a weak cross-coupled pair (gm_cross / gm_diode near 0.12) and two keep-alive sinks. Gain 2.4 at tt.
    * - single-ended
-     - M3A, M3B (4/0.35, 2 fingers); mirror M3PA, M3PB (2/0.35)
-     - 30 uA tail
-     - NMOS pair with a PMOS mirror load. Its output ``x3`` falls when ``inp`` > ``inn``. Gain 15.
+     - M3A, M3B (4/0.25, 2 fingers); mirror M3PA, M3PB (0.84/0.15)
+     - 25 uA tail
+     - NMOS pair with a PMOS mirror load. Its output ``x3`` falls when ``inp`` > ``inn``. Gain 11.
    * - common-source
-     - M4P (1.34/0.35); load M4N (4/1)
+     - M4P (0.67/0.15); load M4N (2/1, 2 fingers)
      - 10 uA
-     - PMOS common-source stage with an NMOS current-source load. Its output ``x4`` swings close to the rails. Gain 14.
+     - PMOS common-source stage with an NMOS current-source load. Its output ``x4`` swings close to the rails. Gain 12.
    * - logic
      - MIP, MIN; MRP1, MRP2, MRN1, MRN2; MENP, MENN
      - none at rest
      - An inverter, then NOR(x5, en_b), where en_b comes from a local inverter on ``en``.
    * - power-down
-     - M1S, M2S, M2KS, M3S, M4S (series switches, L = 0.13 um); M3UA, M3UB (pull-ups); M4D (pull-down)
+     - M1S (5/0.13), M2S (2/0.13), M2KS (0.5/0.13), M3S (3/0.13), M4S (1/0.13); M3UA, M3UB (pull-ups); M4D (pull-down)
      - none
      - ``en`` low opens every tail, the sinks and the common-source load. The mirror gate ``m3`` and the single-ended output ``x3`` are tied to ``vdd`` and ``x4`` to ``vss``, so no gate floats and ``out`` is low for either input polarity.
 
-The keep-alive sinks keep A2's off-side diode conducting when a large input steers A2's whole tail current into one side. Without them the off-side node rises toward ``vdd`` and its recovery adds about 0.7 ns at ss_hot. A sink keeps its diode on only while it draws more than the tail current times r / (1 - r), where r is the cross-coupling ratio, so r is held near 0.12 (the bound is then about 2.7 uA against 4 uA). The design review table (doc/design_review.rst) gives the cases behind this.
+The dummies M1DA and M1DB have their gates on ``vss`` and share the end diffusion of each pair row with the pair's drain. Their outer diffusion is on the tail ``tail1``, not on ``vss``, for the reason given under Power-down current.
+
+The keep-alive sinks keep A2's off-side diode conducting when a large input steers A2's whole tail current into one side. A sink keeps its diode on only while it draws more than the tail current times r / (1 - r), where r is the cross-coupling ratio, so r is held near 0.12. The bound is then about 2.7 uA against 3 uA.
+
+In the layout, the facing source strips of the two halves of every matched pair are joined on Metal1. Without that, the supply routing gave the two A2 diodes sources about 0.3 mV apart, and the share of the supply current that changes with the output state moved that difference, so the extracted slicer showed 20 uV to 60 uV of hysteresis at ff_hot and the gain bench found no single trip point.
 
 Hand calculation
 ----------------
 
-The figures below are at tt, 27 C, vcm = 0.6 V. The gm, gds and capacitance values come from an ngspice operating point and a 1 kHz AC run of build/slicer/slicer.spice with the input at zero, read from the devices' PSP instances during sizing (a scratch deck, not committed). The mismatch figures come from the kit's coefficients. They are the checks behind each size. The measured figures of the sign-off run follow in the next section.
+The figures below are at tt, 27 C, vcm = 0.6 V, 10 uA and 1.2 V. The gm and gds values come from an ngspice operating point of build/slicer/slicer.spice with the input at zero, read from the devices' PSP instances during sizing (a scratch deck, not committed). The mismatch figures come from the kit's coefficients. The measured figures of the sign-off run follow in the next section.
 
 Current
 ~~~~~~~
 
-The mirrors give 10 uA (reference) + 50 uA (A1) + 20 uA (A2) + 8 uA (sinks) + 30 uA (single-ended) + 10 uA (common-source) = 128 uA. The logic draws no static current at the output states. The supply bench reads less at tt and ss, because the single-ended tail is squeezed when ``x3`` sits low, and more at ff_hot, where the mirrors run at a larger drain voltage than the bias diode and the short switches leak.
+The mirrors give 10 uA (reference) + 50 uA (A1) + 20 uA (A2) + 6 uA (sinks) + 25 uA (single-ended) + 10 uA (common-source) = 121 uA. The logic draws no static current at the output states.
 
 Gain
 ~~~~
@@ -91,19 +95,19 @@ Gain
      - Hand calculation
      - Gain
    * - A1
-     - gm(M1A) / (gm(M1LA) + gds(M1A)) = 617 uS / (163 uS + 34 uS)
+     - gm(M1A) / (gm(M1LA) + gds(M1A) + gds(M1LA)) = 603 uS / (161 uS + 33 uS + 2 uS)
      - 3.1
    * - A2
-     - gm(M2A) / (gm(M2LA) - gm(M2XA) + gds of the sinks and devices) = 202 uS / 91 uS
-     - 2.2
+     - gm(M2A) / (gm(M2LA) - gm(M2XA) + gds of the sinks and devices) = 209 uS / 88 uS
+     - 2.4
    * - single-ended
-     - gm(M3A) / (gds(M3B) + gds(M3PB)) = 217 uS / 14.4 uS
-     - 15
+     - gm(M3A) / (gds(M3B) + gds(M3PB)) = 200 uS / 17.6 uS
+     - 11
    * - common-source
-     - gm(M4P) / (gds(M4P) + gds(M4N)) = 74 uS / 6.2 uS
+     - gm(M4P) / (gds(M4P) + gds(M4N)) = 77 uS / 6.6 uS
      - 12
 
-The analog chain gives 3.1 x 2.2 x 15 x 12 = 1230 (62 dB) at ``x4``, and the AC run above gives 1238. The inverter and the NOR gate add more than 40 dB at the trip point, where both sit at mid-rail, so the gain to ``out`` is above 100 dB against the 60 dB limit.
+The analog chain gives 3.1 x 2.4 x 11 x 12 = 980 (60 dB) at ``x4``. The inverter and the NOR gate add more than 40 dB at the trip point, so the gain to ``out`` is near 100 dB against the 60 dB limit.
 
 Offset
 ~~~~~~
@@ -115,52 +119,45 @@ The kit's mismatch library draws a threshold term of 3.9 mV um / sqrt(W L) for e
 
    * - Devices
      - W L (um2)
-     - Pair sigma (mV)
      - Referred to the input (mV)
    * - A1 pair M1A, M1B
      - 36
      - 0.92
-     - 0.92
    * - A1 loads M1LA, M1LB
      - 1.85
-     - 2.28
-     - 0.60 (x 163/617)
+     - 0.61
    * - A2 pair M2A, M2B
-     - 5.0
-     - 2.46
-     - 0.80 (/ 3.1)
+     - 6.0
+     - 0.73
    * - A2 diodes M2LA, M2LB
      - 2.6
-     - 1.91
-     - 0.27 (x 89/202 / 3.1)
+     - 0.26
    * - A2 cross pair M2XA, M2XB
      - 0.26
-     - 6.1
-     - 0.10 (x 11/202 / 3.1)
+     - 0.10
    * - sinks M2KA, M2KB
-     - 1.6
-     - 4.4
-     - 0.35 (x 50/202 / 3.1)
+     - 0.6
+     - 0.33
    * - single-ended pair M3A, M3B
-     - 1.4
-     - 4.7
-     - 0.68 (/ 3.1 / 2.2)
+     - 1.0
+     - 0.75
    * - single-ended mirror M3PA, M3PB
-     - 0.70
-     - 3.7
-     - 0.26 (x 105/217 / 6.8)
+     - 0.13
+     - 0.56
 
-The root sum of squares is 1.61 mV against the 2.0 mV limit. ``signoff sim signoff/slicer.toml offset --corner tt --schematic`` (40 samples, the sign-off command's fixed seeds) reads 1.72 mV, which includes the beta terms that the hand calculation leaves out. With the input pair shrunk fourfold its term becomes 1.84 mV and the total 2.26 mV, so a 40-sample sigma of that faulted slicer reads 2.0 mV or less about one time in five. The budget is not dominated by the pair as far as the plan wanted, because A1's gain is held near 3 by the headroom of its diode loads, and the later stages add 1.2 mV in quadrature.
+The root sum of squares is 1.68 mV against the 2.0 mV limit, and the sign-off run reads 1.67 mV over its 40 samples. The short mirror of the single-ended stage raises its term from the first cut's 0.26 mV to 0.56 mV, and the wider A2 pair and the smaller sinks take part of that back, so the total rises from 1.61 mV to 1.68 mV. With the input pair shrunk fourfold its term becomes 1.84 mV and the total 2.32 mV, so a 40-sample sigma of that faulted slicer reads 2.0 mV or less about one time in eight (the chi-square spread of 39 degrees of freedom).
 
 Delay
 ~~~~~
 
-A 100 mV step leaves every stage saturated, so the delay is the sum of each stage's recovery. A1's output node carries the load's gate (14 fF), A2's input (16 fF), the pair's drains (about 15 fF) and about 15 fF of wiring (o1n carries 14.6 fF in build/extracted/slicer.spice from ``signoff extract``, summed over its pieces), 60 fF in all. With gm(M1LA) = 163 uS its time constant is 0.37 ns. The saturated differential of A1 is about 230 mV (a scratch transient of the schematic during sizing) and the final one is 3.1 x 10 mV, so A1 crosses after 0.37 ns x ln(1 + 230/31) = 0.8 ns at tt. A2 and the single-ended stage recover in about 1 ns each, and the last two stages slew their nodes with 10 uA to 30 uA. The wiring matters as much as the devices, so the layout keeps each stage output under about 15 fF.
+A 100 mV step leaves every stage saturated, so the delay is the sum of each stage's recovery. Scratch transients of build/slicer/slicer.spice at ss_hot with 8 uA and 1.14 V, with the first cut's extracted wiring added on each node, split the rising delay of 5.5 ns at vcm = 0.5 V as follows. A1's outputs cross after 2.0 ns (1.1 ns at vcm = 0.7 V, where the pair runs near triode and saturates less), A2's after 1.3 ns more, and the single-ended output ``x3`` then slews about 0.6 V with the small current that A2's output leaves it, which takes 1.4 ns. The common-source stage and the logic take the last 0.9 ns. Without the wiring the same deck reads 4.1 ns, and the extracted layout reads 5.9 ns.
+
+The late nodes charge with the least current, so a femtofarad there costs the most. In the same scratch deck on the first cut, the wiring of ``x4`` cost about 0.06 ns/fF, of ``x3`` and ``m3`` about 0.05 ns/fF, and of A1's outputs about 0.01 ns/fF. The single-ended mirror and M4P are therefore short (L = 0.15 um) and small, and the layout takes, among the shapes that it tries, the one whose routing weighs least when each net is weighted by that cost (``DELAY_WEIGHTS`` in src/suwid/slicer.py).
 
 Headroom and levels
 ~~~~~~~~~~~~~~~~~~~
 
-A1's tail keeps 0.16 V at vcm = 0.5 V at ss_cold, above the 0.1 V that the current source and switch need. Each stage's output brackets the next stage's switching level at every corner, read from operating points of the same scratch deck at each corner, with the input at zero:
+Each stage's output brackets the next stage's switching level at every corner, read from operating points of the same scratch deck at each corner, with the input at zero:
 
 .. list-table::
    :header-rows: 1
@@ -171,29 +168,37 @@ A1's tail keeps 0.16 V at vcm = 0.5 V at ss_cold, above the 0.1 V that the curre
      - ss_hot, vcm 0.5 V
      - ff_hot, vcm 0.7 V
      - What it feeds
+   * - ``tail1`` (A1 tail)
+     - 0.33 V
+     - 0.16 V
+     - 0.27 V
+     - 0.51 V
+     - M1S and M1T, which need about 0.15 V
    * - ``o1n`` (A1 output)
-     - 0.55 V
+     - 0.56 V
      - 0.53 V
-     - 0.53 V
-     - 0.60 V
-     - A2's tail at 0.14 V to 0.38 V
+     - 0.54 V
+     - 0.62 V
+     - A2, whose tail sits at 0.15 V to 0.41 V
    * - ``o2p`` (A2 output)
-     - 0.60 V
+     - 0.61 V
      - 0.57 V
-     - 0.58 V
-     - 0.67 V
-     - the single-ended tail at 0.10 V to 0.35 V
-   * - ``x3`` (single-ended output)
      - 0.59 V
-     - 0.55 V
+     - 0.68 V
+     - the single-ended stage, whose tail sits at 0.09 V to 0.37 V
+   * - ``x3`` (single-ended output)
+     - 0.58 V
+     - 0.52 V
      - 0.57 V
-     - 0.66 V
+     - 0.68 V
      - M4P, matched to M3PB, so ``x4`` sits near mid-rail at the trip point
+
+The single-ended tail keeps only 0.09 V at ss_cold and vcm = 0.5 V, so its current falls there. That corner is 1 ns faster than ss_hot, so the loss costs no row.
 
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout of commit "Short routing in the layout writer, Z1 sizes, slicer datasheet draft" (the run's report.json, 8 cores, 3 min 20 s). Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset row is the sigma of 40 mismatch samples with the fixed seeds that the sign-off command draws.
+The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout, in the CI run of commit d846de0 on two cores (the run's report.json and spec/values.csv). Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset row is the sigma of 40 mismatch samples with the fixed seeds that the sign-off command draws.
 
 .. list-table::
    :header-rows: 1
@@ -209,67 +214,67 @@ The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extrac
      - fs
    * - delay_rise (ns)
      - 6 or less
-     - 4.19
-     - 5.16
-     - 3.99
-     - 4.57
-     - 3.51
-     - 4.20
-     - 4.16
+     - 4.25
+     - 5.19
+     - 4.10
+     - 4.60
+     - 3.60
+     - 4.26
+     - 4.23
    * - delay_fall (ns)
      - 6 or less
-     - 4.38
-     - 5.18
-     - 4.32
-     - 4.60
-     - 3.82
-     - 4.43
-     - 4.34
+     - 4.40
+     - 5.20
+     - 4.30
+     - 4.73
+     - 3.85
+     - 4.45
+     - 4.35
    * - out_high (V)
      - 1.08 or more
-     - 1.196
-     - 1.196
-     - 1.197
-     - 1.196
-     - 1.196
-     - 1.196
-     - 1.196
+     - 1.198
+     - 1.198
+     - 1.198
+     - 1.198
+     - 1.198
+     - 1.198
+     - 1.198
    * - out_low (V)
      - 0.12 or less
      - 0.002
      - 0.002
      - 0.002
-     - 0.002
+     - 0.003
      - 0.002
      - 0.002
      - 0.002
    * - supply_current (uA)
      - 150 or less
-     - 124.8
-     - 123.6
-     - 108.7
-     - 138.7
-     - 128.4
-     - 123.2
-     - 126.4
+     - 114.3
+     - 112.2
+     - 99.7
+     - 123.3
+     - 118.0
+     - 113.0
+     - 115.6
    * - dc_gain (dB)
      - 60 or more
+     - 109.1
+     - 101.7
+     - 115.7
+     - 98.9
      - 112.3
-     - 104.7
-     - 118.8
-     - 102.1
-     - 115.2
-     - 112.9
-     - 111.0
+     - 109.7
+     - 108.0
    * - pd_current (nA), stretch
      - 100 or less
-     - 27
-     - 325
-     - 0.08
-     - 3060
-     - 3.6
-     - 12
-     - 53
+     - 0.45
+     - 3.38
+     - 0.02
+     - 82.9
+     - 0.29
+     - 0.31
+     - 0.90
 
 The other rows read as follows.
 
@@ -281,13 +286,16 @@ The other rows read as follows.
      - Measured
    * - offset_sigma (mV), tt
      - 2.0 or less
-     - 1.76
+     - 1.67
    * - offset_sigma_extremes (mV), stretch
      - 2.0 or less
-     - 1.64 at ss_cold, 2.02 at ff_hot (missed)
+     - 1.49 at ss_cold, 2.03 at ff_hot (missed)
+   * - offset_sigma_high_cm (mV), stretch, vcm = 0.7 V
+     - 2.0 or less
+     - 1.69 at tt, 2.60 at ss_hot (missed)
    * - area (um2)
      - 5000 or less
-     - 1521
+     - 1855
    * - icm_low, icm_high, pd_out_low
      - see the table
      - not measured, because the cmr and wakeup benches come with the verify command
@@ -295,45 +303,121 @@ The other rows read as follows.
      - see the table
      - not measured, for the same reason
 
-Two stretch rows miss. The power-down current at the hot corners is leakage through the short (L = 0.13 um) tail switches and the pull-down devices. The offset at ff_hot is 2.02 mV, because A1's gain falls to 1.9 there, so the later stages weigh more.
+Two stretch rows miss, for one reason. A1's output sits close to its tail when the tail is high, so the input pair runs near triode, A1's gain falls and the later stages weigh more. That happens at ff_hot and vcm = 0.6 V (2.03 mV, against 2.02 mV for the first cut) and at ss_hot and vcm = 0.7 V (2.60 mV). The design review gives the schematic figures of the second case at the ends of the ranges.
 
-Range crossings
----------------
+Range ends
+----------
 
-The specification's ranges (supply 1.14 V to 1.26 V, reference 8 uA to 12 uA) are wider than its corners. ``make crossings`` runs the supply, delay and gain benches on the extracted netlist at five crossings, outside CI. The figures below come from that run on the same commit.
+The specification's ranges (supply 1.14 V to 1.26 V, reference 8 uA to 12 uA) are wider than its corners. The delay falls and the current rises with both the supply and the reference, so signoff/slicer.toml holds rows of the project's own at two ends: the delay, the output levels and the gain with 8 uA and 1.14 V, and the supply current and the gain with 12 uA and 1.26 V, each at every corner. The figures below come from the same sign-off run as the table above.
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - delay_rise (ns)
-     - delay_fall (ns)
-     - supply_current (uA)
-     - dc_gain (dB)
-   * - ss_hot, 8 uA, 1.14 V
-     - 6.09 (missed)
-     - 5.96
-     - 100.3
-     - 100.6
-   * - ss_cold, 8 uA, 1.14 V
-     - 4.65
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - sf
+     - fs
+   * - delay_rise_low_end (ns)
+     - 6 or less
+     - 4.88
+     - 5.93
+     - 4.82
+     - 5.22
+     - 4.12
+     - 4.90
+     - 4.86
+   * - delay_fall_low_end (ns)
+     - 6 or less
      - 5.05
-     - 85.4
-     - 118.4
-   * - ff_hot, 8 uA, 1.14 V
-     - 5.19
-     - 5.20
-     - 113.1
-     - 98.2
-   * - ss_cold, 12 uA, 1.26 V
-     - 3.54
-     - 3.83
-     - 133.0
-     - 119.0
-   * - ff_hot, 12 uA, 1.26 V
-     - 4.15
-     - 4.17
-     - 164.2 (missed)
-     - 104.8
+     - 5.94
+     - 5.02
+     - 5.37
+     - 4.42
+     - 5.12
+     - 4.99
+   * - out_high_low_end (V)
+     - 1.08 or more
+     - 1.138
+     - 1.138
+     - 1.138
+     - 1.138
+     - 1.138
+     - 1.138
+     - 1.138
+   * - out_low_low_end (V)
+     - 0.12 or less
+     - 0.002
+     - 0.002
+     - 0.002
+     - 0.002
+     - 0.002
+     - 0.002
+     - 0.002
+   * - dc_gain_low_end (dB)
+     - 60 or more
+     - 107.7
+     - 98.0
+     - 115.1
+     - 95.7
+     - 111.6
+     - 108.8
+     - 104.3
+   * - supply_current_high_end (uA)
+     - 150 or less
+     - 137.0
+     - 133.7
+     - 122.0
+     - 146.7
+     - 141.1
+     - 135.6
+     - 138.4
+   * - dc_gain_high_end (dB)
+     - 60 or more
+     - 109.9
+     - 104.2
+     - 116.3
+     - 100.8
+     - 113.0
+     - 110.4
+     - 109.7
 
-Two crossings miss. At 8 uA every bias current falls by 20%, and the rising delay at ss_hot and 1.14 V is 1.5% over its limit. At 12 uA every bias current grows by 20%, and the supply current at ff_hot and 1.26 V is 9% over. The two pull in opposite directions through the bias currents, so both stand in signoff/pending. The output levels are met at every crossing. The offset bench was not run at the crossings, and resistors and capacitors set against the transistors were not run either, because the slicer has no kit resistor or capacitor.
+The rows are met with thin margins: 1% on the delay and 2% on the current. The design inputs aimed for 10% at both ends (5.4 ns and 135 uA), and those aims are not met. The attempts toward them are listed under Attempts.
+
+At vcm = 0.6 V the offset moves little with the bias, so it runs at the two ends outside CI, in ``make crossings`` (40 samples at tt on the extracted netlist). That run on commit d846de0 read 1.80 mV with 8 uA and 1.14 V and 1.58 mV with 12 uA and 1.26 V, against the 2.0 mV limit. At vcm = 0.7 V A1's pair runs near triode, and the offset grows as the supply falls and the current rises (the design review gives the schematic figures), so the same target also runs 1.14 V with 12 uA at vcm = 0.7 V. It read 2.36 mV there, and the first cut 2.39 mV in the same run on its own layout. A 300-sample run of the extracted netlist at tt and 10 uA (``signoff sim signoff/slicer.toml offset --corner tt --samples 300`` on commit d846de0) read 1.68 mV at vcm = 0.6 V and 1.70 mV at vcm = 0.7 V, against 1.63 mV for the first cut. The draws depend on how the netlist splits into instances, so two extractions differ by more than the 4% that 300 samples promise: the extraction of a layout variant of the same schematic (the router change under Attempts) read 1.92 mV. On the schematic, where both designs draw alike, 300 samples read 1.90 mV against the first cut's 1.82 mV, so the offset is about 4% worse than the first cut's. The slicer has no resistor or capacitor of the kit, so the crossings of passives against transistors do not apply.
+
+Current that does not follow the reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first cut, the current at ff_hot grew only by 1.18 from 10 uA and 1.2 V to 12 uA and 1.26 V. Scratch operating points of the first cut's schematic at ff_hot, vcm = 0.7 V and the output high read 140.1 uA at 10 uA against 128 uA of copies. Two parts made up the 12 uA of difference:
+
+- The dummies M1DA and M1DB, each 20 um wide from A1's output to ``vss`` with the gate at 0 V, leaked 1.2 uA each. That leakage does not follow the reference.
+- The mirror fingers (W = 4 um, L = 1 um at 10 uA) ran in weak inversion, with a gate voltage of 0.27 V at ff_hot. At 0.4 V of drain voltage a finger carried 6% more than the diode, and at 1.0 V 28% more, so M1T carried 55.3 uA for 50 uA and M4N 12.8 uA for 10 uA. That excess was 9.7 uA at 10 uA and 10.1 uA at 12 uA, so it grew by 4% where a copy grows by 20%.
+
+The dummies now end on the tail, and the fingers are 1 um wide at 5 uA, twice the first cut's current density, with a gate voltage of 0.35 V at ff_hot, where a finger at 1.0 V of drain voltage carries 18% more than the diode (scratch operating points of single mirrors). The same operating points of the new schematic read 124.5 uA at 10 uA against 121 uA of copies, and 148.2 uA at 12 uA and 1.26 V, which is a growth of 1.19.
+
+Power-down current
+~~~~~~~~~~~~~~~~~~
+
+The first cut drew 3.06 uA at ff_hot with ``en`` low and the reference off, against the 100 nA stretch row. In power-down the PMOS diode loads pull A1's outputs up to about 1.1 V, and the off dummies M1DA and M1DB, from those outputs to ``vss``, carried 2.8 uA of it. With the dummies' outer diffusion on ``tail1``, that path runs through the open switch M1S. The 241 nA left (scratch operating points at ff_hot) flowed through the tail stacks, set by the L = 0.13 um switches M1S (98 nA), M3S (72 nA) and M2S (49 nA), each in series with its off mirror device. Longer switches leak more in this kit, because the short device has the higher threshold (627 nA with every switch at L = 0.5 um, a scratch operating point at ff_hot), so the switches are narrowed fourfold instead. Their drop at full current stays under 25 mV. The sign-off run reads 83 nA at ff_hot and 3 nA or less at the other corners.
+
+Attempts
+~~~~~~~~
+
+These runs looked for the aims of 5.4 ns and 135 uA. Unless a line says otherwise, each is a scratch transient and operating point of the schematic, with the first cut's extracted wiring added on each node, at ss_hot with 8 uA and 1.14 V and at ff_hot, ff_cold and tt with 12 uA and 1.26 V.
+
+- Splitting the current otherwise. A grid over the A1 tail (40 uA to 50 uA), the A2 tail (20 uA to 25 uA), the single-ended tail (20 uA to 30 uA) and the sinks (2 uA to 4 uA) showed a delay times current near 930 ns uA throughout, from 7.3 ns at 128 uA to 5.7 ns at 162 uA. Less current in A1 costs the most at vcm = 0.5 V, where A1's recovery is the largest term.
+- More gain in A2 from cross-coupling. Ratios of 0.2 and 0.3 with wider diodes slowed the slicer to 7.0 ns and 8.3 ns, because the cross pair delays A2's recovery from saturation.
+- Keep-alive sinks on A1's outputs (2 uA and 4 uA). They lowered A1's output level and A2's tail headroom, and the delay at vcm = 0.7 V grew to 6.2 ns and 6.5 ns.
+- A common-source stage whose pull-down mirrors the single-ended stage's other branch (class AB). It drew 160 uA against 156 uA without it, because at the supply bench's 50 mV input the single-ended stage is not fully switched at ff_hot, so the pull-down still fights M4P.
+- A clamp from ``x3`` to ``m3`` to limit the single-ended stage's swing. It loaded the mirror, and the delay read 6.15 ns to 6.39 ns against 6.16 ns without it.
+- Less offset for delay. With 100 fixed-seed samples on the schematic (1.83 mV for the design), longer A1 loads (3.7/0.7) read 1.65 mV but 6.4 ns at vcm = 0.7 V, wider and longer A1 loads (5.2/0.7) 1.76 mV and +0.16 ns, a single-ended pair of 6/0.35 1.72 mV and +0.41 ns, an A2 pair of 16/0.5 1.74 mV and +0.23 ns, and a single-ended mirror of 1.7/0.35 1.76 mV and +0.53 ns. None fits the 1% margin at the low end.
+- Smaller late stages. Moving the single-ended mirror and M4P from L = 0.35 um to L = 0.15 um saved about 0.4 ns in the scratch deck, and 0.09 ns after extraction for the last step from L = 0.18 um. It is in the design.
+- Wiring. In the router, every inner net was kept a level away from the tracks of port nets as well, and inner risers kept their wider spacing from port risers. On the first cut's sizes that cut the wiring on ``x4`` from 7.7 fF to 5.5 fF, and on this design it took the extracted delay at ss_hot with 8 uA and 1.14 V from 5.94 ns to 5.80 ns. It is not in the design, because the taller channels lengthened A2's outputs past the layout tests' 60 um bound on each signal net (``o2n`` reached 62 um).
+- The choice of shape. Weighting each net's routing by its delay cost, over row widths in 2 um steps, took the extracted delay from 6.34 ns (the shape with the least plain routing) to 6.03 ns, with the single-ended mirror still at L = 0.18 um. It is in the design.
+
+The extracted slicer reads 5.9 ns at ss_hot with 8 uA and 1.14 V, and its schematic 4.1 ns, so the layout's wiring is now the largest lever left. It adds 7 fF to 16 fF to each stage output, because every net runs through the routing channels between the rows. A floorplan that places each stage's devices beside the next stage's would cut that, and it is not built yet.
