@@ -6,9 +6,9 @@ SUWID := $(VENV)/bin/suwid
 SIZES := designs/slicer/sizes.toml
 BUILD := build/slicer
 
-.PHONY: all venv views layout signoff crossings test unit clean
+.PHONY: all venv lut views layout signoff crossings test unit clean
 
-all: signoff
+all: lut signoff
 
 # Python environment
 venv: $(VENV)/.done
@@ -17,6 +17,11 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
+
+# gm/ID tables of both devices at tt, ss and ff, and the mismatch fit
+lut: venv
+	$(SUWID) lut --device all --corners typ,slow,fast --out build/lut
+	$(SUWID) lut --mismatch --out build/lut
 
 # Slicer views from source; the planted faults rebuild with views alone, in a copy that has its venv
 views:
@@ -50,7 +55,8 @@ unit: venv
 	$(VENV)/bin/python -m pytest tests
 
 test: unit
-	rm -rf $(BUILD) build/extracted build/signoff
+	rm -rf build/lut $(BUILD) build/extracted build/signoff
+	$(MAKE) lut
 	$(MAKE) signoff
 
 clean:

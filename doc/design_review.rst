@@ -117,7 +117,7 @@ A2 saturates when a 100 mV step drives its whole tail current into one side. The
 Review of the changed plan
 --------------------------
 
-After the first cut, the plan's budgets moved to the two ends of the supply and reference ranges. The finding below is the one of that review that bears on the slicer. Its other findings concern the transconductor and the tool proof, and they are entered with those parts.
+After the first cut, the plan's budgets moved to the two ends of the supply and reference ranges. The findings below are those of that review that bear on the slicer and the tables. Its other findings concern the transconductor and the tool proof, and they are entered with those parts.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +128,11 @@ After the first cut, the plan's budgets moved to the two ends of the supply and 
      - Severity
      - Fix
      - Covered by
+   * - 10
+     - The PSP instance's cgg, cgs, cgd and cdd leave out overlap and junction capacitance. For sg13_lv_nmos at W = 5 um, two fingers, L = 0.13 um and tt, the instance's cgg is about a quarter of the gate capacitance that an AC run measures, so a table of the instance values would put fT near four times too high and leave the wiring allowance to overlap alone.
+     - high
+     - The tables also store cgsol, cgdol, cjd and cjs with the finger count that they were swept at, and the look-ups give the totals (Cgg = cgg + cgsol + cgdol, Cdd = cdd + cgdol + cjd, Cgd = cgd + cgdol), with the junction part scaled to the finger count asked for. The gm/ID tables document gives the format.
+     - The unit tests of the tables: the total gate and drain capacitance at L = 0.13 um and 1 um against an AC run of the same device, within 10% (7.05 fF against 7.05 fF of gate capacitance at L = 0.13 um, where the instance's cgg is 1.86 fF), and fT at one point against gm / (2 pi Cgg) from that AC run.
    * - 13
      - The first cut's current at ff_hot grew only by 1.18 from 10 uA and 1.2 V to 12 uA and 1.26 V, below the 1.2 of a copy of the reference, so about 14 uA there did not follow the reference. A current target taken from the measured 1.18 would be optimistic.
      - low

@@ -1,11 +1,12 @@
 # suwid command line
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
 from . import slicer
-from .kit import KitError
+from .kit import DEVICES, KitError
 
 
 def netlist_command(arguments) -> None:
@@ -17,6 +18,21 @@ def layout_command(arguments) -> None:
     from .layout import floorplan
     target = floorplan.write(Path(arguments.folder))
     print(f"suwid layout: wrote {target}")
+
+
+def lut_command(arguments) -> None:
+    from . import kit, lut, mismatch, plots
+    devices = list(DEVICES) if "all" in arguments.device else [kit.device(name) for name in arguments.device]
+    folder = Path(arguments.out)
+    if arguments.mismatch:
+        target = mismatch.write(devices, folder, arguments.jobs)
+        print(f"suwid lut: wrote {target}")
+        return
+    corners = kit.sections(arguments.corners)
+    print(f"suwid lut: {len(devices)} device(s) at {', '.join(corners)}, {arguments.jobs} ngspice runs at once")
+    for table in lut.build(devices, corners, folder, arguments.jobs):
+        if table.stem == "tt":
+            print(f"suwid lut: wrote {plots.write(lut.Table(table))}")
 
 
 def main(argv=None) -> int:
@@ -34,10 +50,22 @@ def main(argv=None) -> int:
     command.add_argument("folder", help="build folder that holds sizes.toml, for example build/slicer")
     command.set_defaults(run=layout_command)
 
+    # gm/ID tables and the mismatch fit
+    command = commands.add_parser("lut", help="build gm/ID tables, or fit the mismatch coefficients")
+    command.add_argument("--device", action="append", default=None,
+                         help=f"{' or '.join(DEVICES)}, or all; may be given more than once (default all)")
+    command.add_argument("--corners", default="typ,slow,fast", help="typ, slow, fast or tt, ss, ff, sf, fs (default typ,slow,fast)")
+    command.add_argument("--mismatch", action="store_true", help="fit A_VT and A_beta from pair Monte Carlo instead")
+    command.add_argument("--out", default="build/lut", help="table folder (default build/lut)")
+    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once (default nproc)")
+    command.set_defaults(run=lut_command, device=None)
+
     arguments = parser.parse_args(argv)
+    if arguments.command == "lut" and not arguments.device:
+        arguments.device = ["all"]
     try:
         arguments.run(arguments)
-    except (slicer.SizesError, KitError) as error:
+    except (slicer.SizesError, KitError, RuntimeError, ValueError) as error:
         print(f"suwid {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
