@@ -201,3 +201,20 @@ def sweep_raw(folder: Path) -> Path:
     raw = spice.read_raw(folder / "tiny.raw")
     assert raw.data.shape[0] == 11 and np.all(np.isfinite(raw.data))
     return folder / "tiny.raw"
+
+
+def test_command_with_a_wrong_device_fails(tmp_path, capsys):
+    from suwid import cli
+    assert cli.main(["lut", "--device", "nokit_nmos", "--corners", "typ", "--out", str(tmp_path)]) == 1
+    assert "'nokit_nmos' is not one of" in capsys.readouterr().err
+    assert not list(tmp_path.rglob("*.npz"))
+
+
+def test_command_writes_a_table_and_its_plot(tmp_path):
+    from suwid import cli
+    print("running suwid lut for the NMOS device at tt")
+    assert cli.main(["lut", "--device", DEVICE, "--corners", "tt", "--out", str(tmp_path), "--jobs", "1"]) == 0
+    table = lut.load(DEVICE, "typ", tmp_path)
+    assert table.values["ids"].shape == (3, 12, 10, 25, 49)
+    assert table.meta["models"] and table.meta["ngspice"].startswith("ngspice-")
+    assert (tmp_path / DEVICE / "tt.png").stat().st_size > 10000

@@ -57,7 +57,7 @@ def main(argv=None) -> int:
     command.add_argument("--corners", default="typ,slow,fast", help="typ, slow, fast or tt, ss, ff, sf, fs (default typ,slow,fast)")
     command.add_argument("--mismatch", action="store_true", help="fit A_VT and A_beta from pair Monte Carlo instead")
     command.add_argument("--out", default="build/lut", help="table folder (default build/lut)")
-    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once (default nproc)")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once (default nproc)")
     command.set_defaults(run=lut_command, device=None)
 
     arguments = parser.parse_args(argv)
