@@ -43,7 +43,7 @@ The sizes are in designs/slicer/sizes.toml, and ``suwid netlist`` writes them in
    * - bias mirror
      - MB (W = 2 um, L = 1 um, 2 fingers)
      - 10 uA
-     - The reference flows into a diode whose gate ``ibias`` feeds every current source. Every mirrored device is built from the diode's finger, W = 1 um and L = 1 um at 5 uA, so each branch is a whole number of fingers.
+     - The reference flows into a diode whose gate ``ibias`` feeds every current source. Every tail is built from the diode's finger, W = 1 um and L = 1 um at 5 uA, so each is a whole number of fingers. The A2 sinks are single devices of 0.6 um at 3 uA, with the diode's length.
    * - A1
      - M1A, M1B (W = 60 um, L = 0.6 um, 6 fingers); loads M1LA, M1LB (3.7/0.5)
      - 50 uA tail
