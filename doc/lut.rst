@@ -49,7 +49,7 @@ Look-ups
    point = table.at_gm_id(15, length=1.0, vds=0.6, vsb=0.0, temp=27)
    point = table.at_vgs(1.0, vgs=0.45, vds=0.6, fingers=4)
 
-A look-up gives a ``Point`` with VGS, ID/W, gm/ID, gm/gds, fT and the gate, drain and gate-drain capacitances per um of width. The capacitances are totals: Cgg = cgg + cgsol + cgdol, Cdd = cdd + cgdol + cjd and Cgd = cgd + cgdol. fT is gm / (2 pi Cgg). The junction capacitance follows the drain area that the kit's subcircuit gives a device of the finger count asked for, against the swept device's two fingers. Values are interpolated linearly in log(L) and in the three voltages, at a temperature of the grid. A look-up at a gm/ID searches the branch above the peak of gm/ID and fails with the reachable range where the value cannot be reached. A look-up outside the grid raises an error that names the axis and the value, and it never clamps or extrapolates.
+A look-up gives a ``Point`` with VGS, ID/W, gm/ID, gm/gds, fT and the gate, drain and gate-drain capacitances per um of width. The capacitances are totals: Cgg = cgg + cgsol + cgdol, Cdd = cdd + cgdol + cjd and Cgd = cgd + cgdol. fT is gm / (2 pi Cgg). The junction capacitance follows the drain area that the kit's subcircuit gives a device of the finger count asked for, against the swept device's two fingers. Values are interpolated linearly in log(L) and in the three voltages, at a temperature of the grid. Currents and conductances interpolate in their logarithm wherever the grid points around are above zero, because in weak inversion a straight line between two VGS points read them 5% to 7% high; between grid points they then land within about 1% of a fresh operating point. A look-up at a gm/ID searches the branch above the peak of gm/ID and fails with the reachable range where the value cannot be reached. A look-up outside the grid raises an error that names the axis and the value, and it never clamps or extrapolates.
 
 Mismatch coefficients
 ---------------------

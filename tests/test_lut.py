@@ -55,11 +55,12 @@ def test_grid_point_matches_a_fresh_operating_point(table, tmp_path):
         assert stored == pytest.approx(fresh[name], rel=0.01)
 
 
-def test_point_between_grid_points_matches_a_fresh_operating_point(table, tmp_path):
-    print("checking the table between grid points against a fresh operating point")
-    fresh = operating_point(1.0, 0.4125, 0.625, 0.0, tmp_path)
+@pytest.mark.parametrize("vgs", (0.2125, 0.4125))
+def test_point_between_grid_points_matches_a_fresh_operating_point(table, tmp_path, vgs):
+    print(f"checking the table between grid points, at VGS = {vgs} V, against a fresh operating point")
+    fresh = operating_point(1.0, vgs, 0.625, 0.0, tmp_path)
     for name in ("ids", "gm", "gds"):
-        stored = float(table.raw(name, 1.0, 0.4125, 0.625, 0.0, 27)[0])
+        stored = float(table.raw(name, 1.0, vgs, 0.625, 0.0, 27)[0])
         print(f"  {name}: table {stored:.5g}, fresh {fresh[name]:.5g}")
         assert stored == pytest.approx(fresh[name], rel=0.03)
 

@@ -29,6 +29,9 @@ QUANTITIES = {"ids": "A", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgs": 
               "vth": "V", "cgsol": "F", "cgdol": "F", "cjd": "F", "cjs": "F"}
 AXES = ("temp", "l", "vsb", "vds", "vgs")
 
+# Values that grow about exponentially with VGS in weak inversion; these interpolate in their logarithm
+LOGARITHMIC = ("ids", "gm", "gds", "gmb")
+
 
 class LutError(ValueError):
     pass
@@ -172,16 +175,29 @@ class Table:
                            f"{', '.join(f'{t:g}' for t in self.axes['temp'])} C")
         return int(matches[0])
 
-    def interpolator(self, quantity: str, place: int) -> RegularGridInterpolator:
-        key = (quantity, place)
+    def interpolator(self, quantity: str, place: int, kind: str = "linear") -> RegularGridInterpolator:
+        """A linear interpolator of one quantity at one temperature over (log L, VSB, VDS, VGS).
+
+        kind "log" interpolates the logarithm, and "positive" is 1 wherever the quantity is above zero.
+        """
+        key = (quantity, place, kind)
         if key not in self.interpolators:
             grid = self.values[quantity][place]
+            if kind == "log":
+                grid = np.log(np.maximum(grid, np.finfo(float).tiny))
+            elif kind == "positive":
+                grid = (grid > 0).astype(float)
             axes = (np.log(self.axes["l"]), self.axes["vsb"], self.axes["vds"], self.axes["vgs"])
             self.interpolators[key] = RegularGridInterpolator(axes, grid, method="linear", bounds_error=True)
         return self.interpolators[key]
 
     def raw(self, quantity: str, length: float, vgs: np.ndarray, vds: float, vsb: float, temp: float) -> np.ndarray:
-        """One quantity of the swept instance along the given VGS values, linear in log(L) and the voltages."""
+        """One quantity of the swept instance along the given VGS values, linear in log(L) and the voltages.
+
+        A current or conductance interpolates in its logarithm wherever every grid point around is above zero,
+        because in weak inversion it grows about tenfold every 80 mV and a straight line between grid points
+        read it 5% to 7% high. At VDS = 0, where the current is zero, it interpolates linearly.
+        """
         for axis, value in (("l", length), ("vds", vds), ("vsb", vsb)):
             self.check(axis, value)
         for value in np.atleast_1d(vgs):
@@ -189,7 +205,11 @@ class Table:
         place = self.temperature(temp)
         vgs = np.atleast_1d(np.asarray(vgs, float))
         points = np.column_stack([np.full(vgs.shape, math.log(length)), np.full(vgs.shape, vsb), np.full(vgs.shape, vds), vgs])
-        return self.interpolator(quantity, place)(points)
+        linear = self.interpolator(quantity, place)(points)
+        if quantity not in LOGARITHMIC:
+            return linear
+        positive = self.interpolator(quantity, place, "positive")(points) > 1 - 1e-12
+        return np.where(positive, np.exp(self.interpolator(quantity, place, "log")(points)), linear)
 
     def junction_scale(self, fingers: int) -> tuple[float, float]:
         """Drain and source junction area of a device with this finger count against the swept one's, per width."""
