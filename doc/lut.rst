@@ -62,7 +62,7 @@ Mismatch coefficients
 
 where A_VT and A_beta are a pair's coefficients, sL and sW each device's absolute length and width errors, and the threshold's slopes against length and width come from nominal runs at each geometry. The geometries (W/L of 10/0.13, 0.3/5, 2/2, 1/0.25 and 0.5/0.5 um) vary area, length and width apart, so that the four terms can be told apart. build/lut/mismatch.toml holds the coefficients with their standard errors, the seed, the geometries and a checksum of the kit's mismatch library files, because the kit's values have changed between releases.
 
-The fit of ``make lut`` on commit a0644f3 (seed 11, 1000 pairs at each geometry) reads as follows, beside the values that the kit's mismatch library gives (a pair's coefficient is sqrt(2) times a device's).
+The fit of ``make lut`` on commit 9763953 (seed 11, 1000 pairs at each geometry) reads as follows, beside the values that the kit's mismatch library gives (a pair's coefficient is sqrt(2) times a device's).
 
 .. list-table::
    :header-rows: 1

@@ -198,7 +198,7 @@ The single-ended tail keeps only 0.09 V at ss_cold and vcm = 0.5 V, so its curre
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout, in the CI run of commit d846de0 on two cores (the run's report.json and spec/values.csv). Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset row is the sigma of 40 mismatch samples with the fixed seeds that the sign-off command draws.
+The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout, in the CI run of commit bd5f4ba on two cores (the run's report.json and spec/values.csv). Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset row is the sigma of 40 mismatch samples with the fixed seeds that the sign-off command draws.
 
 .. list-table::
    :header-rows: 1
@@ -388,7 +388,7 @@ The specification's ranges (supply 1.14 V to 1.26 V, reference 8 uA to 12 uA) ar
 
 The rows are met with thin margins: 1% on the delay and 2% on the current. The design inputs aimed for 10% at both ends (5.4 ns and 135 uA), and those aims are not met. The attempts toward them are listed under Attempts.
 
-At vcm = 0.6 V the offset moves little with the bias, so it runs at the two ends outside CI, in ``make crossings`` (40 samples at tt on the extracted netlist). That run on commit d846de0 read 1.80 mV with 8 uA and 1.14 V and 1.58 mV with 12 uA and 1.26 V, against the 2.0 mV limit. At vcm = 0.7 V A1's pair runs near triode, and the offset grows as the supply falls and the current rises (the design review gives the schematic figures), so the same target also runs 1.14 V with 12 uA at vcm = 0.7 V. It read 2.36 mV there, and the first cut 2.39 mV in the same run on its own layout. A 300-sample run of the extracted netlist at tt and 10 uA (``signoff sim signoff/slicer.toml offset --corner tt --samples 300`` on commit d846de0) read 1.68 mV at vcm = 0.6 V and 1.70 mV at vcm = 0.7 V, against 1.63 mV for the first cut. The draws depend on how the netlist splits into instances, so two extractions differ by more than the 4% that 300 samples promise: the extraction of a layout variant of the same schematic (the router change under Attempts) read 1.92 mV. On the schematic, where both designs draw alike, 300 samples read 1.90 mV against the first cut's 1.82 mV, so the offset is about 4% worse than the first cut's. The slicer has no resistor or capacitor of the kit, so the crossings of passives against transistors do not apply.
+At vcm = 0.6 V the offset moves little with the bias, so it runs at the two ends outside CI, in ``make crossings`` (40 samples at tt on the extracted netlist). That run on commit bd5f4ba read 1.80 mV with 8 uA and 1.14 V and 1.58 mV with 12 uA and 1.26 V, against the 2.0 mV limit. At vcm = 0.7 V A1's pair runs near triode, and the offset grows as the supply falls and the current rises (the design review gives the schematic figures), so the same target also runs 1.14 V with 12 uA at vcm = 0.7 V. It read 2.36 mV there, and the first cut 2.39 mV in the same run on its own layout. A 300-sample run of the extracted netlist at tt and 10 uA (``signoff sim signoff/slicer.toml offset --corner tt --samples 300`` on commit bd5f4ba) read 1.68 mV at vcm = 0.6 V and 1.70 mV at vcm = 0.7 V, against 1.63 mV for the first cut. The draws depend on how the netlist splits into instances, so two extractions differ by more than the 4% that 300 samples promise: the extraction of a layout variant of the same schematic (the router change under Attempts) read 1.92 mV. On the schematic, where both designs draw alike, 300 samples read 1.90 mV against the first cut's 1.82 mV, so the offset is about 4% worse than the first cut's. The slicer has no resistor or capacitor of the kit, so the crossings of passives against transistors do not apply.
 
 Current that does not follow the reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,6 +1,6 @@
 # CI times
 
-The times below were measured on this machine with `.ci/run` pinned to two cores (`taskset -c 0,1`, so `nproc` reads 2), on a clean clone with an empty HOME, at commit 6b9a846. The sign-off steps are the seconds that `signoff run` wrote into its report.json. The tables were timed apart, as `make lut` with the same two cores, because `make test` does not print the time of each step.
+The times below were measured on this machine with `.ci/run` pinned to two cores (`taskset -c 0,1`, so `nproc` reads 2), on a clean clone with an empty HOME, at commit aab20c5. The sign-off steps are the seconds that `signoff run` wrote into its report.json. The tables were timed apart, as `make lut` with the same two cores, because `make test` does not print the time of each step.
 
 | CI step | time on 2 cores |
 |---|---|
