@@ -176,6 +176,14 @@ def test_garbled_raw_file_fails(tmp_path):
         spice.read_raw(text)
     with pytest.raises(spice.SpiceError, match="does not exist"):
         spice.read_raw(tmp_path / "missing.raw")
+    unlisted = tmp_path / "unlisted.raw"
+    unlisted.write_bytes(b"Title: x\nNo. Variables: 1\nNo. Points: 1\nFlags: real\nBinary:\n" + bytes(8))
+    with pytest.raises(spice.SpiceError, match="no variable list"):
+        spice.read_raw(unlisted)
+    nameless = tmp_path / "nameless.raw"
+    nameless.write_bytes(b"Title: x\nNo. Variables: 1\nNo. Points: 1\nFlags: real\nVariables:\n\t0\nBinary:\n" + bytes(8))
+    with pytest.raises(spice.SpiceError, match="variable line without a name"):
+        spice.read_raw(nameless)
 
 
 def test_failed_sweep_leaves_no_table(monkeypatch, tmp_path):

@@ -88,8 +88,13 @@ def read_raw(path: Path) -> Raw:
         raise SpiceError(f"raw file {path} has no readable variable and point counts") from None
     if fields.get("Flags", "").split()[:1] != ["real"]:
         raise SpiceError(f"raw file {path} holds {fields.get('Flags')!r} data, not real")
+    if "Variables:" not in lines:
+        raise SpiceError(f"raw file {path} has no variable list")
     start = lines.index("Variables:") + 1
-    names = tuple(line.split()[1] for line in lines[start:start + count])
+    listed = [line.split() for line in lines[start:start + count]]
+    if any(len(words) < 2 for words in listed):
+        raise SpiceError(f"raw file {path} has a variable line without a name")
+    names = tuple(words[1] for words in listed)
     if len(names) != count:
         raise SpiceError(f"raw file {path} lists {len(names)} of its {count} variables")
     if len(body) < 8 * count * points:

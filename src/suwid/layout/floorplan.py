@@ -716,11 +716,6 @@ def area(layout: db.Layout) -> float:
     return layout.cell(TOP).dbbox().area()
 
 
-def inner_wiring(wiring: Counter) -> float:
-    """The routing of the nets inside the slicer, whose capacitance slows it, in um."""
-    return sum(length for net, length in wiring.items() if net not in slicer.PORTS)
-
-
 def weighted_wiring(wiring: Counter) -> float:
     """The inner routing with each net weighted by what its capacitance costs in delay, in um."""
     return sum(slicer.DELAY_WEIGHTS.get(net, slicer.OTHER_WEIGHT) * length
