@@ -31,7 +31,7 @@ Each corner of each device is one ngspice process in its own run folder under bu
    * - temperature
      - -40, 27 and 125 C
 
-The values are read from the PSP instance inside the kit's subcircuit: ids, gm, gds, gmb, cgg, cgs, cgd, cdd and vth, and the overlap and junction capacitances cgsol, cgdol, cjd and cjs. The instance's own cgg, cgs, cgd and cdd are intrinsic only. At L = 0.13 um, W = 5 um, two fingers, VGS = VDS = 0.6 V and tt, cgg is 1.86 fF while an AC run of the device measures 7.05 fF, which the table's total (cgg + cgsol + cgdol) matches. PSP gives a PMOS device's current, threshold and transconductances as magnitudes, so both devices' tables read the same way.
+The values are read from the PSP instance inside the kit's subcircuit: ids, gm, gds, gmb, cgg, cgs, cgd, cdd and vth, and the overlap and junction capacitances cgsol, cgdol, cjd and cjs. The instance's own cgg, cgs, cgd and cdd are intrinsic only. At L = 0.13 um, W = 5 um, two fingers, VGS = VDS = 0.6 V and tt, cgg is 1.86 fF while an AC run of the device measures 7.05 fF, which the table's total (cgg + cgsol + cgdol) matches (the unit test of the total capacitances, printed with ``pytest -s``, at commit 9763953). PSP gives a PMOS device's current, threshold and transconductances as magnitudes, so both devices' tables read the same way.
 
 Table format
 ------------
@@ -49,7 +49,7 @@ Look-ups
    point = table.at_gm_id(15, length=1.0, vds=0.6, vsb=0.0, temp=27)
    point = table.at_vgs(1.0, vgs=0.45, vds=0.6, fingers=4)
 
-A look-up gives a ``Point`` with VGS, ID/W, gm/ID, gm/gds, fT and the gate, drain and gate-drain capacitances per um of width. The capacitances are totals: Cgg = cgg + cgsol + cgdol, Cdd = cdd + cgdol + cjd and Cgd = cgd + cgdol. fT is gm / (2 pi Cgg). The junction capacitance follows the drain area that the kit's subcircuit gives a device of the finger count asked for, against the swept device's two fingers. Values are interpolated linearly in log(L) and in the three voltages, at a temperature of the grid. Currents and conductances interpolate in their logarithm wherever the grid points around are above zero, because in weak inversion a straight line between two VGS points read them 5% to 7% high; between grid points they then land within about 1% of a fresh operating point. A look-up at a gm/ID searches the branch above the peak of gm/ID and fails with the reachable range where the value cannot be reached. A look-up outside the grid raises an error that names the axis and the value, and it never clamps or extrapolates.
+A look-up gives a ``Point`` with VGS, ID/W, gm/ID, gm/gds, fT and the gate, drain and gate-drain capacitances per um of width. The capacitances are totals: Cgg = cgg + cgsol + cgdol, Cdd = cdd + cgdol + cjd and Cgd = cgd + cgdol. fT is gm / (2 pi Cgg). The junction capacitance follows the drain area that the kit's subcircuit gives a device of the finger count asked for, against the swept device's two fingers. Values are interpolated linearly in log(L) and in the three voltages, at a temperature of the grid. Currents and conductances interpolate in their logarithm wherever the grid points around are above zero, because in weak inversion a straight line between two VGS points read them 5% to 7% high. Between grid points they then land within about 1.2% of a fresh operating point (scratch comparisons at L = 1 um, VDS = 0.625 V and VGS = 0.1625 V to 0.3125 V on the tables of ``make lut``, and the unit test between grid points). A look-up at a gm/ID searches the branch above the peak of gm/ID and fails with the reachable range where the value cannot be reached. A look-up outside the grid raises an error that names the axis and the value, and it never clamps or extrapolates.
 
 Mismatch coefficients
 ---------------------
@@ -98,4 +98,4 @@ A_VT lands within 2% of the library's value for both devices, and the unit tests
 Speed
 -----
 
-The full build of both devices at tt, ss and ff and three temperatures (2,646,000 points) was timed as a whole process, three runs after a warm-up, with ``--jobs 8`` on this 8-core machine. The median wall time was 21.1 s (20.5 s to 22.5 s), 125,000 points a second, and the median CPU time 98 s, or 37 us for each point, plots and compression included.
+The full build of both devices at tt, ss and ff and three temperatures (2,646,000 points) was timed as a whole process, three runs after a warm-up, with ``--jobs 8`` on this 8-core machine, at commit 9763953. The median wall time was 21.1 s (20.5 s to 22.5 s), 125,000 points a second, and the median CPU time 98 s, or 37 us for each point, plots and compression included.
