@@ -2,13 +2,14 @@
 
 PYTHON ?= python3.11
 VENV := .venv
+HDL21_VENV := .venv-hdl21
 SUWID := $(VENV)/bin/suwid
-SIZES := designs/slicer/sizes.toml
+SPEC := specs/slicer.toml
 BUILD := build/slicer
 
-.PHONY: all venv lut views layout signoff crossings test unit clean
+.PHONY: all venv hdl21 lut views layout gds signoff crossings test unit clean
 
-all: lut signoff
+all: hdl21 lut signoff
 
 # Python environment
 venv: $(VENV)/.done
@@ -18,18 +19,30 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-# gm/ID tables of both devices at tt, ss and ff, and the mismatch fit
+# Hdl21 environment that runs the generated slicer_hdl21.py
+hdl21: $(HDL21_VENV)/.done
+$(HDL21_VENV)/.done:
+	$(PYTHON) -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/pip install --quiet hdl21==7.0.0 ihp-hdl21==7.0.0
+	touch $@
+
+# gm/ID tables of both devices at every process corner, and the mismatch fit
 lut: venv
-	$(SUWID) lut --device all --corners typ,slow,fast --out build/lut
+	$(SUWID) lut --device all --corners typ,slow,fast,sf,fs --out build/lut
 	$(SUWID) lut --mismatch --out build/lut
 
-# Slicer views from source; the planted faults rebuild with views alone, in a copy that has its venv
+# Slicer sized from its spec, and its layout; the planted faults rebuild with views alone, in a copy that
+# has its venv and tables
 views:
-	$(SUWID) netlist $(SIZES) --out $(BUILD)
+	$(SUWID) size ctcomp --spec $(SPEC) --out $(BUILD)
 	$(SUWID) layout $(BUILD)
 
 layout: venv
 	$(MAKE) views
+
+# Layout alone, from the sizes already in the build folder
+gds:
+	$(SUWID) layout $(BUILD)
 
 # Sign-off of what was just built
 signoff: layout
@@ -51,7 +64,7 @@ crossings: layout
 	exit $$status
 
 # Unit tests, then views and sign-off from source
-unit: venv
+unit: venv hdl21
 	$(VENV)/bin/python -m pytest tests
 
 test: unit

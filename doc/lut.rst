@@ -8,10 +8,10 @@ Building the tables
 
 .. code-block:: console
 
-   $ suwid lut --device all --corners typ,slow,fast
+   $ suwid lut --device all --corners typ,slow,fast,sf,fs
    $ suwid lut --mismatch
 
-``make lut`` runs both, and ``make test`` runs them from source in CI. The corner words typ, slow and fast stand for the process sections tt, ss and ff of cornerMOSlv.lib, and a section name (tt, ss, ff, sf, fs) is accepted too. ``--device`` may be given more than once, and ``--jobs`` sets how many ngspice runs go at once (the default is the number of cores).
+``make lut`` runs both, with the mixed corners sf and fs as well because the sizing checks its levels at every corner of the specification, and ``make test`` runs them from source in CI. The corner words typ, slow and fast stand for the process sections tt, ss and ff of cornerMOSlv.lib, and a section name (tt, ss, ff, sf, fs) is accepted too. ``--device`` may be given more than once, and ``--jobs`` sets how many ngspice runs go at once (the default is the number of cores).
 
 Each corner of each device is one ngspice process in its own run folder under build/lut/runs, with one thread. It loads the models once, places one instance of W = 5 um and two fingers for each channel length and source-bulk voltage, and sweeps them all over VGS and VDS in one nested DC sweep, once at each temperature. For a PMOS device the deck applies the same magnitudes with the signs of a PMOS device.
 
@@ -49,7 +49,7 @@ Look-ups
    point = table.at_gm_id(15, length=1.0, vds=0.6, vsb=0.0, temp=27)
    point = table.at_vgs(1.0, vgs=0.45, vds=0.6, fingers=4)
 
-A look-up gives a ``Point`` with VGS, ID/W, gm/ID, gm/gds, fT and the gate, drain and gate-drain capacitances per um of width. The capacitances are totals: Cgg = cgg + cgsol + cgdol, Cdd = cdd + cgdol + cjd and Cgd = cgd + cgdol. fT is gm / (2 pi Cgg). The junction capacitance follows the drain area that the kit's subcircuit gives a device of the finger count asked for, against the swept device's two fingers. Values are interpolated linearly in log(L) and in the three voltages, at a temperature of the grid. Currents and conductances interpolate in their logarithm wherever the grid points around are above zero, because in weak inversion a straight line between two VGS points read them 5% to 7% high. Between grid points they then land within about 1.2% of a fresh operating point (scratch comparisons at L = 1 um, VDS = 0.625 V and VGS = 0.1625 V to 0.3125 V on the tables of ``make lut``, and the unit test between grid points). A look-up at a gm/ID searches the branch above the peak of gm/ID and fails with the reachable range where the value cannot be reached. A look-up outside the grid raises an error that names the axis and the value, and it never clamps or extrapolates.
+A look-up gives a ``Point`` with VGS, ID/W, gm/ID, gm/gds, fT and the gate, drain and gate-drain capacitances per um of width. The capacitances are totals: Cgg = cgg + cgsol + cgdol, Cdd = cdd + cgdol + cjd and Cgd = cgd + cgdol. fT is gm / (2 pi Cgg). The junction capacitance follows the drain area that the kit's subcircuit gives a device of the finger count asked for, against the swept device's two fingers. Values are interpolated linearly in log(L) and in the three voltages, at a temperature of the grid, by suwid's own multilinear interpolation, which gives what scipy's RegularGridInterpolator gives with its linear method and is many times faster for the single points that the sizing asks for. Currents and conductances interpolate in their logarithm wherever the grid points around are above zero, because in weak inversion a straight line between two VGS points read them 5% to 7% high. Between grid points they then land within about 1.2% of a fresh operating point (scratch comparisons at L = 1 um, VDS = 0.625 V and VGS = 0.1625 V to 0.3125 V on the tables of ``make lut``, and the unit test between grid points). A look-up at a gm/ID searches the branch above the peak of gm/ID and fails with the reachable range where the value cannot be reached. A look-up outside the grid raises an error that names the axis and the value, and it never clamps or extrapolates.
 
 Mismatch coefficients
 ---------------------

@@ -11,7 +11,7 @@ import pytest
 from suwid import slicer
 from suwid.layout import floorplan, pair, pcells, rows
 
-SIZES = Path(__file__).resolve().parents[1] / "designs" / "slicer" / "sizes.toml"
+SIZES = Path(__file__).resolve().parent / "cases" / "slicer_sizes.toml"
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30}
 LABEL = 25
 ACTIV, POLY, PSD = (1, 0), (5, 0), (14, 0)

@@ -7,7 +7,7 @@ import pytest
 
 from suwid import slicer
 
-SIZES = Path(__file__).resolve().parents[1] / "designs" / "slicer" / "sizes.toml"
+SIZES = Path(__file__).resolve().parent / "cases" / "slicer_sizes.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 
 

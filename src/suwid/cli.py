@@ -35,13 +35,35 @@ def lut_command(arguments) -> None:
             print(f"suwid lut: wrote {plots.write(lut.Table(table))}")
 
 
+def size_command(arguments) -> None:
+    from .sizing import ctcomp, report, spec
+    import tomllib
+    if arguments.audit:
+        sigma, limit = report.audit(Path(arguments.audit), Path(arguments.lut))
+        verdict = "met" if sigma <= limit else "over the limit"
+        print(f"suwid size: audit of {arguments.audit}: offset sigma {sigma:.3f} mV from the drawn A1 pair, "
+              f"limit {limit:g} mV, {verdict}")
+        if sigma > limit:
+            raise ValueError(f"audit of {arguments.audit}: offset sigma {sigma:.3f} mV is over the limit of {limit:g} mV")
+        return
+    if arguments.topology != "ctcomp":
+        raise ValueError(f"topology {arguments.topology!r} is not built; suwid size knows ctcomp")
+    if not arguments.spec:
+        raise ValueError("give the spec file with --spec")
+    design = spec.read(Path(arguments.spec), arguments.topology)
+    coefficients = spec.read_toml(Path(arguments.lut) / "mismatch.toml", "mismatch fit")
+    result = ctcomp.size(design, Path(arguments.lut), coefficients, Path(arguments.out), arguments.jobs)
+    for target in report.write(result, design, Path(arguments.out)):
+        print(f"suwid size: wrote {target}")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="suwid", description="slicers of an OOK impulse receiver on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
 
     # netlist from a sizes file
     command = commands.add_parser("netlist", help="write slicer.spice from a sizes file")
-    command.add_argument("sizes", help="sizes file, for example designs/slicer/sizes.toml")
+    command.add_argument("sizes", help="sizes file, for example build/slicer/sizes.toml")
     command.add_argument("--out", default="build/slicer", help="build folder (default build/slicer)")
     command.set_defaults(run=netlist_command)
 
@@ -49,6 +71,16 @@ def main(argv=None) -> int:
     command = commands.add_parser("layout", help="write slicer.gds from the sizes in a build folder")
     command.add_argument("folder", help="build folder that holds sizes.toml, for example build/slicer")
     command.set_defaults(run=layout_command)
+
+    # sizing from a spec file, or the audit of a sized slicer
+    command = commands.add_parser("size", help="size a block from its spec file, or audit a sized slicer")
+    command.add_argument("topology", nargs="?", help="ctcomp, the clockless comparator")
+    command.add_argument("--spec", help="spec file, for example specs/slicer.toml")
+    command.add_argument("--out", default="build/slicer", help="build folder (default build/slicer)")
+    command.add_argument("--audit", metavar="FOLDER", help="recompute the offset from FOLDER's netlist and fail over the limit")
+    command.add_argument("--lut", default="build/lut", help="table folder with mismatch.toml (default build/lut)")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once (default nproc)")
+    command.set_defaults(run=size_command)
 
     # gm/ID tables and the mismatch fit
     command = commands.add_parser("lut", help="build gm/ID tables, or fit the mismatch coefficients")
@@ -65,7 +97,7 @@ def main(argv=None) -> int:
         arguments.device = ["all"]
     try:
         arguments.run(arguments)
-    except (slicer.SizesError, KitError, RuntimeError, ValueError) as error:
+    except (slicer.SizesError, KitError, RuntimeError, ValueError, OSError) as error:
         print(f"suwid {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,5 +1,6 @@
 # gm/ID tables from the kit's PSP models
 
+import bisect
 import hashlib
 import json
 import math
@@ -8,7 +9,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from . import kit, spice
 
@@ -129,6 +129,56 @@ def write(device: str, corner: str, folder: Path, work: Path, **axes) -> Path:
     return target
 
 
+class Multilinear:
+    """Linear interpolation on a regular grid of four axes, the same as scipy's RegularGridInterpolator with
+    method "linear", without its overhead on the single points that the sizing asks for by the thousand."""
+
+    def __init__(self, axes: tuple[np.ndarray, ...], grid: np.ndarray):
+        self.axes = tuple(np.asarray(axis, float) for axis in axes)
+        self.grid = np.asarray(grid, float)
+        self.corners = [tuple((step >> bit) & 1 for bit in range(len(axes))) for step in range(2 ** len(axes))]
+        self.lists = [axis.tolist() for axis in self.axes]
+
+    def single(self, point: list[float]) -> float:
+        """One point in plain Python, which is many times faster than numpy for a single point."""
+        indices, fractions = [], []
+        for column, (axis, value) in enumerate(zip(self.lists, point)):
+            if value < axis[0] - 1e-9 or value > axis[-1] + 1e-9:
+                raise LutError(f"a point lies outside the grid's axis {column}: {value:g}")
+            index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+            indices.append(index)
+            fractions.append((value - axis[index]) / (axis[index + 1] - axis[index]))
+        block = self.grid[indices[0]:indices[0] + 2, indices[1]:indices[1] + 2, indices[2]:indices[2] + 2,
+                          indices[3]:indices[3] + 2].tolist()
+        result = 0.0
+        for corner in self.corners:
+            weight = 1.0
+            for bit, fraction in zip(corner, fractions):
+                weight *= fraction if bit else 1 - fraction
+            result += weight * block[corner[0]][corner[1]][corner[2]][corner[3]]
+        return result
+
+    def __call__(self, points: np.ndarray) -> np.ndarray:
+        points = np.atleast_2d(np.asarray(points, float))
+        if points.shape[0] == 1:
+            return np.array([self.single(points[0].tolist())])
+        indices, fractions = [], []
+        for column, axis in enumerate(self.axes):
+            values = points[:, column]
+            if np.any(values < axis[0] - 1e-9) or np.any(values > axis[-1] + 1e-9):
+                raise LutError(f"a point lies outside the grid's axis {column}: {values.min():g} to {values.max():g}")
+            index = np.clip(np.searchsorted(axis, values, side="right") - 1, 0, len(axis) - 2)
+            indices.append(index)
+            fractions.append((values - axis[index]) / (axis[index + 1] - axis[index]))
+        result = np.zeros(points.shape[0])
+        for corner in self.corners:
+            weight = np.ones(points.shape[0])
+            for bit, fraction in zip(corner, fractions):
+                weight = weight * (fraction if bit else 1 - fraction)
+            result += weight * self.grid[tuple(index + bit for index, bit in zip(indices, corner))]
+        return result
+
+
 @dataclass(frozen=True)
 class Point:
     """Look-up results per um of width, for the finger count asked for."""
@@ -175,7 +225,7 @@ class Table:
                            f"{', '.join(f'{t:g}' for t in self.axes['temp'])} C")
         return int(matches[0])
 
-    def interpolator(self, quantity: str, place: int, kind: str = "linear") -> RegularGridInterpolator:
+    def interpolator(self, quantity: str, place: int, kind: str = "linear") -> "Multilinear":
         """A linear interpolator of one quantity at one temperature over (log L, VSB, VDS, VGS).
 
         kind "log" interpolates the logarithm, and "positive" is 1 wherever the quantity is above zero.
@@ -188,7 +238,7 @@ class Table:
             elif kind == "positive":
                 grid = (grid > 0).astype(float)
             axes = (np.log(self.axes["l"]), self.axes["vsb"], self.axes["vds"], self.axes["vgs"])
-            self.interpolators[key] = RegularGridInterpolator(axes, grid, method="linear", bounds_error=True)
+            self.interpolators[key] = Multilinear(axes, grid)
         return self.interpolators[key]
 
     def raw(self, quantity: str, length: float, vgs: np.ndarray, vds: float, vsb: float, temp: float) -> np.ndarray:
@@ -200,11 +250,28 @@ class Table:
         """
         for axis, value in (("l", length), ("vds", vds), ("vsb", vsb)):
             self.check(axis, value)
-        for value in np.atleast_1d(vgs):
-            self.check("vgs", float(value))
+        gates = np.atleast_1d(np.asarray(vgs, float))
+        self.check("vgs", float(gates.min()))
+        self.check("vgs", float(gates.max()))
         place = self.temperature(temp)
         vgs = np.atleast_1d(np.asarray(vgs, float))
         points = np.column_stack([np.full(vgs.shape, math.log(length)), np.full(vgs.shape, vsb), np.full(vgs.shape, vds), vgs])
+        linear = self.interpolator(quantity, place)(points)
+        if quantity not in LOGARITHMIC:
+            return linear
+        positive = self.interpolator(quantity, place, "positive")(points) > 1 - 1e-12
+        return np.where(positive, np.exp(self.interpolator(quantity, place, "log")(points)), linear)
+
+    def diagonal(self, quantity: str, length: float, volts: np.ndarray, vsb: float, temp: float) -> np.ndarray:
+        """One quantity of a diode-connected instance, VDS = VGS, along the given voltages."""
+        for axis, value in (("l", length), ("vsb", vsb)):
+            self.check(axis, value)
+        volts = np.atleast_1d(np.asarray(volts, float))
+        for value in (volts.min(), volts.max()):
+            self.check("vgs", float(value))
+            self.check("vds", float(value))
+        place = self.temperature(temp)
+        points = np.column_stack([np.full(volts.shape, math.log(length)), np.full(volts.shape, vsb), volts, volts])
         linear = self.interpolator(quantity, place)(points)
         if quantity not in LOGARITHMIC:
             return linear

@@ -146,17 +146,22 @@ def devices(path: Path) -> list[Device]:
     return found
 
 
-def netlist(path: Path) -> str:
+def cards(devices: list[Device], source: str) -> str:
     """The flat SPICE subcircuit of the slicer, dummies included."""
-    lines = [f"* S2 slicer, written by suwid from {Path(path).name}", f".subckt slicer {' '.join(PORTS)}"]
+    lines = [f"* S2 slicer, written by suwid from {source}", f".subckt slicer {' '.join(PORTS)}"]
     group = None
-    for device in devices(path):
+    for device in devices:
         if device.group != group:
             group = device.group
             lines.append(f"* {group}")
         lines.append(device.card())
     lines += [".ends slicer", ""]
     return "\n".join(lines)
+
+
+def netlist(path: Path) -> str:
+    """The flat SPICE subcircuit of a sizes file."""
+    return cards(devices(path), Path(path).name)
 
 
 def write_netlist(sizes: Path, folder: Path) -> Path:

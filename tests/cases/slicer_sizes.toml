@@ -1,5 +1,4 @@
-# S2 slicer sizes, in um
-# The hand calculation behind each size is in the slicer datasheet (doc/slicer.rst).
+# S2 slicer sizes in um, the last hand-sized design, kept as a test input
 
 # bias mirror
 [device.MB]

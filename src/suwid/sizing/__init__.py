@@ -1,0 +1,1 @@
+# Sizing of the project's blocks from their spec files

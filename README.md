@@ -8,8 +8,8 @@ You need the machine's EDA tools on PATH (ngspice, KLayout, Magic, Netgen and `s
 
 | command | does |
 |---|---|
-| `make` | creates `.venv`, builds the gm/ID tables and the mismatch fit under build/lut, writes the slicer netlist and layout under build/slicer and runs `signoff run signoff/slicer.toml` |
-| `make test` | runs the unit tests, builds the tables and the fit and every netlist and layout from source, then runs `signoff run signoff/slicer.toml` whole |
+| `make` | creates `.venv` and `.venv-hdl21`, builds the gm/ID tables and the mismatch fit under build/lut, sizes the slicer from specs/slicer.toml and lays it out under build/slicer, and runs `signoff run signoff/slicer.toml` |
+| `make test` | runs the unit tests, builds the tables, the fit, the sized slicer and its layout from source, then runs `signoff run signoff/slicer.toml` whole |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test` and prints signoff/pending.
 
@@ -23,31 +23,35 @@ The specification is signoff/slicer.limits.toml, a copy of a locked file that th
 
 | command | does |
 |---|---|
-| `suwid lut --device all --corners typ,slow,fast` | sweeps both devices at tt, ss and ff into gm/ID tables under build/lut, with a plot beside each tt table; doc/lut.rst describes the format and the look-ups |
+| `suwid lut --device all --corners typ,slow,fast,sf,fs` | sweeps both devices at every process corner into gm/ID tables under build/lut, with a plot beside each tt table; doc/lut.rst describes the format and the look-ups |
 | `suwid lut --mismatch` | fits the pair coefficients A_VT and A_beta and the length and width errors from the kit's Monte Carlo into build/lut/mismatch.toml |
-| `suwid netlist designs/slicer/sizes.toml --out build/slicer` | writes build/slicer/slicer.spice (subcircuit `slicer`, flat `sg13_lv_nmos` and `sg13_lv_pmos` devices, dummies included) and a copy of the sizes |
+| `suwid size ctcomp --spec specs/slicer.toml --out build/slicer` | sizes the slicer from its spec file and the limits table that it names, checks its levels and gain from the tables, confirms its delay and current in ngspice, and writes sizes.toml, slicer.spice, slicer_hdl21.py, prediction.toml and sizing.md; doc/size.rst describes the steps |
+| `suwid size --audit build/slicer` | recomputes the offset sigma from the A1 pair drawn in build/slicer/slicer.spice and fails when it is over the limit |
+| `suwid netlist SIZES --out FOLDER` | writes FOLDER/slicer.spice (subcircuit `slicer`, flat `sg13_lv_nmos` and `sg13_lv_pmos` devices, dummies included) from a sizes file |
 | `suwid layout build/slicer` | writes build/slicer/slicer.gds with klayout.db and the kit's SG13_dev PCells, in the shape whose routing costs the least delay |
 
 To try a bench while you design, run the sign-off command on the schematic, for example `signoff sim signoff/slicer.toml delay --corner ss_hot --schematic --at vdd=1.14 --at iref=8e-6`. The ends of the specification's supply and reference ranges (8 uA with 1.14 V for the delay, levels and gain, 12 uA with 1.26 V for the current and gain) are rows of signoff/slicer.toml, so CI holds them. `make crossings` runs what CI does not: the offset bench at both ends, 40 samples at tt on the extracted netlist, and writes build/crossings.txt.
 
-The sizes live in designs/slicer/sizes.toml, one table for each device in micrometres. A later release replaces them with `suwid size`, and adds `suwid verify`.
+The design inputs live in specs/slicer.toml: the margins below each limit, the bias split in unit mirror fingers, the inversion level and length of each device and the wiring that the extraction shows. Every limit is read from signoff/slicer.limits.toml, which the spec file names. `suwid verify` comes in a later release.
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
 | src/suwid/slicer.py | the slicer topology, the sizes reader and the netlist writer |
+| src/suwid/sizing/ | the spec reader, the ctcomp sizing from the tables, its confirming ngspice runs, its outputs and the audit |
+| src/suwid/emit.py | the Hdl21 generator and the device-by-device comparison of two netlists |
 | src/suwid/layout/ | PCell access, rows, the common-centroid pair and the floorplan |
 | src/suwid/kit.py | the kit's folder under `$PDK_ROOT`, its model files, corner words, devices and PCell library paths |
 | src/suwid/spice.py | ngspice batch runs in their own folders and the binary raw-file reader |
 | src/suwid/lut.py, src/suwid/plots.py | the gm/ID sweeps, the table format, the look-ups and the table plots |
 | src/suwid/mismatch.py | the pair Monte Carlo and the fit of the mismatch coefficients |
 | benches/slicer/ | the ngspice testbenches that `signoff` runs |
-| designs/slicer/sizes.toml | the hand-calculated sizes |
+| specs/slicer.toml | the slicer's design inputs |
 | signoff/ | the sign-off configuration, the specification and the pending list |
 | tests/ | pytest tests, `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
-| doc/ | the slicer datasheet, the gm/ID tables and mismatch coefficients, the design review table and the CI times |
+| doc/ | the slicer datasheet, the sizing, the gm/ID tables and mismatch coefficients, the design review table and the CI times |
 
 ## Packages
 
-The project imports numpy, scipy (the tables' interpolation and the mismatch fit), matplotlib (the table plots) and klayout from PyPI, and pytest for the tests. ngspice's binary raw files are read by suwid's own reader in src/suwid/spice.py, which refuses a file that is cut short or garbled. KLayout's Python module from PyPI loads the kit's PCell library once the kit's `libs.tech/klayout/python` folders are on `sys.path`.
+The project imports numpy, scipy (the mismatch fit and the chi-square spread of a sampled sigma), matplotlib (the table plots) and klayout from PyPI, and pytest for the tests. The generated slicer_hdl21.py imports hdl21 7.0.0 and ihp-hdl21 7.0.0, which `make` installs into their own environment `.venv-hdl21`. ngspice's binary raw files are read by suwid's own reader in src/suwid/spice.py, which refuses a file that is cut short or garbled. KLayout's Python module from PyPI loads the kit's PCell library once the kit's `libs.tech/klayout/python` folders are on `sys.path`.
