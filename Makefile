@@ -63,13 +63,15 @@ crossings: layout
 	grep -E "^row offset_sigma[:,]" build/crossings.txt; \
 	exit $$status
 
-# Unit tests, then views and sign-off from source
+# Unit tests, which size slicers from the tables in build/lut
 unit: venv hdl21
 	$(VENV)/bin/python -m pytest tests
 
-test: unit
+# Tables, unit tests, then the sized slicer, its layout and sign-off, all from source
+test: venv hdl21
 	rm -rf build/lut $(BUILD) build/extracted build/signoff
 	$(MAKE) lut
+	$(MAKE) unit
 	$(MAKE) signoff
 
 clean:

@@ -23,13 +23,13 @@ First review
    * - 2
      - A five-transistor stage cannot pull the logic input low. Its output stays above its tail node, about 0.35 V to 0.75 V over the corners, against an inverter threshold near 0.6 V.
      - high
-     - A PMOS common-source stage with an NMOS current-source load follows the single-ended stage. Its output swings to the rails. The hand check of each stage's output level against the next stage's switching level is in the slicer datasheet.
-     - The delay bench (out_high, out_low) and the supply bench at all seven corners. The level check inside ``suwid size`` comes with that command.
+     - A PMOS common-source stage with an NMOS current-source load follows the single-ended stage. Its output swings to the rails. ``suwid size`` checks from the tables that each stage's output brackets the next stage's switching level at every corner, at 1.14 V and 1.26 V, at 8 uA and 12 uA and at both common-mode ends, before it writes a netlist.
+     - The level check of ``suwid size`` (392 checks for the design, listed in build/slicer/sizing.md, with a case just past the A1 tail margin in the sizing tests), and the delay bench (out_high, out_low) and the supply bench at all seven corners and at the range ends after extraction.
    * - 3
      - Cross-coupled A1 loads at a ratio of 0.7, sized for offset, put about 300 fF on each node. A1 alone then needs about 8 ns to recover at ss_hot, against 6 ns.
      - high
      - A1 has plain diode loads at a gain of 3.1 at tt. Cross-coupling is used only in A2, at a ratio near 0.12. The delay is taken from the saturated state that a 100 mV step leaves, and the layout keeps the stage outputs under about 15 fF of wiring.
-     - delay_rise and delay_fall after extraction at every corner (5.18 ns at worst, at ss_hot, in the sign-off run of the extracted layout that the slicer datasheet names). The sizing transient gate comes with ``suwid size``.
+     - The confirming transient of ``suwid size``: the sized schematic with the extraction's wiring on each net, at ss_hot and ss_cold with 8 uA and 1.14 V, gated at the limit less the spec's margin (5.88 ns against 5.94 ns for the design), with a case just past the gate in the sizing tests; delay_rise and delay_fall after extraction at every corner and at the low range end, in CI.
    * - 4
      - Dummies whose gate and source sit on ``vss`` are devices that the schematic does not list, so LVS fails.
      - medium
@@ -38,8 +38,8 @@ First review
    * - 5
      - The pair_shrunk fault is missed too often. A 40-sample sigma reads 2.0 mV or less in 10 to 14% of the seeds when the shrunk pair gives only 2.3 mV.
      - medium
-     - Partly open. A1's gain is held near 3 by the headroom of its diode loads, so the later stages add 1.2 mV in quadrature and the shrunk pair gives only about 2.2 mV (hand calculation in the slicer datasheet). A 40-sample sigma of the faulted slicer then reads 2.0 mV or less about one time in five. The second fault entry, the sizing audit of ``suwid size``, is deterministic and does not depend on the draw.
-     - Faults pair_shrunk and pair_shrunk_audit, which come with ``suwid size`` and stand in signoff/pending until then.
+     - A1's gain is held near 3 by the headroom of its diode loads, so the later stages add 1.57 mV in quadrature, and the sizing gives the pair the area that leaves 1.83 mV in all. With the pair's width and length halved the tables give 2.57 mV, and a 40-sample sigma of that slicer reads 2.0 mV or less with a chance of 2.5% (build/slicer/sizing.md). The second fault entry runs the sizing audit, which recomputes the offset from the drawn pair and does not depend on the draw.
+     - Faults pair_shrunk (spec:offset_sigma) and pair_shrunk_audit (``suwid size --audit``) of signoff/slicer.toml, both run on every sign-off; the audit's tests just under and just over the limit.
    * - 6
      - The tool proof's 15% tolerance is eaten by Monte Carlo noise, and an area-only fit is biased low at short channels by the kit's absolute length error.
      - medium
@@ -137,7 +137,7 @@ After the first cut, the plan's budgets moved to the two ends of the supply and 
      - The first cut's current at ff_hot grew only by 1.18 from 10 uA and 1.2 V to 12 uA and 1.26 V, below the 1.2 of a copy of the reference, so about 14 uA there did not follow the reference. A current target taken from the measured 1.18 would be optimistic.
      - low
      - The part was found in scratch operating points of the first cut's schematic: 2.3 uA of leakage through the dummies from A1's outputs to ``vss``, and 9.7 uA of excess in the weak-inversion mirror fingers, which grew only by 4% with the reference. The dummies now end on the tail, and the fingers carry twice the current density (1 um wide at 5 uA, closer to moderate inversion), which leaves 3.5 uA of excess at ff_hot. The slicer datasheet gives the figures.
-     - The supply_current_high_end row of signoff/slicer.toml (12 uA and 1.26 V at every corner), and the delay rows at 8 uA and 1.14 V, in CI after extraction.
+     - The confirming runs of ``suwid size``: the operating point at tt, ff_hot and ff_cold with 12 uA and 1.26 V (148.3 uA against 148.5 uA for the design) and the transient at 8 uA and 1.14 V. The tables' operating point takes each mirror copy at its own drain voltage, so the sizing predicts the drain-voltage excess. After extraction, the supply_current_high_end row and the delay rows at 8 uA and 1.14 V, in CI.
 
 Range-end changes
 -----------------

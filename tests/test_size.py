@@ -97,8 +97,8 @@ def test_command_reports_a_bad_spec(tmp_path, capsys):
 # Level check and gates
 def test_level_just_past_its_margin_fails():
     print("levels at the margin plus and minus 1 uV")
-    assert not ctcomp.Level("A1 tail", "here", 0.1 - 1e-6, 0.1, "min").met
-    assert ctcomp.Level("A1 tail", "here", 0.1 + 1e-6, 0.1, "min").met
+    assert not ctcomp.Level("A1 tail", "here", 0.1 - 1e-6, 0.1).met
+    assert ctcomp.Level("A1 tail", "here", 0.1 + 1e-6, 0.1).met
 
 
 def test_level_check_on_the_tables_has_a_case_just_past():

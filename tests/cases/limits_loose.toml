@@ -1,4 +1,4 @@
-# Limits of a looser slicer: 3 mV offset sigma at up to 120 uA
+# Limits of a looser slicer: 3 mV offset sigma at up to 140 uA
 # A test input: the slicer's limits table with the offset and supply current rows changed
 kind = "analog"
 kit = "ihp-sg13g2"
@@ -103,7 +103,7 @@ about = "output 20 ns after a 10 mV overdrive step down"
 name = "supply_current"
 figure = "supply.idd_ua"
 cell = "slicer"
-max = 120
+max = 140
 unit = "uA"
 at = {vcm = [0.5, 0.7]}
 about = "vdd current plus the ibias reference, larger of the two output states"

@@ -1,4 +1,4 @@
-# Spec of a looser slicer: 3 mV offset sigma at up to 120 uA, a test input of suwid size
+# Spec of a looser slicer: 3 mV offset sigma at up to 140 uA, a test input of suwid size
 
 kit = "ihp-sg13g2"
 topology = "ctcomp"
@@ -25,7 +25,7 @@ reference_ua = 10
 unit_width = 1.0
 unit_length = 1.0
 unit_ua = 5
-a1_units = 7
+a1_units = 9
 a2_units = 3
 se_units = 3
 cs_units = 2
@@ -47,7 +47,7 @@ pair_length = 0.5
 pair_fingers = 2
 load_gm_id = 8.5
 load_length = 0.75
-gain = 2.2
+gain = 1.9
 cross_ratio_max = 0.5
 
 # Differential to single-ended stage; the common-source PMOS copies the mirror's current density

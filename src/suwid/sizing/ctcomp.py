@@ -351,28 +351,26 @@ class Slicer:
         """Each stage's output range against the level that the next stage needs, at one condition."""
         condition, nodes, currents = found.condition, found.nodes, found.currents
         vdd, rows = condition.vdd, []
-        rows.append(Level("A1 tail", condition.label, nodes["tail1"], margins["tail"], "min"))
-        rows.append(Level("A2 tail, from A1's output", condition.label, nodes["tail2"], margins["level"], "min"))
-        rows.append(Level("single-ended tail, from A2's output", condition.label, nodes["tail3"], margins["level"], "min"))
+        rows.append(Level("A1 tail", condition.label, nodes["tail1"], margins["tail"]))
+        rows.append(Level("A2 tail, from A1's output", condition.label, nodes["tail2"], margins["level"]))
+        rows.append(Level("single-ended tail, from A2's output", condition.label, nodes["tail3"], margins["level"]))
 
         # A2 fully switched: the high side keeps only its sink current, the low side the tail as well
         sink = currents["sinks"] / 2
-        loads = self.sizes["M2LA"].w + self.sizes["M2XA"].w
         high = vdd - self.vgs("M2LA", condition, sink)
         tail = high - self.vgs("M3B", condition, currents["se"], 0.05, max(high - 0.6, 0.0))
         for _ in range(4):
             tail = high - self.vgs("M3B", condition, currents["se"], 0.05, max(tail, 0.0))
         trip = nodes["x3_trip"]
-        rows.append(Level("x3 low against M4P's switching level", condition.label, trip - tail, margins["level"], "min"))
-        rows.append(Level("x3 high against M4P's switching level", condition.label, vdd - trip, margins["level"], "min"))
+        rows.append(Level("x3 low against M4P's switching level", condition.label, trip - tail, margins["level"]))
+        rows.append(Level("x3 high against M4P's switching level", condition.label, vdd - trip, margins["level"]))
 
         # Common-source stage: x4 high with x3 at its low level, against the inverter's switching level
         drop = self.vds_for("M4P", condition, vdd - tail, currents["cs"])
         inverter = self.switching("MIN", "MIP", condition)
         rows.append(Level("x4 high against the inverter's switching level", condition.label,
-                          vdd - drop - inverter, margins["level"], "min"))
-        rows.append(Level("x4 low against the inverter's switching level", condition.label, inverter, margins["level"], "min"))
-        del loads
+                          vdd - drop - inverter, margins["level"]))
+        rows.append(Level("x4 low against the inverter's switching level", condition.label, inverter, margins["level"]))
         return rows
 
     # Delay estimate from the saturated state
@@ -470,7 +468,6 @@ class Level:
     condition: str
     room: float
     margin: float
-    sense: str
 
     @property
     def met(self) -> bool:
@@ -598,7 +595,7 @@ class Sizer:
             sizer = Slicer(spec, self.tables, sizes)
             sigma = total(sizer.offset_terms(sizer.balance(condition), self.coefficients))
             if sigma <= self.offset_target:
-                self.ratio = state["ratio"]
+                self.ratio = min(state["ratio"], cross_cap)
                 return sizes
             longer = replace(sizes["M1A"], l=round(sizes["M1A"].l + 0.01, 2))
             dummy = replace(sizes["M1DA"], l=longer.l)
@@ -643,8 +640,8 @@ class Sizer:
 
         # A2 pair from gm/ID, diodes from their gm/ID, cross pair from the gain target
         length = spec.number("a2", "pair_length")
-        fingers = int(spec.number("a2", "pair_fingers"))
         width = self.width_at("nmos", spec.number("a2", "pair_gm_id"), length, branch["a2"], *voltages["M2A"])
+        fingers = self.fingers(spec.number("a2", "pair_fingers"), width)
         sizes["M2A"] = sizes["M2B"] = Size(round(grid(width / fingers) * fingers, 6), length, fingers)
         length = spec.number("a2", "load_length")
         loads = branch["a2"] + state["sink"]
@@ -655,14 +652,19 @@ class Sizer:
 
         # Single-ended pair from gm/ID, mirror from its gm/ID, M4P at the mirror's density of the copies
         length = spec.number("se", "pair_length")
-        fingers = int(spec.number("se", "pair_fingers"))
         width = self.width_at("nmos", spec.number("se", "pair_gm_id"), length, branch["se"], *voltages["M3A"])
+        fingers = self.fingers(spec.number("se", "pair_fingers"), width)
         sizes["M3A"] = sizes["M3B"] = Size(round(grid(width / fingers) * fingers, 6), length, fingers)
         length = spec.number("se", "mirror_length")
         width = self.width_at("pmos", spec.number("se", "mirror_gm_id"), length, branch["se"], *voltages["M3PA"])
         sizes["M3PA"] = sizes["M3PB"] = Size(grid(width), length)
         sizes["M4P"] = Size(grid(sizes["M3PA"].w * units["cs"] / (units["se"] / 2)), length)
         return sizes
+
+    @staticmethod
+    def fingers(least: float, width: float) -> int:
+        """The spec's finger count, or more where a finger would pass the kit's widest."""
+        return max(int(least), math.ceil(width / slicer.FINGER_WIDTH_RANGE[1] - 1e-9))
 
     def settle(self, sizes: dict[str, Size], state: dict) -> None:
         """Balance a pass's sizes and carry its voltages, currents, cross ratio and pair area to the next."""
@@ -888,7 +890,7 @@ def size(spec: Spec, lut_folder, coefficients: dict, folder, jobs: int) -> Resul
                           delay, current, attempts, sizer.log, sized.length_slope("M1A", nominal))
 
         # Remedies: more A1 current while the current has room for it, then less cross-coupling
-        per_unit = current.worst / (nominal.supply * 1e6) * spec.number("bias", "unit_ua") * high_reference / low_reference
+        per_unit = spec.number("bias", "unit_ua") * current.worst / (1e6 * nominal.supply)
         if current.worst + per_unit <= current_bound:
             units["a1"] += 1
         elif sizer.ratio > 0.02:

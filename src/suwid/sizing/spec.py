@@ -1,5 +1,6 @@
 # Spec files and their limits tables
 
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -97,7 +98,7 @@ def read(path: Path, topology: str) -> Spec:
     limits = inputs.get("limits")
     if not isinstance(limits, str) or not limits:
         raise SpecError(f"spec {path} names no limits table (limits = \"PATH\")")
-    limits_path = (path.parent / limits).resolve()
+    limits_path = Path(os.path.normpath(path.parent / limits))
     table = read_toml(limits_path, "limits table")
     rows = {row.get("name"): row for row in table.get("spec", []) if isinstance(row, dict)}
     if not rows:
