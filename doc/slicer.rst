@@ -31,7 +31,7 @@ Ports
 Circuit
 -------
 
-The sizes are in designs/slicer/sizes.toml, and ``suwid netlist`` writes them into build/slicer/slicer.spice. The stages are listed in signal order.
+``suwid size ctcomp --spec specs/slicer.toml`` writes the sizes into build/slicer/sizes.toml and build/slicer/slicer.spice, and build/slicer/sizing.md gives the numbers behind each of them (the guide Sizing the slicer describes the steps). The stages are listed in signal order, with the sizes of that sizing at commit 70a6dc2.
 
 .. list-table::
    :header-rows: 1
@@ -45,13 +45,13 @@ The sizes are in designs/slicer/sizes.toml, and ``suwid netlist`` writes them in
      - 10 uA
      - The reference flows into a diode whose gate ``ibias`` feeds every current source. Every tail is built from the diode's finger, W = 1 um and L = 1 um at 5 uA, so each is a whole number of fingers. The A2 sinks are single devices of 0.6 um at 3 uA, with the diode's length.
    * - A1
-     - M1A, M1B (W = 60 um, L = 0.6 um, 6 fingers); loads M1LA, M1LB (3.7/0.5)
+     - M1A, M1B (W = 60 um, L = 0.62 um, 6 fingers); loads M1LA, M1LB (3.7/0.5)
      - 50 uA tail
-     - NMOS pair with plain PMOS diode loads, gain 3.1 at tt. Holds most of the area because it sets the offset. The pair is common-centroid with dummies M1DA and M1DB.
+     - NMOS pair with plain PMOS diode loads, gain 3.0 at tt. Holds most of the area because it sets the offset. The pair is common-centroid with dummies M1DA and M1DB.
    * - A2
-     - M2A, M2B (12/0.5, 2 fingers); diodes M2LA, M2LB (3.5/0.75); cross-coupled M2XA, M2XB (0.35/0.75); sinks M2KA, M2KB (0.6/1)
+     - M2A, M2B (12/0.5, 2 fingers); diodes M2LA, M2LB (3.6/0.75); cross-coupled M2XA, M2XB (0.35/0.75); sinks M2KA, M2KB (0.6/1)
      - 20 uA tail, 2 x 3 uA sinks
-     - NMOS pair with diode loads in parallel with a weak cross-coupled pair (gm_cross / gm_diode near 0.12) and two keep-alive sinks. Gain 2.4 at tt.
+     - NMOS pair with diode loads in parallel with a weak cross-coupled pair (gm_cross / gm_diode near 0.1) and two keep-alive sinks. Gain 2.2 at tt.
    * - single-ended
      - M3A, M3B (4/0.25, 2 fingers); mirror M3PA, M3PB (0.84/0.15)
      - 25 uA tail
@@ -59,31 +59,31 @@ The sizes are in designs/slicer/sizes.toml, and ``suwid netlist`` writes them in
    * - common-source
      - M4P (0.67/0.15); load M4N (2/1, 2 fingers)
      - 10 uA
-     - PMOS common-source stage with an NMOS current-source load. Its output ``x4`` swings close to the rails. Gain 12.
+     - PMOS common-source stage with an NMOS current-source load. Its output ``x4`` swings close to the rails. Gain 11.
    * - logic
      - MIP, MIN; MRP1, MRP2, MRN1, MRN2; MENP, MENN
      - none at rest
      - An inverter, then NOR(x5, en_b), where en_b comes from a local inverter on ``en``.
    * - power-down
-     - M1S (5/0.13), M2S (2/0.13), M2KS (0.5/0.13), M3S (3/0.13), M4S (1/0.13); M3UA, M3UB (pull-ups); M4D (pull-down)
+     - M1S (5/0.13), M2S (2/0.13), M2KS (0.5/0.13), M3S (2.5/0.13), M4S (1/0.13); M3UA, M3UB (pull-ups); M4D (pull-down)
      - none
      - ``en`` low opens every tail, the sinks and the common-source load. The mirror gate ``m3`` and the single-ended output ``x3`` are tied to ``vdd`` and ``x4`` to ``vss``, so no gate floats and ``out`` is low for either input polarity.
 
 The dummies M1DA and M1DB have their gates on ``vss`` and share the end diffusion of each pair row with the pair's drain. Their outer diffusion is on the tail ``tail1``, not on ``vss``, for the reason given under Power-down current.
 
-The keep-alive sinks keep A2's off-side diode conducting when a large input steers A2's whole tail current into one side. A sink keeps its diode on only while it draws more than the tail current times r / (1 - r), where r is the cross-coupling ratio, so r is held near 0.12. The bound is then about 2.7 uA against 3 uA.
+The keep-alive sinks keep A2's off-side diode conducting when a large input steers A2's whole tail current into one side. A sink keeps its diode on only while it draws more than the tail current times r / (1 - r), where r is the cross-coupling ratio. The sizing takes r = 0.097 from A2's gain target and checks the bound, 2.0 uA against 3.2 uA at tt.
 
 In the layout, the facing source strips of the two halves of every matched pair are joined on Metal1. Without that, the supply routing gave the two A2 diodes sources about 0.3 mV apart, and the share of the supply current that changes with the output state moved that difference, so the extracted slicer showed 20 uV to 60 uV of hysteresis at ff_hot and the gain bench found no single trip point.
 
-Hand calculation
-----------------
+Sizing and hand check
+---------------------
 
-The figures below are at tt, 27 C, vcm = 0.6 V, 10 uA and 1.2 V. The gm and gds values come from an ngspice operating point of build/slicer/slicer.spice with the input at zero, read from the devices' PSP instances during sizing (a scratch deck, not committed). The mismatch figures come from the kit's coefficients. The measured figures of the sign-off run follow in the next section.
+The figures below are at tt, 27 C, vcm = 0.6 V, 10 uA and 1.2 V. They come from build/slicer/sizing.md of ``make views`` at commit 70a6dc2, which takes every gm and gds from the gm/ID tables at the operating point that the tables give, and every mismatch figure from the coefficients that ``suwid lut --mismatch`` fitted. The measured figures of the sign-off run follow in the next section.
 
 Current
 ~~~~~~~
 
-The mirrors give 10 uA (reference) + 50 uA (A1) + 20 uA (A2) + 6 uA (sinks) + 25 uA (single-ended) + 10 uA (common-source) = 121 uA. The logic draws no static current at the output states.
+The mirrors give 10 uA (reference) + 50 uA (A1) + 20 uA (A2) + 6 uA (sinks) + 25 uA (single-ended) + 10 uA (common-source) = 121 uA of copies. The tables take each copy at its own drain voltage, and give 47.5 uA, 18.5 uA, 6.4 uA, 22.6 uA and 10.6 uA, 115.6 uA in all, against 114.4 uA in the sign-off run's supply bench at tt. The logic draws no static current at the output states.
 
 Gain
 ~~~~
@@ -92,27 +92,30 @@ Gain
    :header-rows: 1
 
    * - Stage
-     - Hand calculation
+     - From the tables
      - Gain
    * - A1
-     - gm(M1A) / (gm(M1LA) + gds(M1A) + gds(M1LA)) = 603 uS / (161 uS + 33 uS + 2 uS)
-     - 3.1
+     - gm(M1A) / (gm(M1LA) + gds(M1A) + gds(M1LA)), about 587 uS / 196 uS
+     - 2.99
    * - A2
-     - gm(M2A) / (gm(M2LA) - gm(M2XA) + gds of the sinks and devices) = 209 uS / 88 uS
-     - 2.4
+     - gm(M2A) / (gm(M2LA) - gm(M2XA) + gds of the sinks and devices)
+     - 2.20
    * - single-ended
-     - gm(M3A) / (gds(M3B) + gds(M3PB)) = 200 uS / 17.6 uS
-     - 11
+     - gm(M3A) / (gds(M3B) + gds(M3PB))
+     - 11.1
    * - common-source
-     - gm(M4P) / (gds(M4P) + gds(M4N)) = 77 uS / 6.6 uS
-     - 12
+     - gm(M4P) / (gds(M4P) + gds(M4N))
+     - 10.8
+   * - inverter, NOR
+     - (gm_n + gm_p) / (gds_n + gds_p) at the switching level
+     - 17.2, 17.7
 
-The analog chain gives 3.1 x 2.4 x 11 x 12 = 980 (60 dB) at ``x4``. The inverter and the NOR gate add more than 40 dB at the trip point, so the gain to ``out`` is near 100 dB against the 60 dB limit.
+The chain gives 107.7 dB at tt against the 60 dB limit, and the least estimate over the corners and range ends is 93.8 dB, at ff_hot with 1.14 V, 12 uA and vcm = 0.7 V. The sign-off run's gain bench reads 108.9 dB at tt and 95.5 dB at ff_hot with 8 uA and 1.14 V.
 
 Offset
 ~~~~~~
 
-The kit's mismatch library draws a threshold term of 3.9 mV um / sqrt(W L) for each ``sg13_lv_nmos`` device and 2.2 mV um / sqrt(W L) for each ``sg13_lv_pmos`` device, so a pair has 5.5 mV um and 3.1 mV um. Each pair's threshold difference is referred to the input by the gain in front of it and by its gm against the stage's input gm.
+Each pair's threshold and current-factor mismatch is referred to the input by the gain in front of it and by its gm against the stage's input gm. The fitted coefficients hold the area terms A_VT and A_beta and the absolute length and width errors, and the last matter at short lengths: the A1 loads' share is 0.68 mV, where their threshold term alone gives 0.61 mV, because their 2.4 nm length error at L = 0.5 um moves their current by 0.5%.
 
 .. list-table::
    :header-rows: 1
@@ -121,79 +124,78 @@ The kit's mismatch library draws a threshold term of 3.9 mV um / sqrt(W L) for e
      - W L (um2)
      - Referred to the input (mV)
    * - A1 pair M1A, M1B
-     - 36
-     - 0.92
+     - 37.2
+     - 0.94
    * - A1 loads M1LA, M1LB
      - 1.85
-     - 0.61
+     - 0.68
    * - A2 pair M2A, M2B
      - 6.0
-     - 0.73
+     - 0.77
    * - A2 diodes M2LA, M2LB
-     - 2.6
-     - 0.26
+     - 2.7
+     - 0.28
    * - A2 cross pair M2XA, M2XB
      - 0.26
-     - 0.10
+     - 0.09
    * - sinks M2KA, M2KB
      - 0.6
-     - 0.33
+     - 0.38
    * - single-ended pair M3A, M3B
      - 1.0
-     - 0.75
+     - 0.86
    * - single-ended mirror M3PA, M3PB
      - 0.13
-     - 0.56
+     - 0.65
+   * - M4P against M3PB
+     - 0.10
+     - 0.13
 
-The root sum of squares is 1.68 mV against the 2.0 mV limit, and the sign-off run reads 1.67 mV over its 40 samples. The short mirror of the single-ended stage raises its term from the first cut's 0.26 mV to 0.56 mV, and the wider A2 pair and the smaller sinks take part of that back, so the total rises from 1.61 mV to 1.68 mV. With the input pair shrunk fourfold its term becomes 1.84 mV and the total 2.32 mV, so a 40-sample sigma of that faulted slicer reads 2.0 mV or less about one time in eight (the chi-square spread of 39 degrees of freedom).
+The root sum of squares is 1.83 mV, the offset target of the spec file (the 2.0 mV limit less 8.5%), and the sizing gave the A1 pair the length, 0.62 um, that leaves exactly that. The later stages give 1.57 mV of it, so the offset is not pair-dominated, for the reasons in the design review's range-end findings. With the kit's threshold coefficients alone (3.9 mV um and 2.2 mV um for one device) the same devices give 1.68 mV by hand, and 300 mismatch samples of the hand-sized schematic, which differs in three devices, read 1.90 mV. With the input pair's width and length halved the tables give 2.57 mV, so a 40-sample sigma of that faulted slicer reads 2.0 mV or less with a chance of 2.5% (the chi-square spread of 39 degrees of freedom).
 
 Delay
 ~~~~~
 
-A 100 mV step leaves every stage saturated, so the delay is the sum of each stage's recovery. Scratch transients of build/slicer/slicer.spice at ss_hot with 8 uA and 1.14 V, with the first cut's extracted wiring added on each node, split the rising delay of 5.5 ns at vcm = 0.5 V as follows. A1's outputs cross after 2.0 ns (1.1 ns at vcm = 0.7 V, where the pair runs near triode and saturates less), A2's after 1.3 ns more, and the single-ended output ``x3`` then slews about 0.6 V with the small current that A2's output leaves it, which takes 1.4 ns. The common-source stage and the logic take the last 0.9 ns. Without the wiring the same deck reads 4.1 ns, and the extracted layout reads 5.9 ns.
+A 100 mV step leaves every stage saturated, so the delay is the sum of each stage's recovery. Scratch transients of the hand-sized schematic (tests/cases/slicer_sizes.toml) at ss_hot with 8 uA and 1.14 V, with the first cut's extracted wiring added on each node, split the rising delay of 5.5 ns at vcm = 0.5 V as follows. A1's outputs cross after 2.0 ns (1.1 ns at vcm = 0.7 V, where the pair runs near triode and saturates less), A2's after 1.3 ns more, and the single-ended output ``x3`` then slews about 0.6 V with the small current that A2's output leaves it, which takes 1.4 ns. The common-source stage and the logic take the last 0.9 ns. Without the wiring the same deck reads 4.1 ns, and the extracted layout reads 5.9 ns.
+
+The sizing confirms the delay with the same kind of transient on the sized schematic, with the wiring of the hand-sized layout's extraction on each net (from the spec file): 5.88 ns at ss_hot with 8 uA, 1.14 V and vcm = 0.5 V, against the limit less its 1% margin, 5.94 ns. Its own estimate from the tables, which adds the stages' recoveries end to end, reads 6.97 ns.
 
 The late nodes charge with the least current, so a femtofarad there costs the most. In the same scratch deck on the first cut, the wiring of ``x4`` cost about 0.06 ns/fF, of ``x3`` and ``m3`` about 0.05 ns/fF, and of A1's outputs about 0.01 ns/fF. The single-ended mirror and M4P are therefore short (L = 0.15 um) and small, and the layout takes, among the shapes that it tries, the one whose routing weighs least when each net is weighted by that cost (``DELAY_WEIGHTS`` in src/suwid/slicer.py).
 
 Headroom and levels
 ~~~~~~~~~~~~~~~~~~~
 
-Each stage's output brackets the next stage's switching level at every corner, read from operating points of the same scratch deck at each corner, with the input at zero:
+The sizing checks each stage's output against the level that the next stage needs, from the tables' operating point with the input at zero, at the seven corners, at 1.14 V and 1.26 V, at 8 uA and 12 uA and at vcm = 0.5 V and 0.7 V (392 checks). The least room of each check, from build/slicer/sizing.md at commit 70a6dc2:
 
 .. list-table::
    :header-rows: 1
 
-   * - Node
-     - tt
-     - ss_cold, vcm 0.5 V
-     - ss_hot, vcm 0.5 V
-     - ff_hot, vcm 0.7 V
-     - What it feeds
-   * - ``tail1`` (A1 tail)
-     - 0.33 V
-     - 0.16 V
-     - 0.27 V
-     - 0.51 V
-     - M1S and M1T, which need about 0.15 V
-   * - ``o1n`` (A1 output)
-     - 0.56 V
-     - 0.53 V
-     - 0.54 V
-     - 0.62 V
-     - A2, whose tail sits at 0.15 V to 0.41 V
-   * - ``o2p`` (A2 output)
-     - 0.61 V
-     - 0.57 V
-     - 0.59 V
-     - 0.68 V
-     - the single-ended stage, whose tail sits at 0.09 V to 0.37 V
-   * - ``x3`` (single-ended output)
-     - 0.58 V
-     - 0.52 V
-     - 0.57 V
-     - 0.68 V
-     - M4P, matched to M3PB, so ``x4`` sits near mid-rail at the trip point
+   * - Check
+     - Least room
+     - Margin
+     - Where
+   * - A1 tail ``tail1``
+     - 128 mV
+     - 100 mV
+     - ss_cold, 1.14 V, 12 uA, vcm 0.5 V
+   * - A2 tail, set by A1's output
+     - 61 mV
+     - 50 mV
+     - ss_cold, 1.14 V, 12 uA, vcm 0.7 V
+   * - single-ended tail, set by A2's output
+     - 57 mV
+     - 50 mV
+     - ss_cold, 1.14 V, 12 uA, vcm 0.5 V
+   * - ``x3`` low against M4P's switching level
+     - 282 mV
+     - 50 mV
+     - ff_hot, 1.14 V, 8 uA, vcm 0.5 V
+   * - ``x4`` high against the inverter's switching level
+     - 476 mV
+     - 50 mV
+     - sf, 1.14 V, 12 uA, vcm 0.5 V
 
-The single-ended tail keeps only 0.09 V at ss_cold and vcm = 0.5 V, so its current falls there. That corner is 1 ns faster than ss_hot, so the loss costs no row.
+The tails of A2 and the single-ended stage keep only about 60 mV at ss_cold with 1.14 V and 12 uA, so their mirror devices run below saturation and carry less than their copies there. That corner is more than 1 ns faster than ss_hot, so the loss costs no row. The tables' node voltages agree with an ngspice operating point of the same schematic within 30 mV at tt, at ss_cold with 1.14 V and 12 uA, and at ff_hot with 1.26 V and 12 uA (the sizing tests); at ss_cold the tables put ``tail1`` 26 mV low, because they are swept at 2.5 um fingers and the pair's are 10 um wide.
 
 Measured figures
 ----------------

@@ -101,6 +101,30 @@ def test_level_just_past_its_margin_fails():
     assert ctcomp.Level("A1 tail", "here", 0.1 + 1e-6, 0.1).met
 
 
+def test_sizing_checks_just_past_their_bounds():
+    print("keep-alive bound, level list and gain bound, each just past and just inside")
+    ratio, tail = 0.1, 20e-6
+    bound = tail * ratio / (1 - ratio)
+    with pytest.raises(ctcomp.SizingError, match="keep the off-side diode on|keeps the off-side diode on"):
+        ctcomp.check_keep_alive(bound * (1 - 1e-6), tail, ratio)
+    ctcomp.check_keep_alive(bound * (1 + 1e-6), tail, ratio)
+    with pytest.raises(ctcomp.SizingError, match="1 level checks missed: A1 tail"):
+        ctcomp.check_levels([ctcomp.Level("A1 tail", "here", 0.0999, 0.1), ctcomp.Level("x4 high", "here", 0.5, 0.05)])
+    ctcomp.check_levels([ctcomp.Level("A1 tail", "here", 0.1001, 0.1)])
+    with pytest.raises(ctcomp.SizingError, match="below 80 dB"):
+        ctcomp.check_gain((79.99, "ff_hot"), 80)
+    ctcomp.check_gain((80.01, "ff_hot"), 80)
+
+
+def test_offset_target_below_the_later_stages_fails(tmp_path):
+    print("sizing with a 30% offset margin, below what the later stages give alone")
+    path = spec_copy(tmp_path, SPEC.read_text().replace("offset = 0.085", "offset = 0.3"))
+    design = specs.read(path, "ctcomp")
+    sizer = ctcomp.Sizer(design, tables(), specs.read_toml(LUT / "mismatch.toml", "fit"))
+    with pytest.raises(ctcomp.SizingError, match="the later stages alone give"):
+        sizer.derive(sizer.units())
+
+
 def test_level_check_on_the_tables_has_a_case_just_past():
     design = specs.read(SPEC, "ctcomp")
     sized = hand_slicer(design)
@@ -153,7 +177,9 @@ def op_deck(netlist: str, corner: specs.Corner, vdd: float, iref: float, vcm: fl
                       f"Vdd vdd 0 {vdd}", f"Iref vdd ibias {iref}", f"Vp inp 0 {vcm}", f"Vn inn 0 {vcm}",
                       "Xdut inp inn out vdd ibias vdd 0 slicer", ".control", "op",
                       "print v(xdut.tail1) v(xdut.o1n) v(xdut.o2p) v(xdut.m3) v(xdut.tail3)",
-                      "print @n.xdut.xm1a.nsg13_lv_nmos[gm]", "quit", ".endc", ".end", ""])
+
+                      "print @n.xdut.xm1a.nsg13_lv_nmos[gm]", f"alter Vp dc = {vcm + 0.025}", f"alter Vn dc = {vcm - 0.025}",
+                      "op", "let idd = -i(Vdd)", "print idd", "quit", ".endc", ".end", ""])
 
 
 @pytest.mark.parametrize("corner, vdd, iref, vcm", [("tt", 1.2, 10e-6, 0.6), ("ss_cold", 1.14, 12e-6, 0.5),
@@ -172,6 +198,9 @@ def test_balance_agrees_with_an_operating_point(tmp_path, corner, vdd, iref, vcm
     print(f"{condition.label}: " + ", ".join(f"{node} {found.nodes[node]:.3f}/{value:.3f} V" for node, value in simulated.items()))
     for node, value in simulated.items():
         assert found.nodes[node] == pytest.approx(value, abs=0.03), node
+    # At zero input the logic sits at its switching level and draws current, so the supply is taken at 50 mV
+    print(f"supply {1e6 * found.supply:.1f} uA against {1e6 * values['idd']:.1f} uA")
+    assert found.supply == pytest.approx(values["idd"], rel=0.05)
     gm = values["@n.xdut.xm1a.nsg13_lv_nmos[gm]"]
     print(f"pair gm {1e6 * found.devices['M1A'].gm:.1f} uS against {1e6 * gm:.1f} uS")
 
@@ -291,6 +320,11 @@ def test_variant_is_sized(tmp_path, name):
     assert prediction["current"]["confirmed_ua"] <= design.limit("supply_current", "max")
     sigma, limit = report.audit(out, LUT)
     assert sigma <= limit
+
+    # The estimate adds the stages' recoveries end to end, so it reads long, but not by half again
+    ratio = prediction["delay"]["estimate_ns"] / prediction["delay"]["confirmed_ns"]
+    print(f"delay estimate over the confirming transient: {ratio:.2f}")
+    assert 0.8 <= ratio <= 1.5
 
     # The Hdl21 generator writes the same devices as slicer.spice
     if not HDL21_PYTHON.is_file():

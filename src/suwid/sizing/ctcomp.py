@@ -692,7 +692,7 @@ class Sizer:
         try:
             state["area"], state["missed"] = 0.5 * (area + min(self.pair_area(sizes, found), 4 * area)), None
         except SizingError as error:
-            state["area"], state["missed"] = 1.5 * area, error
+            state["area"], state["missed"] = area, error
 
     def pair(self, area: float, current: float, voltages: tuple[float, float], fingers: int | None,
              snap: bool = True) -> dict[str, Size]:
@@ -768,6 +768,28 @@ def check_one(arguments: tuple) -> tuple[list[Level], float, str]:
     return sizer.levels(found, margins), 20 * math.log10(math.prod(gains.values())), condition.label
 
 
+def check_keep_alive(sink: float, tail: float, ratio: float) -> None:
+    """A2's sinks keep the off-side diode on only above the tail current times r / (1 - r)."""
+    bound = tail * ratio / (1 - ratio)
+    if sink <= bound:
+        raise SizingError(f"A2's sinks carry {1e6 * sink:.2f} uA, not more than the {1e6 * bound:.2f} uA "
+                          f"that keeps the off-side diode on at a cross-coupling ratio of {ratio:.2f}")
+
+
+def check_levels(levels: list[Level]) -> None:
+    missed = [level for level in levels if not level.met]
+    if missed:
+        raise SizingError(f"{len(missed)} level checks missed: " + "; ".join(
+            f"{level.name} at {level.condition}: {1e3 * level.room:.0f} mV against {1e3 * level.margin:.0f} mV"
+            for level in missed[:5]))
+
+
+def check_gain(gain: tuple[float, str], bound: float) -> None:
+    if gain[0] < bound:
+        raise SizingError(f"the estimated gain is {gain[0]:.1f} dB at {gain[1]}, below {bound:g} dB; "
+                          "ctcomp draws one A2 stage and cannot add another")
+
+
 def slowest(estimates: dict[str, dict[str, float]]) -> tuple[str, float]:
     """The condition with the longest estimated delay, either edge, and that delay."""
     if not estimates:
@@ -840,11 +862,7 @@ def size(spec: Spec, lut_folder, coefficients: dict, folder, jobs: int) -> Resul
         sizer.note(f"offset sigma {1e3 * total(terms):.3f} mV against the target {1e3 * sizer.offset_target:.3f} mV, "
                    f"A1 pair {sizes['M1A'].w:g}/{sizes['M1A'].l:g} um")
 
-        # Keep-alive bound of A2's sinks
-        sink, tail = nominal.currents["sinks"] / 2, nominal.currents["a2"]
-        if sink <= tail * sizer.ratio / (1 - sizer.ratio):
-            raise SizingError(f"A2's sinks carry {1e6 * sink:.2f} uA, not more than the {1e6 * tail * sizer.ratio / (1 - sizer.ratio):.2f} uA "
-                              f"that keeps the off-side diode on at a cross-coupling ratio of {sizer.ratio:.2f}")
+        check_keep_alive(nominal.currents["sinks"] / 2, nominal.currents["a2"], sizer.ratio)
 
         # Levels and gain at every corner and range end
         conditions = level_conditions(spec)
@@ -853,13 +871,8 @@ def size(spec: Spec, lut_folder, coefficients: dict, folder, jobs: int) -> Resul
                                                  for condition in conditions]))
         levels = [level for rows, _, _ in checked for level in rows]
         gain = worst_gain([(decibels, where) for _, decibels, where in checked])
-        missed = [level for level in levels if not level.met]
-        if missed:
-            raise SizingError("levels missed: " + "; ".join(f"{level.name} at {level.condition}: {1e3 * level.room:.0f} mV "
-                                                           f"against {1e3 * level.margin:.0f} mV" for level in missed[:5]))
-        if gain[0] < gain_bound:
-            raise SizingError(f"the estimated gain is {gain[0]:.1f} dB at {gain[1]}, below {gain_bound:g} dB; "
-                              "ctcomp draws one A2 stage and cannot add another")
+        check_levels(levels)
+        check_gain(gain, gain_bound)
         sizer.note(f"levels met at {len(conditions)} conditions; least gain {gain[0]:.1f} dB at {gain[1]}")
 
         # Delay estimate at the slow corners and the low ends of supply and reference

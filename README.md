@@ -1,6 +1,6 @@
 # suwid
 
-suwid sizes, verifies and lays out the slicers of a duty-cycled OOK impulse receiver on IHP SG13G2. The first block is the S2 slicer of the receiver's demodulator: a clockless comparator that slices the integrator output at half of a recovered threshold, so it is sized for offset. The slicer is a cascade of gain stages with no clock: an NMOS input pair with PMOS diode loads, a second pair with diode, cross-coupled and keep-alive loads, a differential to single-ended stage, a PMOS common-source stage, then an inverter and a NOR gate with the enable. Its datasheet, with the hand calculation behind every size, is doc/slicer.rst.
+suwid sizes, verifies and lays out the slicers of a duty-cycled OOK impulse receiver on IHP SG13G2. The first block is the S2 slicer of the receiver's demodulator: a clockless comparator that slices the integrator output at half of a recovered threshold, so it is sized for offset. The slicer is a cascade of gain stages with no clock: an NMOS input pair with PMOS diode loads, a second pair with diode, cross-coupled and keep-alive loads, a differential to single-ended stage, a PMOS common-source stage, then an inverter and a NOR gate with the enable. Its datasheet, the S2 slicer datasheet in doc/, gives the sizing and the hand check behind every size.
 
 ## Quick start
 
@@ -23,9 +23,9 @@ The specification is signoff/slicer.limits.toml, a copy of a locked file that th
 
 | command | does |
 |---|---|
-| `suwid lut --device all --corners typ,slow,fast,sf,fs` | sweeps both devices at every process corner into gm/ID tables under build/lut, with a plot beside each tt table; doc/lut.rst describes the format and the look-ups |
+| `suwid lut --device all --corners typ,slow,fast,sf,fs` | sweeps both devices at every process corner into gm/ID tables under build/lut, with a plot beside each tt table; the guide gm/ID tables and mismatch coefficients describes the format and the look-ups |
 | `suwid lut --mismatch` | fits the pair coefficients A_VT and A_beta and the length and width errors from the kit's Monte Carlo into build/lut/mismatch.toml |
-| `suwid size ctcomp --spec specs/slicer.toml --out build/slicer` | sizes the slicer from its spec file and the limits table that it names, checks its levels and gain from the tables, confirms its delay and current in ngspice, and writes sizes.toml, slicer.spice, slicer_hdl21.py, prediction.toml and sizing.md; doc/size.rst describes the steps |
+| `suwid size ctcomp --spec specs/slicer.toml --out build/slicer` | sizes the slicer from its spec file and the limits table that it names, checks its levels and gain from the tables, confirms its delay and current in ngspice, and writes sizes.toml, slicer.spice, slicer_hdl21.py, prediction.toml and sizing.md; the guide Sizing the slicer describes the steps |
 | `suwid size --audit build/slicer` | recomputes the offset sigma from the A1 pair drawn in build/slicer/slicer.spice and fails when it is over the limit |
 | `suwid netlist SIZES --out FOLDER` | writes FOLDER/slicer.spice (subcircuit `slicer`, flat `sg13_lv_nmos` and `sg13_lv_pmos` devices, dummies included) from a sizes file |
 | `suwid layout build/slicer` | writes build/slicer/slicer.gds with klayout.db and the kit's SG13_dev PCells, in the shape whose routing costs the least delay |
