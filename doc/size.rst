@@ -64,7 +64,7 @@ The sizing works in the order below. Steps 1 to 3 repeat on the operating point 
 3. Stage count and gain. ctcomp draws one A2 stage. The keep-alive sinks must carry more than the tail current times r / (1 - r) at the cross-coupling ratio r, and the gain of the chain, estimated from the tables at every corner and range end, must meet the gain limit plus its margin. A miss fails the sizing, because another stage is not drawn in this topology.
 4. Levels. At each of the seven corners, at 1.14 V and 1.26 V, at 8 uA and 12 uA and at vcm = 0.5 V and 0.7 V, the tables give the operating point with zero input, and seven checks compare each stage's output with the level that the next stage needs: A1's tail against the tail margin, A2's and the single-ended stage's tails against the level margin, ``x3``'s low and high levels against M4P's switching level, and ``x4``'s levels against the inverter's switching level.
 5. Delay estimate. From the saturated state that a 100 mV step leaves, A1 and A2 recover toward their small-signal outputs with the time constants of their output nodes, the single-ended and common-source stages slew their nodes with the current that the stage before leaves them, and the logic slews its nodes with its devices' currents. Each node's capacitance is the tables' gate, drain and gate-drain capacitance with overlap and junction terms, the last with its Miller factor, plus the spec's wiring.
-6. Confirming runs. A transient of the sized schematic, with the spec's wiring added to each net as a capacitor, runs at the ss corners with 8 uA and 1.14 V at each common mode of the delay rows, by the method of the sign-off delay bench. An operating point runs at tt and the ff corners with 12 uA and 1.26 V, at both output states. Each figure must be at or below its limit less its margin, and a figure that ngspice does not print fails the sizing.
+6. Confirming runs. The sign-off delay bench (benches/slicer/delay.sp) runs on the sized schematic, with the spec's wiring added to each net as a capacitor, at the ss corners with 8 uA and 1.14 V and at each common mode of the delay rows. The sign-off supply bench runs on it at tt and the ff corners with 12 uA and 1.26 V, at each common mode of the supply row. The sizing runs each deck alone in ngspice, with the kit's models, the corner's temperature and the parameters that the sign-off command would set, each in its own folder with one thread. Each figure must be at or below its limit less its margin, and a figure that ngspice does not print fails the sizing.
 
 When the confirming transient misses, the sizing adds a unit finger to A1's tail while the confirmed current leaves room for it, and then lowers the cross-coupling ratio in steps of 0.05, and sizes again. It never lowers the offset target. A missed current fails, because less current would cost offset or delay.
 

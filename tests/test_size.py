@@ -171,6 +171,17 @@ def test_gate_without_a_figure_fails():
         {"tpd_rise_ns": 5.1, "tpd_fall_ns": 5.2}
 
 
+def test_bench_deck_takes_the_parameters_and_refuses_a_missing_bench(tmp_path):
+    corner = specs.read(SPEC, "ctcomp").corner("ss_hot")
+    deck = confirm.bench_deck(ROOT / "benches" / "slicer" / "delay.sp", corner, {"vdd": 1.14, "iref": 8e-6, "vcm": 0.5})
+    print("delay bench at ss_hot with 1.14 V, 8 uA and vcm = 0.5 V")
+    assert ".param vcm=0.5" in deck and ".param vcm=0.6" not in deck and ".param iref=8e-06" in deck
+    assert ".temp 125" in deck and "mos_ss" in deck and ".include slicer.spice" in deck
+    assert deck.splitlines()[0] == (ROOT / "benches" / "slicer" / "delay.sp").read_text().splitlines()[0]
+    with pytest.raises(confirm.ConfirmError, match="does not exist"):
+        confirm.bench_deck(tmp_path / "absent.sp", corner, {})
+
+
 # Table figures against a second simulation
 def op_deck(netlist: str, corner: specs.Corner, vdd: float, iref: float, vcm: float) -> str:
     return "\n".join([f"* balance of the hand-sized slicer at {corner.name}", *confirm.header(corner),

@@ -27,8 +27,7 @@ class Run:
 
     @property
     def label(self) -> str:
-        common = f", vcm {self.vcm:g} V" if self.vcm else ""
-        return f"{self.corner.name}, {self.vdd:g} V, {1e6 * self.iref:g} uA{common}"
+        return f"{self.corner.name}, {self.vdd:g} V, {1e6 * self.iref:g} uA, vcm {self.vcm:g} V"
 
 
 def wired(netlist: str, wiring: dict[str, float]) -> str:
@@ -40,52 +39,25 @@ def wired(netlist: str, wiring: dict[str, float]) -> str:
 
 
 def header(corner: Corner) -> list[str]:
+    """The kit's models at the corner's process section and temperature, and the sized netlist."""
     library = kit.models() / "cornerMOSlv.lib"
     return [f".lib {library} {kit.section(corner.process)}", f".temp {corner.temp:g}", ".include slicer.spice"]
 
 
-def delay_deck(corner: Corner, vdd: float, iref: float, vcm: float, load: float) -> str:
-    """Trip point by DC sweeps, then steps from 100 mV beyond it to 10 mV past it, with 100 ps edges."""
-    return "\n".join([
-        f"* suwid size: slicer delay at {corner.name}", *header(corner),
-        f".param vcm={vcm:g} iref={iref:g} vdd={vdd:g} trip=0",
-        "Vcm cm 0 {vcm}",
-        "Vid vid 0 dc 0 pwl(0 {trip-0.1} 10n {trip-0.1} 10.1n {trip+0.01} 30.1n {trip+0.01} 30.2n {trip+0.1} "
-        "40.1n {trip+0.1} 40.2n {trip-0.01} 61n {trip-0.01})",
-        "Ep inp cm vid 0 0.5", "En inn cm vid 0 -0.5", "Vhalf half 0 {vdd/2}",
-        "Vdd vdd 0 {vdd}", "Iref vdd ibias {iref}",
-        "Xdut inp inn out vdd ibias vdd 0 slicer", f"Cload out 0 {1e15 * load:g}f",
-        ".control",
-        "dc Vid -50m 50m 1m", "meas dc coarse when v(out)=v(half) cross=1",
-        "let low = coarse-1.5m", "let high = coarse+1.5m",
-        "dc Vid $&low $&high 5u", "meas dc trip_v when v(out)=v(half) cross=1",
-        "let rise_at = trip_v-0.045", "let fall_at = trip_v+0.045", "let half = v(half)[0]",
-        'set trip = "$&trip_v"', 'set rise_at = "$&rise_at"', 'set fall_at = "$&fall_at"', 'set half = "$&half"',
-        "alterparam trip=$trip", "reset",
-        "tran 20p 61n",
-        "meas tran tpd_rise trig v(vid) val=$rise_at rise=1 targ v(out) val=$half rise=1",
-        "meas tran tpd_fall trig v(vid) val=$fall_at fall=1 targ v(out) val=$half fall=1",
-        "let tpd_rise_ns = 1e9*tpd_rise", "let tpd_fall_ns = 1e9*tpd_fall",
-        "print tpd_rise_ns tpd_fall_ns", "quit", ".endc", ".end", ""])
-
-
-def current_deck(corner: Corner, vdd: float, iref: float, vcms: tuple[float, ...], load: float,
-                 step: float = 0.05) -> str:
-    """Supply current with the reference, at each common mode and both output states."""
-    lines = [f"* suwid size: slicer supply current at {corner.name}", *header(corner)]
-    names = []
-    for index, vcm in enumerate(vcms):
-        for state, sign in (("high", 1), ("low", -1)):
-            name = f"{state}{index}"
-            names.append(name)
-            lines += [f"Vdd_{name} vdd_{name} 0 {vdd:g}", f"Iref_{name} vdd_{name} ibias_{name} {iref:g}",
-                      f"Vp_{name} inp_{name} 0 {vcm + sign * step / 2:g}", f"Vn_{name} inn_{name} 0 {vcm - sign * step / 2:g}",
-                      f"X{name} inp_{name} inn_{name} out_{name} vdd_{name} ibias_{name} vdd_{name} 0 slicer",
-                      f"Cl_{name} out_{name} 0 {1e15 * load:g}f"]
-    lines += [".control", "op"]
-    lines += [f"let idd_{name}_ua = -1e6*i(Vdd_{name})" for name in names]
-    lines += ["print " + " ".join(f"idd_{name}_ua" for name in names), "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+def bench_deck(path: Path, corner: Corner, parameters: dict[str, float]) -> str:
+    """A sign-off bench deck made runnable alone: the kit's models, the corner's temperature, the sized
+    netlist and the parameters that signoff would set, in place of the deck's own defaults."""
+    path = Path(path)
+    if not path.is_file():
+        raise ConfirmError(f"bench {path} does not exist")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ConfirmError(f"bench {path} is empty")
+    body = [line for line in lines[1:]
+            if not (re.match(r"\s*\.param\s+(\w+)\s*=", line, re.I)
+                    and re.match(r"\s*\.param\s+(\w+)", line, re.I).group(1).lower() in parameters)]
+    values = [f".param {name}={value:g}" for name, value in parameters.items()]
+    return "\n".join([lines[0], *header(corner), *values, *body]) + "\n"
 
 
 def figures(output: str, names: list[str], where: str) -> dict[str, float]:
@@ -126,18 +98,19 @@ def run_all(cases: list[tuple[str, str, list[str], Corner, float, float, float]]
         return list(pool.map(one, cases))
 
 
-def delays(corners: list[Corner], vdd: float, iref: float, vcms: tuple[float, ...], load: float, netlist: str,
+def delays(benches: Path, corners: list[Corner], vdd: float, iref: float, vcms: tuple[float, ...], netlist: str,
            folder: Path, jobs: int) -> list[Run]:
-    cases = [(f"delay_{corner.name}_{vcm:g}", delay_deck(corner, vdd, iref, vcm, load), ["tpd_rise_ns", "tpd_fall_ns"],
-              corner, vdd, iref, vcm) for corner in corners for vcm in vcms]
+    """The delay bench at each corner and common mode."""
+    cases = [(f"delay_{corner.name}_{vcm:g}", bench_deck(Path(benches) / "delay.sp", corner, {"vdd": vdd, "iref": iref, "vcm": vcm}),
+              ["tpd_rise_ns", "tpd_fall_ns"], corner, vdd, iref, vcm) for corner in corners for vcm in vcms]
     return run_all(cases, netlist, folder, jobs)
 
 
-def currents(corners: list[Corner], vdd: float, iref: float, vcms: tuple[float, ...], load: float, netlist: str,
+def currents(benches: Path, corners: list[Corner], vdd: float, iref: float, vcms: tuple[float, ...], netlist: str,
              folder: Path, jobs: int) -> list[Run]:
-    names = [f"idd_{state}{index}_ua" for index in range(len(vcms)) for state in ("high", "low")]
-    cases = [(f"current_{corner.name}", current_deck(corner, vdd, iref, vcms, load), names, corner, vdd, iref, 0.0)
-             for corner in corners]
+    """The supply bench's current, the larger of the two output states, at each corner and common mode."""
+    cases = [(f"supply_{corner.name}_{vcm:g}", bench_deck(Path(benches) / "supply.sp", corner, {"vdd": vdd, "iref": iref, "vcm": vcm}),
+              ["idd_ua"], corner, vdd, iref, vcm) for corner in corners for vcm in vcms]
     return run_all(cases, netlist, folder, jobs)
 
 

@@ -1,9 +1,10 @@
 # Clockless comparator sizing
 
 import math
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
-from dataclasses import dataclass, field, replace
 
 from .. import lut, slicer
 from .devices import Bias, OperatingError, Tables
@@ -824,14 +825,13 @@ class Result:
     pair_slope: float
 
 
-def size(spec: Spec, lut_folder, coefficients: dict, folder, jobs: int) -> Result:
+def size(spec: Spec, lut_folder, coefficients: dict, folder, jobs: int, benches=Path("benches/slicer")) -> Result:
     """Size the slicer, check its levels and gain from the tables, and confirm its delay and current in ngspice.
 
     A missed delay raises A1's current by one unit finger while the current has room for it, and then lowers
     the cross-coupling ratio; the offset target is never traded.
     """
     from concurrent.futures import ProcessPoolExecutor
-    from pathlib import Path
     from . import confirm
 
     tables = Tables(lut_folder)
@@ -887,9 +887,9 @@ def size(spec: Spec, lut_folder, coefficients: dict, folder, jobs: int) -> Resul
         # Confirming runs of the sized schematic
         netlist = netlist_text(sizes)
         runs = Path(folder) / "sizing" / f"attempt{attempt}"
-        current = confirm.worst(confirm.currents(fast, high_supply, high_reference, current_modes, load, netlist,
+        current = confirm.worst(confirm.currents(benches, fast, high_supply, high_reference, current_modes, netlist,
                                                  runs, jobs), current_bound, "supply current")
-        delay = confirm.worst(confirm.delays(slow, low_supply, low_reference, delay_modes, load,
+        delay = confirm.worst(confirm.delays(benches, slow, low_supply, low_reference, delay_modes,
                                              confirm.wired(netlist, wiring), runs, jobs), delay_bound, "delay")
         attempts.append(f"A1 {units['a1']} unit fingers, cross ratio {sizer.ratio:.3f}: delay {delay.worst:.3f} ns at "
                         f"{delay.where}, current {current.worst:.2f} uA at {current.where}")
