@@ -200,7 +200,7 @@ The tails of A2 and the single-ended stage keep only about 60 mV at ss_cold with
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout, in the CI run of commit bd5f4ba on two cores (the run's report.json and spec/values.csv). Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset row is the sigma of 40 mismatch samples with the fixed seeds that the sign-off command draws.
+The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout, in the CI run of commit 70a6dc2 on two cores (the run's report.json and spec/values.csv). Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset row is the sigma of 40 mismatch samples with the fixed seeds that the sign-off command draws.
 
 .. list-table::
    :header-rows: 1
@@ -216,22 +216,22 @@ The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extrac
      - fs
    * - delay_rise (ns)
      - 6 or less
-     - 4.25
-     - 5.19
-     - 4.10
-     - 4.60
-     - 3.60
-     - 4.26
-     - 4.23
+     - 4.21
+     - 5.15
+     - 4.06
+     - 4.56
+     - 3.56
+     - 4.22
+     - 4.19
    * - delay_fall (ns)
      - 6 or less
-     - 4.40
-     - 5.20
-     - 4.30
-     - 4.73
-     - 3.85
-     - 4.45
-     - 4.35
+     - 4.36
+     - 5.16
+     - 4.26
+     - 4.69
+     - 3.82
+     - 4.41
+     - 4.31
    * - out_high (V)
      - 1.08 or more
      - 1.198
@@ -252,31 +252,31 @@ The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extrac
      - 0.002
    * - supply_current (uA)
      - 150 or less
-     - 114.3
-     - 112.2
-     - 99.7
-     - 123.3
+     - 114.4
+     - 112.3
+     - 100.1
+     - 123.2
      - 118.0
-     - 113.0
-     - 115.6
+     - 113.1
+     - 115.7
    * - dc_gain (dB)
      - 60 or more
-     - 109.1
-     - 101.7
-     - 115.7
-     - 98.9
-     - 112.3
-     - 109.7
-     - 108.0
+     - 108.9
+     - 101.4
+     - 115.6
+     - 98.7
+     - 112.2
+     - 109.5
+     - 107.8
    * - pd_current (nA), stretch
      - 100 or less
-     - 0.45
-     - 3.38
+     - 0.44
+     - 3.23
      - 0.02
-     - 82.9
+     - 79.65
      - 0.29
      - 0.31
-     - 0.90
+     - 0.86
 
 The other rows read as follows.
 
@@ -288,16 +288,16 @@ The other rows read as follows.
      - Measured
    * - offset_sigma (mV), tt
      - 2.0 or less
-     - 1.67
+     - 1.45
    * - offset_sigma_extremes (mV), stretch
      - 2.0 or less
-     - 1.49 at ss_cold, 2.03 at ff_hot (missed)
+     - 1.36 at ss_cold, 1.64 at ff_hot
    * - offset_sigma_high_cm (mV), stretch, vcm = 0.7 V
      - 2.0 or less
-     - 1.69 at tt, 2.60 at ss_hot (missed)
+     - 1.46 at tt, 1.98 at ss_hot
    * - area (um2)
      - 5000 or less
-     - 1855
+     - 1828
    * - icm_low, icm_high, pd_out_low
      - see the table
      - not measured, because the cmr and wakeup benches come with the verify command
@@ -305,7 +305,7 @@ The other rows read as follows.
      - see the table
      - not measured, for the same reason
 
-Two stretch rows miss, for one reason. A1's output sits close to its tail when the tail is high, so the input pair runs near triode, A1's gain falls and the later stages weigh more. That happens at ff_hot and vcm = 0.6 V (2.03 mV, against 2.02 mV for the first cut) and at ss_hot and vcm = 0.7 V (2.60 mV). The design review gives the schematic figures of the second case at the ends of the ranges.
+The 40-sample figures of this extraction read lower than those of the hand-sized layout (1.67 mV at tt, 2.03 mV at ff_hot and 2.60 mV at ss_hot with vcm = 0.7 V, in the CI run of commit bd5f4ba), and the two stretch rows that the hand-sized layout missed are met, the second with 1% to spare. The sizes differ in three devices only (a 0.62 um pair against 0.6 um, 3.6 um A2 diodes against 3.5 um, a 2.5 um single-ended switch against 3 um), and the sizing's own figure is 1.83 mV against 1.82 mV for the hand-sized devices, so most of the difference lies in the draws: the sign-off command's fixed seeds fall on the instances of each extraction anew. The weakness behind the two rows stands. A1's output sits close to its tail when the tail is high, so the input pair runs near triode, A1's gain falls and the later stages weigh more, at ff_hot with vcm = 0.6 V and at ss_hot with vcm = 0.7 V. The design review gives the schematic figures of the second case at the ends of the ranges.
 
 Range ends
 ----------
@@ -326,22 +326,22 @@ The specification's ranges (supply 1.14 V to 1.26 V, reference 8 uA to 12 uA) ar
      - fs
    * - delay_rise_low_end (ns)
      - 6 or less
-     - 4.88
-     - 5.93
-     - 4.82
-     - 5.22
-     - 4.12
-     - 4.90
-     - 4.86
+     - 4.83
+     - 5.88
+     - 4.77
+     - 5.18
+     - 4.08
+     - 4.85
+     - 4.81
    * - delay_fall_low_end (ns)
      - 6 or less
-     - 5.05
-     - 5.94
-     - 5.02
-     - 5.37
-     - 4.42
-     - 5.12
-     - 4.99
+     - 5.01
+     - 5.89
+     - 4.97
+     - 5.32
+     - 4.38
+     - 5.07
+     - 4.95
    * - out_high_low_end (V)
      - 1.08 or more
      - 1.138
@@ -362,33 +362,33 @@ The specification's ranges (supply 1.14 V to 1.26 V, reference 8 uA to 12 uA) ar
      - 0.002
    * - dc_gain_low_end (dB)
      - 60 or more
-     - 107.7
-     - 98.0
-     - 115.1
-     - 95.7
-     - 111.6
-     - 108.8
-     - 104.3
+     - 107.5
+     - 97.7
+     - 115.0
+     - 95.5
+     - 111.4
+     - 108.7
+     - 104.1
    * - supply_current_high_end (uA)
      - 150 or less
-     - 137.0
-     - 133.7
-     - 122.0
+     - 137.1
+     - 133.9
+     - 122.4
      - 146.7
-     - 141.1
-     - 135.6
-     - 138.4
+     - 141.2
+     - 135.7
+     - 138.5
    * - dc_gain_high_end (dB)
      - 60 or more
-     - 109.9
-     - 104.2
-     - 116.3
-     - 100.8
-     - 113.0
-     - 110.4
-     - 109.7
+     - 109.8
+     - 104.0
+     - 116.1
+     - 100.7
+     - 112.8
+     - 110.2
+     - 109.5
 
-The rows are met with thin margins: 1% on the delay and 2% on the current. The design inputs aimed for 10% at both ends (5.4 ns and 135 uA), and those aims are not met. The attempts toward them are listed under Attempts.
+The rows are met with thin margins: 2% on the delay and 2% on the current. The design inputs aimed for 10% at both ends (5.4 ns and 135 uA), and those aims are not met. The attempts toward them are listed under Attempts.
 
 At vcm = 0.6 V the offset moves little with the bias, so it runs at the two ends outside CI, in ``make crossings`` (40 samples at tt on the extracted netlist). That run on commit bd5f4ba read 1.80 mV with 8 uA and 1.14 V and 1.58 mV with 12 uA and 1.26 V, against the 2.0 mV limit. At vcm = 0.7 V A1's pair runs near triode, and the offset grows as the supply falls and the current rises (the design review gives the schematic figures), so the same target also runs 1.14 V with 12 uA at vcm = 0.7 V. It read 2.36 mV there, and the first cut 2.39 mV in the same run on its own layout. A 300-sample run of the extracted netlist at tt and 10 uA (``signoff sim signoff/slicer.toml offset --corner tt --samples 300`` on commit bd5f4ba) read 1.68 mV at vcm = 0.6 V and 1.70 mV at vcm = 0.7 V, against 1.63 mV for the first cut. The draws depend on how the netlist splits into instances, so two extractions differ by more than the 4% that 300 samples promise: the extraction of a layout variant of the same schematic (the router change under Attempts) read 1.92 mV. On the schematic, where both designs draw alike, 300 samples read 1.90 mV against the first cut's 1.82 mV, so the offset is about 4% worse than the first cut's. The slicer has no resistor or capacitor of the kit, so the crossings of passives against transistors do not apply.
 
