@@ -390,7 +390,7 @@ The specification's ranges (supply 1.14 V to 1.26 V, reference 8 uA to 12 uA) ar
 
 The rows are met with thin margins: 2% on the delay and 2% on the current. The design inputs aimed for 10% at both ends (5.4 ns and 135 uA), and those aims are not met. The attempts toward them are listed under Attempts.
 
-At vcm = 0.6 V the offset moves little with the bias, so it runs at the two ends outside CI, in ``make crossings`` (40 samples at tt on the extracted netlist). That run on commit bd5f4ba read 1.80 mV with 8 uA and 1.14 V and 1.58 mV with 12 uA and 1.26 V, against the 2.0 mV limit. At vcm = 0.7 V A1's pair runs near triode, and the offset grows as the supply falls and the current rises (the design review gives the schematic figures), so the same target also runs 1.14 V with 12 uA at vcm = 0.7 V. It read 2.36 mV there, and the first cut 2.39 mV in the same run on its own layout. A 300-sample run of the extracted netlist at tt and 10 uA (``signoff sim signoff/slicer.toml offset --corner tt --samples 300`` on commit bd5f4ba) read 1.68 mV at vcm = 0.6 V and 1.70 mV at vcm = 0.7 V, against 1.63 mV for the first cut. The draws depend on how the netlist splits into instances, so two extractions differ by more than the 4% that 300 samples promise: the extraction of a layout variant of the same schematic (the router change under Attempts) read 1.92 mV. On the schematic, where both designs draw alike, 300 samples read 1.90 mV against the first cut's 1.82 mV, so the offset is about 4% worse than the first cut's. The slicer has no resistor or capacitor of the kit, so the crossings of passives against transistors do not apply.
+At vcm = 0.6 V the offset moves little with the bias, so it runs at the two ends outside CI, in ``make crossings`` (40 samples at tt on the extracted netlist). At vcm = 0.7 V A1's pair runs near triode, and the offset grows as the supply falls and the current rises (the design review gives the schematic figures), so the same target also runs 1.14 V with 12 uA at vcm = 0.7 V. On the sized slicer (commit 095e6d3) it read 1.51 mV with 8 uA and 1.14 V, 1.41 mV with 12 uA and 1.26 V, and 1.86 mV at vcm = 0.7 V with 12 uA and 1.14 V, against the 2.0 mV limit; the hand-sized slicer read 1.80 mV, 1.58 mV and 2.36 mV (commit bd5f4ba). 300 samples of the extracted netlist at tt and 10 uA (``signoff sim signoff/slicer.toml offset --corner tt --samples 300``, commit 095e6d3) read 1.78 mV at vcm = 0.6 V and 1.80 mV at vcm = 0.7 V, against 1.68 mV and 1.70 mV for the hand-sized slicer's extraction. The draws depend on how the netlist splits into instances, so two extractions differ by more than the 4% that 300 samples promise. On the schematic, where both designs draw alike, 300 samples read 1.90 mV for both, against the sizing's 1.83 mV. The slicer has no resistor or capacitor of the kit, so the crossings of passives against transistors do not apply.
 
 Current that does not follow the reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
