@@ -35,7 +35,7 @@ def operating_point(length: float, vgs: float, vds: float, vsb: float, folder: P
         *(f"print @n.x1.n{DEVICE}[{name}]" for name in ("ids", "gm", "gds", "cgg", "cgsol", "cgdol")),
         f"ac lin 1 {frequency:g} {frequency:g}",
         f"let cgate = -imag(i(Vg))/(2*pi*{frequency:g})", "print cgate",
-        f"alter Vg ac 0", f"alter Vd ac 1",
+        "alter Vg ac 0", "alter Vd ac 1",
         f"ac lin 1 {frequency:g} {frequency:g}",
         f"let cdrain = -imag(i(Vd))/(2*pi*{frequency:g})", "print cdrain",
         "quit", ".endc", ".end", ""])

@@ -37,7 +37,6 @@ def lut_command(arguments) -> None:
 
 def size_command(arguments) -> None:
     from .sizing import ctcomp, report, spec
-    import tomllib
     if arguments.audit:
         sigma, limit = report.audit(Path(arguments.audit), Path(arguments.lut))
         verdict = "met" if sigma <= limit else "over the limit"

@@ -1,28 +1,26 @@
 # Clockless comparator sizing
 
 import math
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 from .. import lut, slicer
+from . import confirm
 from .devices import Bias, OperatingError, Tables
 from .spec import Corner, Spec, SpecError
 
 # Offset bench conditions of the binding offset row
 OFFSET_VCM = 0.6
 
-# Common modes of the delay rows; the level check also runs at the range ends
-DELAY_VCM = (0.5, 0.6, 0.7)
-
 # Matched halves, by the device whose operating point stands for both
 PARTNERS = {"M1A": "M1B", "M1LA": "M1LB", "M2A": "M2B", "M2LA": "M2LB", "M2XA": "M2XB", "M2KA": "M2KB",
             "M3A": "M3B", "M3PA": "M3PB"}
 
-# Balance solve
+# Passes of the sizing and of its searches
 ITERATIONS = 60
-TOLERANCE = 1e-6
 
 
 class SizingError(RuntimeError):
@@ -295,7 +293,6 @@ class Slicer:
         terms = [self.term(label, name, found, coefficients, reference, ahead) for label, name, reference, ahead in entries]
 
         # M4P against M3PB sets where x3 trips the common-source stage; they are not drawn as a pair
-        upper, mirror = devices["M4P"], devices["M3PA"]
         single = [self.term("", name, found, coefficients, 1.0, 1.0).device_sigma / math.sqrt(2) for name in ("M4P", "M3PA")]
         sigma = math.hypot(*single) / (a1 * a2 * se)
         terms.append(Term("common-source against mirror", ("M4P", "M3PB"), self.sizes["M4P"].w * self.sizes["M4P"].l,
@@ -322,8 +319,7 @@ class Slicer:
     def vds_for(self, name: str, condition: Condition, vgs: float, current: float, vsb: float = 0.0) -> float:
         """Drain voltage at which a device with this gate voltage carries the current; past its saturated
         current it never does, and the result is the table's last drain voltage."""
-        size, corner = self.sizes[name], condition.corner
-        table = self.tables.table(self.kind(name), corner.process)
+        table = self.tables.table(self.kind(name), condition.corner.process)
         drains = table.axes["vds"]
         currents = np.array([self.value(name, condition, "ids", min(vgs, 1.2), float(drain), vsb) for drain in drains])
         if current >= currents.max():
@@ -533,9 +529,9 @@ class Sizer:
             raise SizingError(f"limits table {spec.limits_path} has no ss corner to size the switches at")
         length, drop, grid = (spec.number("switches", key) for key in ("length", "drop_v", "grid"))
         per_unit = high_reference / reference * unit_current * 1e-6
+        gate = min(low_supply, 1.2)
         for name, count in (("M1S", units["a1"]), ("M2S", units["a2"]), ("M3S", units["se"]), ("M4S", units["cs"]),
                             ("M2KS", 2 * sink / unit_w / unit_current)):
-            gate = min(low_supply, 1.2)
             conductance = self.tables.value("nmos", corner.process, corner.temp, 1.0, length, "gds", gate, 0.0)
             width = max(grid, up(count * per_unit / (drop * conductance), grid))
             sizes[name] = Size(width, length)
@@ -583,6 +579,7 @@ class Sizer:
                  "voltages": {"M1A": (0.25, 0.3), "M1LA": (0.6, 0.0), "M2A": (0.35, 0.25), "M2LA": (0.6, 0.0),
                               "M3A": (0.35, 0.2), "M3PA": (0.6, 0.0)},
                  "area": spec.number("a1", "pair_area_start")}
+
         # Settle off the grid, then again with the pair's finger count frozen to a whole even number
         sizes = self.settled(units, state, cross_cap)
         state["fingers"] = max(2, 2 * round(sizes["M1A"].w / (2 * spec.number("a1", "pair_finger"))))
@@ -818,8 +815,8 @@ class Result:
     levels: list[Level]
     gain: tuple[float, str]
     estimates: dict[str, dict[str, float]]
-    delay: "confirm.Verdict"
-    current: "confirm.Verdict"
+    delay: confirm.Verdict
+    current: confirm.Verdict
     attempts: list[str]
     log: list[str]
     pair_slope: float
@@ -831,9 +828,6 @@ def size(spec: Spec, lut_folder, coefficients: dict, folder, jobs: int, benches=
     A missed delay raises A1's current by one unit finger while the current has room for it, and then lowers
     the cross-coupling ratio; the offset target is never traded.
     """
-    from concurrent.futures import ProcessPoolExecutor
-    from . import confirm
-
     tables = Tables(lut_folder)
     sizer = Sizer(spec, tables, coefficients)
     units, cross_cap, attempts = sizer.units(), 1.0, []
