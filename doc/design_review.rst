@@ -156,12 +156,12 @@ To hold the ends of the supply and reference ranges, the slicer changed in five 
    * - 1
      - At vcm = 0.7 V, A1's output sits so close to its tail that the input pair runs in triode (VDS 0.09 V against 0.15 V of saturation voltage at ss_hot and 1.2 V). A1's gain falls to 2.0, or 0.6 at 1.14 V and 12 uA, so the later stages weigh more. The 40-sample offset sigma on the schematic is 2.51 mV at ss_hot, 1.2 V and 10 uA, 3.48 mV at 1.14 V and 8 uA, and 7.40 mV at 1.14 V and 12 uA. The first cut has the same loads and the same headroom. No binding row sees it, because the offset row is held at vcm = 0.6 V.
      - high
-     - Open. A1's output level is set by the diode loads' VSG, and a lower VSG costs A1's gain. Doubling the loads' width moved the pair's VDS only to 0.12 V. Loads that are not diodes, with common-mode feedback, would need a change of topology. The case is written as the stretch row offset_sigma_high_cm.
+     - Open. A1's output level is set by the diode loads' VSG, and a lower VSG costs A1's gain. Doubling the loads' width moved the pair's VDS only to 0.12 V. Loads that are not diodes, with common-mode feedback, would need a change of topology. The case is written as the stretch row offset_sigma_high_cm, which the sized slicer's extraction meets with 1% to spare (1.98 mV at ss_hot in the CI run of commit 70a6dc2), on draws that favour it: 300 samples of the same extraction at tt read 1.80 mV at vcm = 0.7 V.
      - The stretch row offset_sigma_high_cm of signoff/slicer.toml (40 samples at tt and ss_hot, vcm = 0.7 V, after extraction), printed by every sign-off run.
    * - 2
      - The stages after A1 add 1.39 mV in quadrature at tt, against the plan's 0.85 mV. The single-ended pair gives 0.75 mV, A2's pair 0.73 mV, A1's loads 0.61 mV and the single-ended mirror 0.51 mV. The sigma is 2.08 mV at ff_hot, where offset_sigma_extremes misses.
      - high
-     - Partly open. Each larger device costs delay that the 1% margin at the low end cannot give (the slicer datasheet lists the trades). The binding row holds, and the 300-sample figure is printed in the datasheet beside the first cut's.
+     - Partly open. Each larger device costs delay that the thin margin at the low end cannot give (the slicer datasheet lists the trades). ``suwid size`` now gives the later stages' share from the tables, 1.57 mV of the 1.83 mV, and sizes the pair for what is left. The binding row holds, and the 300-sample figures are printed in the datasheet beside the hand-sized slicer's.
      - offset_sigma after extraction; the 300-sample run in the datasheet; offset_sigma_extremes, stretch.
    * - 3
      - At ff_hot with 12 uA and 1.26 V the schematic draws 148.2 uA, 1.2% under the limit. A one-sigma threshold shift of the bias diode MB (2.8 mV) moves every mirror at once and gives 150.7 uA.
