@@ -63,16 +63,18 @@ crossings: layout
 	grep -E "^row offset_sigma[:,]" build/crossings.txt; \
 	exit $$status
 
-# Unit tests, which size slicers from the tables in build/lut
+# Unit tests, which size slicers from the tables in build/lut and verify the one in build/slicer
 unit: venv hdl21
 	$(VENV)/bin/python -m pytest tests
 
-# Tables, unit tests, then the sized slicer, its layout and sign-off, all from source
+# Tables, the sized slicer and its layout, unit tests, then sign-off, all from source; the verify tests
+# run on the slicer just built
 test: venv hdl21
 	rm -rf build/lut $(BUILD) build/extracted build/signoff
 	$(MAKE) lut
+	$(MAKE) views
 	$(MAKE) unit
-	$(MAKE) signoff
+	signoff run signoff/slicer.toml
 
 clean:
 	rm -rf build

@@ -39,6 +39,8 @@ reset
 
 * steps of 10 mV overdrive from 100 mV beyond the trip point
 tran 20p 61n
+set filetype=binary
+write delay.raw v(vid) v(out) v(half)
 meas tran tpd_rise trig v(vid) val=$rise_at rise=1 targ v(out) val=$half rise=1
 meas tran tpd_fall trig v(vid) val=$fall_at fall=1 targ v(out) val=$half fall=1
 meas tran voh_v find v(out) at=30.1n

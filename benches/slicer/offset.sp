@@ -30,10 +30,13 @@ set low = "$&low"
 set high = "$&high"
 
 * sweep up, then down, through both in 20 uV steps
+set filetype=binary
 dc Vid $low $high 20u
+write offset_up.raw v(vid) v(out) v(half)
 meas dc trip_up when v(out)=v(half) rise=1
 set up = "$&trip_up"
 dc Vid $high $low -20u
+write offset_down.raw v(vid) v(out) v(half)
 meas dc trip_down when v(out)=v(half) fall=1
 let up = $up
 let vos_mv = 0.5e3*(up+trip_down)

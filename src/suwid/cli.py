@@ -56,6 +56,18 @@ def size_command(arguments) -> None:
         print(f"suwid size: wrote {target}")
 
 
+def verify_command(arguments) -> None:
+    from . import verify
+    result = verify.verify(Path(arguments.folder), arguments.corners, arguments.mc, arguments.seed,
+                           Path(arguments.netlist) if arguments.netlist else None, Path(arguments.config),
+                           arguments.jobs, Path(arguments.out) if arguments.out else None)
+    for target in result.written:
+        print(f"suwid verify: wrote {target}")
+    if not result.passed:
+        raise RuntimeError("a row failed, a run failed or a figure disagreed with its second measurement; "
+                           "see the table above")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="suwid", description="slicers of an OOK impulse receiver on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -80,6 +92,18 @@ def main(argv=None) -> int:
     command.add_argument("--lut", default="build/lut", help="table folder with mismatch.toml (default build/lut)")
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once (default nproc)")
     command.set_defaults(run=size_command)
+
+    # benches over corners and mismatch samples
+    command = commands.add_parser("verify", help="run the benches over corners and mismatch samples")
+    command.add_argument("folder", help="build folder of a sized slicer, for example build/slicer")
+    command.add_argument("--corners", default="typ,slow,fast", help="typ, slow, fast or the table's corner names")
+    command.add_argument("--mc", type=int, default=40, help="mismatch samples of each offset row (default 40)")
+    command.add_argument("--seed", type=int, default=11, help="seed of the first sample; the others follow it")
+    command.add_argument("--netlist", help="another netlist of the cell, such as build/extracted/slicer.spice")
+    command.add_argument("--config", default="signoff/slicer.toml", help="sign-off configuration with the rows and benches")
+    command.add_argument("--out", help="result folder (default FOLDER/verify)")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once (default nproc)")
+    command.set_defaults(run=verify_command)
 
     # gm/ID tables and the mismatch fit
     command = commands.add_parser("lut", help="build gm/ID tables, or fit the mismatch coefficients")

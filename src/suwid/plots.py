@@ -1,4 +1,4 @@
-# Design plots of a gm/ID table
+# Plots of the gm/ID tables and of verify's runs
 
 from pathlib import Path
 
@@ -7,6 +7,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+
+from . import measure
 
 LENGTHS = (0.13, 0.5, 2.0, 10.0)
 
@@ -38,3 +40,52 @@ def write(table, temp: float = 27, vds: float = 0.6) -> Path:
     figure.savefig(target, dpi=90)
     plt.close(figure)
     return target
+
+
+def verify(outcomes: dict, folder: Path) -> list[Path]:
+    """The offset histogram of each sampled corner, and the delay waveforms of the slowest delay run."""
+    folder = Path(folder)
+    written = []
+
+    # Offset histogram
+    groups = {}
+    for outcome in outcomes.values():
+        if outcome.run.bench == "offset" and outcome.run.seed is not None and outcome.figures.get("vos_mv"):
+            groups.setdefault(outcome.run.where, []).append(outcome.figures["vos_mv"][-1])
+    if groups:
+        figure, axis = plt.subplots(figsize=(6, 4))
+        for where, values in sorted(groups.items()):
+            axis.hist(values, bins=max(5, len(values) // 4), alpha=0.5, label=f"{where}, {len(values)} samples")
+        axis.set_xlabel("input offset (mV)")
+        axis.set_ylabel("samples")
+        axis.legend(fontsize=7)
+        axis.grid(True, alpha=0.3)
+        target = folder / "offset_histogram.png"
+        figure.tight_layout()
+        figure.savefig(target, dpi=90)
+        plt.close(figure)
+        written.append(target)
+
+    # Delay waveforms at the slowest run
+    delays = [outcome for outcome in outcomes.values() if outcome.run.bench == "delay" and not outcome.error
+              and outcome.figures.get("tpd_rise_ns") and outcome.figures.get("tpd_fall_ns")]
+    if delays:
+        slowest = max(delays, key=lambda outcome: max(outcome.figures["tpd_rise_ns"][-1], outcome.figures["tpd_fall_ns"][-1]))
+        waves = measure.waves(slowest.folder / "delay.raw")
+        time = waves["time"] * 1e9
+        figure, axis = plt.subplots(figsize=(8, 4))
+        for name in ("v(vid)", "v(out)"):
+            values = measure.vector(waves, name, slowest.folder / "delay.raw")
+            axis.plot(time, values * (10 if name == "v(vid)" else 1) + (0.6 if name == "v(vid)" else 0),
+                      label="10 x v(vid) + 0.6 V" if name == "v(vid)" else name)
+        axis.set_xlabel("time (ns)")
+        axis.set_ylabel("V")
+        axis.set_title(f"delay at {slowest.run.where}")
+        axis.legend()
+        axis.grid(True, alpha=0.3)
+        target = folder / "delay_waveforms.png"
+        figure.tight_layout()
+        figure.savefig(target, dpi=90)
+        plt.close(figure)
+        written.append(target)
+    return written

@@ -38,13 +38,15 @@ def wired(netlist: str, wiring: dict[str, float]) -> str:
     return "\n".join(lines[:end] + ["* wiring from the spec file"] + added + lines[end:]) + "\n"
 
 
-def header(corner: Corner) -> list[str]:
-    """The kit's models at the corner's process section and temperature, and the sized netlist."""
+def header(corner: Corner, mismatch: bool = False) -> list[str]:
+    """The kit's models at the corner's process section and temperature, and the sized netlist; with
+    mismatch, the section that draws each device's mismatch when the netlist is parsed."""
     library = kit.models() / "cornerMOSlv.lib"
-    return [f".lib {library} {kit.section(corner.process)}", f".temp {corner.temp:g}", ".include slicer.spice"]
+    section = kit.section(corner.process) + ("_mismatch" if mismatch else "")
+    return [f".lib {library} {section}", f".temp {corner.temp:g}", ".include slicer.spice"]
 
 
-def bench_deck(path: Path, corner: Corner, parameters: dict[str, float]) -> str:
+def bench_deck(path: Path, corner: Corner, parameters: dict[str, float], mismatch: bool = False) -> str:
     """A sign-off bench deck made runnable alone: the kit's models, the corner's temperature, the sized
     netlist and the parameters that signoff would set, in place of the deck's own defaults."""
     path = Path(path)
@@ -57,7 +59,7 @@ def bench_deck(path: Path, corner: Corner, parameters: dict[str, float]) -> str:
             if not (re.match(r"\s*\.param\s+(\w+)\s*=", line, re.I)
                     and re.match(r"\s*\.param\s+(\w+)", line, re.I).group(1).lower() in parameters)]
     values = [f".param {name}={value:g}" for name, value in parameters.items()]
-    return "\n".join([lines[0], *header(corner), *values, *body]) + "\n"
+    return "\n".join([lines[0], *header(corner, mismatch), *values, *body]) + "\n"
 
 
 def figures(output: str, names: list[str], where: str) -> dict[str, float]:
