@@ -27,12 +27,13 @@ The specification is signoff/slicer.limits.toml, a copy of a locked file that th
 | `suwid lut --mismatch` | fits the pair coefficients A_VT and A_beta and the length and width errors from the kit's Monte Carlo into build/lut/mismatch.toml |
 | `suwid size ctcomp --spec specs/slicer.toml --out build/slicer` | sizes the slicer from its spec file and the limits table that it names, checks its levels and gain from the tables, confirms its delay and current in ngspice, and writes sizes.toml, slicer.spice, slicer_hdl21.py, prediction.toml and sizing.md; the guide Sizing the slicer describes the steps |
 | `suwid size --audit build/slicer` | recomputes the offset sigma from the A1 pair drawn in build/slicer/slicer.spice and fails when it is over the limit |
+| `suwid verify build/slicer --corners typ,slow,fast --mc 40 --seed 11` | runs every bench row of signoff/slicer.toml at the chosen corners with seeded mismatch samples, on build/slicer/slicer.spice or on another netlist given with `--netlist`, measures the delay and offset runs again with the crossing finder, and writes build/slicer/verify/table.md, values.csv and two plots; the guide Verifying the slicer describes it |
 | `suwid netlist SIZES --out FOLDER` | writes FOLDER/slicer.spice (subcircuit `slicer`, flat `sg13_lv_nmos` and `sg13_lv_pmos` devices, dummies included) from a sizes file |
 | `suwid layout build/slicer` | writes build/slicer/slicer.gds with klayout.db and the kit's SG13_dev PCells, in the shape whose routing costs the least delay |
 
 To try a bench while you design, run the sign-off command on the schematic, for example `signoff sim signoff/slicer.toml delay --corner ss_hot --schematic --at vdd=1.14 --at iref=8e-6`. The ends of the specification's supply and reference ranges (8 uA with 1.14 V for the delay, levels and gain, 12 uA with 1.26 V for the current and gain) are rows of signoff/slicer.toml, so CI holds them. `make crossings` runs what CI does not: the offset bench at both ends, 40 samples at tt on the extracted netlist, and writes build/crossings.txt.
 
-The design inputs live in specs/slicer.toml: the margins below each limit, the bias split in unit mirror fingers, the inversion level and length of each device and the wiring that the extraction shows. Every limit is read from signoff/slicer.limits.toml, which the spec file names. `suwid verify` comes in a later release.
+The design inputs live in specs/slicer.toml: the margins below each limit, the bias split in unit mirror fingers, the inversion level and length of each device and the wiring that the extraction shows. Every limit is read from signoff/slicer.limits.toml, which the spec file names.
 
 ## Layout of the repository
 
@@ -41,6 +42,7 @@ The design inputs live in specs/slicer.toml: the margins below each limit, the b
 | src/suwid/slicer.py | the slicer topology, the sizes reader and the netlist writer |
 | src/suwid/sizing/ | the spec reader, the ctcomp sizing from the tables, its confirming ngspice runs, its outputs and the audit |
 | src/suwid/emit.py | the Hdl21 generator and the device-by-device comparison of two netlists |
+| src/suwid/verify.py, src/suwid/measure.py | the bench runs over corners and samples with their result table, and the crossing finder |
 | src/suwid/layout/ | PCell access, rows, the common-centroid pair and the floorplan |
 | src/suwid/kit.py | the kit's folder under `$PDK_ROOT`, its model files, corner words, devices and PCell library paths |
 | src/suwid/spice.py | ngspice batch runs in their own folders and the binary raw-file reader |
@@ -50,8 +52,8 @@ The design inputs live in specs/slicer.toml: the margins below each limit, the b
 | specs/slicer.toml | the slicer's design inputs |
 | signoff/ | the sign-off configuration, the specification and the pending list |
 | tests/ | pytest tests, `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
-| doc/ | the slicer datasheet, the sizing, the gm/ID tables and mismatch coefficients, the design review table and the CI times |
+| doc/ | the slicer datasheet, the sizing and verification guides, the gm/ID tables and mismatch coefficients, the design review table and the CI times |
 
 ## Packages
 
-The project imports numpy, scipy (the mismatch fit and the chi-square spread of a sampled sigma), matplotlib (the table plots) and klayout from PyPI, and pytest for the tests. The generated slicer_hdl21.py imports hdl21 7.0.0 and ihp-hdl21 7.0.0, which `make` installs into their own environment `.venv-hdl21`. ngspice's binary raw files are read by suwid's own reader in src/suwid/spice.py, which refuses a file that is cut short or garbled. KLayout's Python module from PyPI loads the kit's PCell library once the kit's `libs.tech/klayout/python` folders are on `sys.path`.
+The project imports numpy, scipy (the mismatch fit and the chi-square spread of a sampled sigma), matplotlib (the plots of the tables and of verify) and klayout from PyPI, and pytest for the tests. The generated slicer_hdl21.py imports hdl21 7.0.0 and ihp-hdl21 7.0.0, which `make` installs into their own environment `.venv-hdl21`. ngspice's binary raw files of the benches are read with spicelib's RawRead (its ngspice dialect), a maintained reader from PyPI. It gave the same vectors, bit for bit, as suwid's own reader on 166 raw files of the delay and offset benches, and the crossing finder refuses a file that it reads as cut short, garbled, complex or of more than one plot. suwid's own reader in src/suwid/spice.py still reads the large sweep files of the tables. KLayout's Python module from PyPI loads the kit's PCell library once the kit's `libs.tech/klayout/python` folders are on `sys.path`.
