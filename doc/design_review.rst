@@ -19,7 +19,7 @@ First review
      - With ``en`` low, a NAND(x, en) drives ``out`` high and a NOR(x, en) passes NOT x, so the power-down output is not low for both input polarities. The mirror output floats with the tails off.
      - high
      - The last gate is NOR(x5, en_b), with en_b from a local inverter. In power-down, PMOS switches tie the mirror gate and the single-ended output to ``vdd``, and an NMOS switch ties the common-source output to ``vss``.
-     - The supply bench measures power-down current with the reference off (pd_current). The wake-up bench and its pd_out_low row at both polarities come with the verify command, so that row stays in the pending list until then.
+     - The supply bench measures power-down current with the reference off (pd_current), and the wake-up bench holds ``out`` in power-down at both input polarities with the reference on (pd_out_low, at every corner after extraction). On the extracted netlist the wake-up itself shows a glitch that no row holds: with the input 10 mV below the trip point, ``out`` pulses high for about 1.2 ns after ``en`` rises, because in power-down ``o2n`` sits about 5 mV above ``o2p`` (scratch copies of the wake-up deck at tt, ss_hot and ff_hot).
    * - 2
      - A five-transistor stage cannot pull the logic input low. Its output stays above its tail node, about 0.35 V to 0.75 V over the corners, against an inverter threshold near 0.6 V.
      - high

@@ -200,7 +200,7 @@ The tails of A2 and the single-ended stage keep only about 60 mV at ss_cold with
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout, in the CI run of commit 70a6dc2 on two cores (the run's report.json and spec/values.csv). Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset row is the sigma of 40 mismatch samples with the fixed seeds that the sign-off command draws.
+The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout, in the CI run of commit 70a6dc2 on two cores (the run's report.json and spec/values.csv). The rows of the cmr, noise and wakeup benches, which came later, are from the CI run of commit 1ad4d0d, in which every other figure was the same and the sign-off ended with SIGNOFF PASS. Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset row is the sigma of 40 mismatch samples with the fixed seeds that the sign-off command draws.
 
 .. list-table::
    :header-rows: 1
@@ -298,12 +298,23 @@ The other rows read as follows.
    * - area (um2)
      - 5000 or less
      - 1828
-   * - icm_low, icm_high, pd_out_low
-     - see the table
-     - not measured, because the cmr and wakeup benches come with the verify command
-   * - noise, wakeup (stretch)
-     - see the table
-     - not measured, for the same reason
+   * - icm_low (V)
+     - 0.5 or less
+     - 0.3 at every corner, the end of the bench's search, where no step failed
+   * - icm_high (V)
+     - 0.7 or more
+     - 0.9 at every corner, the end of the bench's search
+   * - pd_out_low (V)
+     - 0.12 or less
+     - 0.00015 at ff_hot
+   * - noise (uV), stretch
+     - 300 or less
+     - 47.6 at ff_hot
+   * - wakeup (ns), stretch
+     - 20 or less
+     - 1.48 at ss_hot
+
+The wake-up row holds the case that the specification defines, with the input 10 mV above the trip point. With the input 10 mV below it, the extracted slicer's ``out`` pulses high for about 1.2 ns after ``en`` rises (21.2 ns to 22.5 ns at tt, and alike at ss_hot and ff_hot, in scratch copies of the wake-up deck), because in power-down ``o2n`` sits about 5 mV above ``o2p`` and the slicer wakes leaning high. The schematic does not show it. No row of the specification holds that case.
 
 The 40-sample figures of this extraction read lower than those of the hand-sized layout (1.67 mV at tt, 2.03 mV at ff_hot and 2.60 mV at ss_hot with vcm = 0.7 V, in the CI run of commit bd5f4ba), and the two stretch rows that the hand-sized layout missed are met, the second with 1% to spare. The sizes differ in three devices only (a 0.62 um pair against 0.6 um, 3.6 um A2 diodes against 3.5 um, a 2.5 um single-ended switch against 3 um), and the sizing's own figure is 1.83 mV against 1.82 mV for the hand-sized devices, so most of the difference lies in the draws: the sign-off command's fixed seeds fall on the instances of each extraction anew. The weakness behind the two rows stands. A1's output sits close to its tail when the tail is high, so the input pair runs near triode, A1's gain falls and the later stages weigh more, at ff_hot with vcm = 0.6 V and at ss_hot with vcm = 0.7 V. The design review gives the schematic figures of the second case at the ends of the ranges.
 

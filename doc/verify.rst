@@ -31,3 +31,175 @@ The crossing finder
 -------------------
 
 The delay bench writes delay.raw and the offset bench offset_up.raw and offset_down.raw into their run folders. The crossing finder (src/suwid/measure.py) reads them, finds each level crossing by linear interpolation between samples with its edge sense, and measures the delays and the trip points again: the input's crossing of the step level starts the delay and the output's first crossing of half the supply after it ends it, as the deck's own measure does. verify fails when a figure and its second measurement differ by more than 2% or 20 ps (20 uV for the offset).
+
+Measured
+--------
+
+The table below gives each row's worst figure at each corner, on the schematic and then on the extracted netlist (schematic / extracted), from ``suwid verify build/slicer --corners typ,slow,fast --mc 40 --seed 11`` and the same with ``--netlist build/extracted/slicer.spice``, at commit 1ad4d0d with six cores (``nproc`` 6). The schematic run took 50 s and the extracted one 4 min 35 s, 315 ngspice runs each. The crossing finder measured 460 figures of each run again and found no disagreement. A row marked missed is a stretch row. The area, 1828 um2, is the layout's and the same in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - offset_sigma
+     - mV
+     - 1.65 / 1.532
+     -  
+     -  
+     -  
+     -  
+   * - delay_rise
+     - ns
+     - 2.994 / 4.21
+     - 3.603 / 5.146
+     - 2.849 / 4.062
+     - 3.298 / 4.564
+     - 2.576 / 3.561
+   * - delay_fall
+     - ns
+     - 3.055 / 4.361
+     - 3.602 / 5.158
+     - 2.895 / 4.259
+     - 3.372 / 4.69
+     - 2.691 / 3.816
+   * - out_high
+     - V
+     - 1.2 / 1.198
+     - 1.2 / 1.198
+     - 1.2 / 1.198
+     - 1.2 / 1.198
+     - 1.2 / 1.198
+   * - out_low
+     - V
+     - 1.3e-07 / 0.00236
+     - 1.62e-06 / 0.00236
+     - 1.96e-09 / 0.00216
+     - 4.36e-05 / 0.00259
+     - 5.84e-08 / 0.00238
+   * - supply_current
+     - uA
+     - 115.7 / 114.4
+     - 113.3 / 112.3
+     - 101.3 / 100.1
+     - 124.5 / 123.2
+     - 119.7 / 118
+   * - dc_gain
+     - dB
+     - 109.1 / 108.9
+     - 101.9 / 101.4
+     - 115.6 / 115.6
+     - 99.21 / 98.69
+     - 112.2 / 112.2
+   * - icm_low
+     - V
+     - 0.3 / 0.3
+     - 0.3 / 0.3
+     - 0.3 / 0.3
+     - 0.3 / 0.3
+     - 0.3 / 0.3
+   * - icm_high
+     - V
+     - 0.9 / 0.9
+     - 0.9 / 0.9
+     - 0.9 / 0.9
+     - 0.9 / 0.9
+     - 0.9 / 0.9
+   * - pd_out_low
+     - V
+     - 2.53e-08 / 0.000143
+     - 4.1e-07 / 0.000143
+     - 1.68e-09 / 0.000143
+     - 6.94e-06 / 0.000153
+     - 2.47e-08 / 0.000143
+   * - noise
+     - uV
+     - 67.45 / 31.1
+     - 95.58 / 47.56
+     - 42.54 / 22.58
+     - 106.2 / 47.57
+     - 52.24 / 22.27
+   * - offset_sigma_extremes
+     - mV
+     -  
+     -  
+     - 1.473 / 1.45
+     - 2.004 (missed) / 1.727
+     -  
+   * - wakeup
+     - ns
+     - 1.627 / 1.167
+     - 1.954 / 1.476
+     - 1.678 / 1.18
+     - 1.519 / 1.144
+     - 1.3 / 0.92
+   * - pd_current
+     - nA
+     - 0.46 / 0.4356
+     - 3.254 / 3.234
+     - 0.02118 / 0.0184
+     - 79.86 / 79.65
+     - 0.3339 / 0.2912
+   * - delay_rise_low_end
+     - ns
+     - 3.416 / 4.835
+     - 4.09 / 5.88
+     - 3.31 / 4.768
+     - 3.721 / 5.18
+     - 2.938 / 4.084
+   * - delay_fall_low_end
+     - ns
+     - 3.483 / 5.007
+     - 4.084 / 5.89
+     - 3.344 / 4.973
+     - 3.803 / 5.319
+     - 3.068 / 4.378
+   * - out_high_low_end
+     - V
+     - 1.14 / 1.138
+     - 1.14 / 1.138
+     - 1.14 / 1.138
+     - 1.14 / 1.138
+     - 1.14 / 1.138
+   * - out_low_low_end
+     - V
+     - 1.31e-07 / 0.00187
+     - 1.68e-06 / 0.00186
+     - 1.63e-09 / 0.00166
+     - 4.43e-05 / 0.00215
+     - 5.44e-08 / 0.00196
+   * - dc_gain_low_end
+     - dB
+     - 107.7 / 107.5
+     - 98.25 / 97.72
+     - 115 / 115
+     - 96.13 / 95.54
+     - 111.4 / 111.4
+   * - supply_current_high_end
+     - uA
+     - 138.9 / 137.1
+     - 135.2 / 133.9
+     - 124.1 / 122.4
+     - 148.3 / 146.7
+     - 143.4 / 141.2
+   * - dc_gain_high_end
+     - dB
+     - 109.8 / 109.8
+     - 104.3 / 104
+     - 116.1 / 116.1
+     - 101.1 / 100.7
+     - 112.8 / 112.8
+   * - offset_sigma_high_cm
+     - mV
+     - 1.668 / 1.547
+     - 2.407 (missed) / 2.176 (missed)
+     -  
+     -  
+     -  
+
+The figures without mismatch on the extracted netlist equal those of the CI's sign-off run of the same commit to the four digits that verify writes. The offset rows differ from it, because verify draws its own seeds (1.53 mV at tt against 1.45 mV in the sign-off run). The common-mode search of the cmr bench ends at 0.3 V and 0.9 V, and no step failed, so those two figures are the search's ends, not the edges of the range. The extracted noise is about half the schematic's, with equal noise densities, because the extracted slicer's bandwidth at the trip point is much lower (0.4 MHz against 28 MHz at tt, from scratch AC runs); the cause was not found.
