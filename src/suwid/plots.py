@@ -59,12 +59,7 @@ def verify(outcomes: dict, folder: Path) -> list[Path]:
         axis.set_xlabel("input offset (mV)")
         axis.set_ylabel("samples")
         axis.legend(fontsize=7)
-        axis.grid(True, alpha=0.3)
-        target = folder / "offset_histogram.png"
-        figure.tight_layout()
-        figure.savefig(target, dpi=90)
-        plt.close(figure)
-        written.append(target)
+        written.append(save(figure, axis, folder / "offset_histogram.png"))
 
     # Delay waveforms at the slowest run
     delays = [outcome for outcome in outcomes.values() if outcome.run.bench == "delay" and not outcome.error
@@ -82,10 +77,13 @@ def verify(outcomes: dict, folder: Path) -> list[Path]:
         axis.set_ylabel("V")
         axis.set_title(f"delay at {slowest.run.where}")
         axis.legend()
-        axis.grid(True, alpha=0.3)
-        target = folder / "delay_waveforms.png"
-        figure.tight_layout()
-        figure.savefig(target, dpi=90)
-        plt.close(figure)
-        written.append(target)
+        written.append(save(figure, axis, folder / "delay_waveforms.png"))
     return written
+
+
+def save(figure, axis, target: Path) -> Path:
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+    return target

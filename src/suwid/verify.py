@@ -4,14 +4,13 @@ import csv
 import itertools
 import math
 import re
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit, spice
 from .sizing import confirm
-from .sizing.spec import Corner
+from .sizing.spec import Corner, SpecError, read_toml
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -118,12 +117,10 @@ def config(path: Path, root: Path = Path(".")) -> tuple[list[Corner], list[Row],
 
 
 def read(path: Path) -> dict:
-    if not path.is_file():
-        raise VerifyError(f"{path} does not exist")
     try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise VerifyError(f"{path} is not valid TOML: {error}") from None
+        return read_toml(path, "configuration")
+    except SpecError as error:
+        raise VerifyError(str(error)) from None
 
 
 def select(corners: list[Corner], words: str) -> list[Corner]:
