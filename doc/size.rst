@@ -104,4 +104,4 @@ Accuracy
 
 The tables are swept at one width, 5 um in two fingers, so devices with much wider or narrower fingers differ from them. At ss_cold the A1 pair's 10 um fingers need about 26 mV less gate voltage than the table's 2.5 um fingers give, and the operating point of the tables puts A1's tail 26 mV low and its gm 7% low there (the unit test against an ngspice operating point at ss_cold, 1.14 V and 12 uA). At tt the node voltages agree within 30 mV and the gm within 5%.
 
-The delay estimate reads about 18% over the confirming transient: 6.97 ns against 5.88 ns at ss_hot with 8 uA and 1.14 V for the design (build/slicer/sizing.md of the run on commit 3c0de1c), because it adds the stages' recoveries end to end while each stage starts to recover before the one ahead has crossed. The transient, not the estimate, is the gate. The transient with the spec's wiring counted to ground reads 5.88 ns where the extracted layout reads 5.89 ns (the sign-off run of the same commit).
+The delay estimate reads about 18% over the confirming transient: 6.97 ns against 5.88 ns at ss_hot with 8 uA and 1.14 V for the design (build/slicer/sizing.md of the CI run of commit 70a6dc2), because it adds the stages' recoveries end to end while each stage starts to recover before the one ahead has crossed. The transient, not the estimate, is the gate. The transient with the spec's wiring counted to ground reads 5.88 ns where the extracted layout reads 5.89 ns (delay_fall_low_end at ss_hot, the sign-off run of the same CI).

@@ -113,7 +113,7 @@ def config_with(tmp_path: Path, deck: str) -> Path:
 @pytest.mark.parametrize("case, message", [
     ("silent", "printed no tpd_rise_ns"),
     ("error", "ngspice failed"),
-    ("garbled", "printed tpd_rise_ns as"),
+    ("garbled", "tpd_rise_ns printed as"),
 ])
 def test_bench_that_fails_is_reported(tmp_path, case, message):
     decks = {"silent": "* silent bench\n.control\nop\nquit\n.endc\n.end\n",

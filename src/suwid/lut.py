@@ -253,14 +253,9 @@ class Table:
         gates = np.atleast_1d(np.asarray(vgs, float))
         self.check("vgs", float(gates.min()))
         self.check("vgs", float(gates.max()))
-        place = self.temperature(temp)
-        vgs = np.atleast_1d(np.asarray(vgs, float))
-        points = np.column_stack([np.full(vgs.shape, math.log(length)), np.full(vgs.shape, vsb), np.full(vgs.shape, vds), vgs])
-        linear = self.interpolator(quantity, place)(points)
-        if quantity not in LOGARITHMIC:
-            return linear
-        positive = self.interpolator(quantity, place, "positive")(points) > 1 - 1e-12
-        return np.where(positive, np.exp(self.interpolator(quantity, place, "log")(points)), linear)
+        points = np.column_stack([np.full(gates.shape, math.log(length)), np.full(gates.shape, vsb),
+                                  np.full(gates.shape, vds), gates])
+        return self.blend(quantity, self.temperature(temp), points)
 
     def diagonal(self, quantity: str, length: float, volts: np.ndarray, vsb: float, temp: float) -> np.ndarray:
         """One quantity of a diode-connected instance, VDS = VGS, along the given voltages."""
@@ -270,8 +265,11 @@ class Table:
         for value in (volts.min(), volts.max()):
             self.check("vgs", float(value))
             self.check("vds", float(value))
-        place = self.temperature(temp)
         points = np.column_stack([np.full(volts.shape, math.log(length)), np.full(volts.shape, vsb), volts, volts])
+        return self.blend(quantity, self.temperature(temp), points)
+
+    def blend(self, quantity: str, place: int, points: np.ndarray) -> np.ndarray:
+        """A current or conductance in its logarithm where the grid around is above zero, else linearly."""
         linear = self.interpolator(quantity, place)(points)
         if quantity not in LOGARITHMIC:
             return linear
@@ -299,9 +297,8 @@ class Table:
         return Point(vgs, ids / self.width, values["gm"] / ids, values["gm"] / values["gds"],
                      values["gm"] / (2 * math.pi * cgg), cgg / self.width, cdd / self.width, cgd / self.width)
 
-    def at_gm_id(self, gm_id: float, length: float, vds: float, vsb: float = 0.0, temp: float = 27,
-                 fingers: int | None = None) -> Point:
-        """The device's values per um of width at the VGS, above the peak of gm/ID, where gm/ID takes this value."""
+    def gate_at_gm_id(self, gm_id: float, length: float, vds: float, vsb: float = 0.0, temp: float = 27) -> float:
+        """The VGS, above the peak of gm/ID, where gm/ID takes this value; one out of reach fails."""
         grid = self.axes["vgs"]
         fine = np.linspace(grid[0], grid[-1], 8 * (len(grid) - 1) + 1)
         ids = self.raw("ids", length, fine, vds, vsb, temp)
@@ -314,7 +311,12 @@ class Table:
         if not reachable[0] <= gm_id <= reachable[1]:
             raise LutError(f"{self.device} at {self.corner}, L = {length:g} um: gm/ID = {gm_id:g} /V lies outside the "
                            f"reachable {reachable[0]:.3g} to {reachable[1]:.3g} /V")
-        vgs = float(np.interp(gm_id, branch[::-1], volts[::-1]))
+        return float(np.interp(gm_id, branch[::-1], volts[::-1]))
+
+    def at_gm_id(self, gm_id: float, length: float, vds: float, vsb: float = 0.0, temp: float = 27,
+                 fingers: int | None = None) -> Point:
+        """The device's values per um of width at the VGS, above the peak of gm/ID, where gm/ID takes this value."""
+        vgs = self.gate_at_gm_id(gm_id, length, vds, vsb, temp)
         values = {quantity: float(self.raw(quantity, length, vgs, vds, vsb, temp)[0]) for quantity in QUANTITIES}
         return self.point(values, vgs, fingers or self.fingers)
 

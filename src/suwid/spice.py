@@ -68,6 +68,24 @@ def run(deck: str, folder: Path, name: str = "run") -> str:
     return output
 
 
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def printed(output: str) -> tuple[dict[str, list[float]], list[str]]:
+    """The figures that a deck printed as 'name = number', every value of each in order, and the lines of
+    that form whose value is not a number."""
+    found, garbled = {}, []
+    for line in output.splitlines():
+        match = PRINTED.match(line)
+        if not match:
+            continue
+        try:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+        except ValueError:
+            garbled.append(f"{match.group(1)} printed as {match.group(2)!r}")
+    return found, garbled
+
+
 def read_raw(path: Path) -> Raw:
     """The first plot of a binary ngspice raw file with real data. A short, garbled or complex file fails."""
     path = Path(path)

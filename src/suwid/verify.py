@@ -12,8 +12,6 @@ from . import kit, spice
 from .sizing import confirm
 from .sizing.spec import Corner, SpecError, read_toml
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
 # Corner words and the processes they stand for
 WORDS = {"typ": ("tt",), "slow": ("ss",), "fast": ("ff",)}
 
@@ -197,13 +195,9 @@ def execute(run: Run, benches: dict[str, dict], netlist: str, folder: Path, root
     except (VerifyError, confirm.ConfirmError, spice.SpiceError, kit.KitError) as error:
         outcome.error = str(error)
         return outcome
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                outcome.figures.setdefault(match.group(1), []).append(float(match.group(2)))
-            except ValueError:
-                outcome.error = f"{run.bench} at {run.where} printed {match.group(1)} as {match.group(2)!r}"
+    outcome.figures, garbled = spice.printed(output)
+    if garbled:
+        outcome.error = f"{run.bench} at {run.where}: {garbled[0]}"
     return outcome
 
 

@@ -8,8 +8,6 @@ from pathlib import Path
 from .. import kit, spice
 from .spec import Corner
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
 
 class ConfirmError(RuntimeError):
     pass
@@ -55,27 +53,23 @@ def bench_deck(path: Path, corner: Corner, parameters: dict[str, float], mismatc
     lines = path.read_text().splitlines()
     if not lines:
         raise ConfirmError(f"bench {path} is empty")
-    body = [line for line in lines[1:]
-            if not (re.match(r"\s*\.param\s+(\w+)\s*=", line, re.I)
-                    and re.match(r"\s*\.param\s+(\w+)", line, re.I).group(1).lower() in parameters)]
+    defaults = [re.match(r"\s*\.param\s+(\w+)\s*=", line, re.I) for line in lines[1:]]
+    body = [line for line, default in zip(lines[1:], defaults)
+            if not (default and default.group(1).lower() in parameters)]
     values = [f".param {name}={value:g}" for name, value in parameters.items()]
     return "\n".join([lines[0], *header(corner, mismatch), *values, *body]) + "\n"
 
 
 def figures(output: str, names: list[str], where: str) -> dict[str, float]:
     """The named figures that ngspice printed; a missing or unreadable one fails."""
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ConfirmError(f"{where}: {match.group(1)} printed as {match.group(2)!r}") from None
-    missing = [name for name in names if name not in found]
+    values, garbled = spice.printed(output)
+    wrong = [text for text in garbled if text.split()[0] in names]
+    if wrong:
+        raise ConfirmError(f"{where}: {wrong[0]}")
+    missing = [name for name in names if name not in values]
     if missing:
         raise ConfirmError(f"{where}: ngspice printed no {', '.join(missing)}")
-    return found
+    return {name: values[name][-1] for name in names}
 
 
 def run_all(cases: list[tuple[str, str, list[str], Corner, float, float, float]], netlist: str, folder: Path,

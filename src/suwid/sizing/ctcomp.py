@@ -498,13 +498,11 @@ class Sizer:
         self.spec = spec
         self.tables = tables
         self.coefficients = coefficients
-        self.log: list[str] = []
         vdd = spec.corner("tt").vdd
         self.nominal = Condition(spec.corner("tt"), vdd, 1e-6 * spec.number("bias", "reference_ua"), OFFSET_VCM)
         self.offset_target = spec.limit("offset_sigma", "max") * 1e-3 * (1 - spec.number("margins", "offset"))
 
     def note(self, text: str) -> None:
-        self.log.append(text)
         print(f"suwid size: {text}", flush=True)
 
     # Fixed parts: mirror, switches, pull-ups and logic
@@ -818,7 +816,6 @@ class Result:
     delay: confirm.Verdict
     current: confirm.Verdict
     attempts: list[str]
-    log: list[str]
     pair_slope: float
 
 
@@ -894,7 +891,7 @@ def size(spec: Spec, lut_folder, coefficients: dict, folder, jobs: int, benches=
         if delay.met:
             shrunk = shrunk_terms(spec, tables, sizes, coefficients)
             return Result(sizes, dict(units), sizer.ratio, nominal, gains, terms, shrunk, levels, gain, estimates,
-                          delay, current, attempts, sizer.log, sized.length_slope("M1A", nominal))
+                          delay, current, attempts, sized.length_slope("M1A", nominal))
 
         # Remedies: more A1 current while the current has room for it, then less cross-coupling
         per_unit = spec.number("bias", "unit_ua") * current.worst / (1e6 * nominal.supply)

@@ -25,12 +25,9 @@ class Bias:
     ids: float
     gm: float
     gds: float
-    gmb: float
-    vth: float
     cgg: float
     cgd: float
     cdd: float
-    css: float
 
     @property
     def gm_id(self) -> float:
@@ -57,13 +54,11 @@ class Tables:
         table = self.table(kind, process)
         values = {quantity: float(table.raw(quantity, length, vgs, vds, vsb, temp)[0]) for quantity in lut.QUANTITIES}
         scale = width / table.width
-        drain, source = table.junction_scale(fingers)
+        drain, _ = table.junction_scale(fingers)
         return Bias(vgs=vgs, vds=vds, vsb=vsb, ids=values["ids"] * scale, gm=values["gm"] * scale,
-                    gds=values["gds"] * scale, gmb=values["gmb"] * scale, vth=values["vth"],
-                    cgg=(values["cgg"] + values["cgsol"] + values["cgdol"]) * scale,
+                    gds=values["gds"] * scale, cgg=(values["cgg"] + values["cgsol"] + values["cgdol"]) * scale,
                     cgd=(abs(values["cgd"]) + values["cgdol"]) * scale,
-                    cdd=(values["cdd"] + values["cgdol"] + drain * values["cjd"]) * scale,
-                    css=(values["cgsol"] + source * values["cjs"]) * scale)
+                    cdd=(values["cdd"] + values["cgdol"] + drain * values["cjd"]) * scale)
 
     def value(self, kind: str, process: str, temp: float, width: float, length: float, quantity: str,
               vgs: float, vds: float, vsb: float = 0.0) -> float:
@@ -81,17 +76,8 @@ class Tables:
                          vsb: float = 0.0) -> float:
         """Drain current per um of width where gm/ID takes this value, above its weak-inversion peak."""
         table = self.table(kind, process)
-        grid = table.axes["vgs"]
-        fine = np.linspace(grid[0], grid[-1], 8 * (len(grid) - 1) + 1)
-        currents = table.raw("ids", length, fine, vds, vsb, temp)
-        usable = currents > 0
-        ratio = np.where(usable, table.raw("gm", length, fine, vds, vsb, temp) / np.where(usable, currents, 1.0), np.nan)
-        peak = int(np.nanargmax(ratio))
-        branch, densities = ratio[peak:], currents[peak:]
-        if not np.nanmin(branch) <= gm_id <= np.nanmax(branch):
-            raise OperatingError(f"{KINDS[kind]} at {process}, L = {length:g} um: gm/ID = {gm_id:g} /V lies outside the "
-                                 f"reachable {np.nanmin(branch):.3g} to {np.nanmax(branch):.3g} /V")
-        return float(np.exp(np.interp(gm_id, branch[::-1], np.log(densities[::-1])))) / table.width
+        gate = table.gate_at_gm_id(gm_id, length, vds, vsb, temp)
+        return float(table.raw("ids", length, gate, vds, vsb, temp)[0]) / table.width
 
     def vgs_for(self, kind: str, process: str, temp: float, width: float, length: float, current: float,
                 vds: float | None = None, vsb: float = 0.0) -> float:
