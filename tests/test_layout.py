@@ -9,12 +9,12 @@ import klayout.db as db
 import pytest
 
 from suwid import slicer
-from suwid.layout import floorplan, pair, pcells, rows
+from suwid.layout import checks, floorplan, pair, pcells, rows
 
 SIZES = Path(__file__).resolve().parent / "cases" / "slicer_sizes.toml"
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30}
 LABEL = 25
-ACTIV, POLY, PSD = (1, 0), (5, 0), (14, 0)
+ACTIV, POLY = (1, 0), (5, 0)
 AREA_LIMIT = 5000.0
 SIGNAL_NETS = ("o1n", "o1p", "o2p", "o2n", "m3", "x3", "x4", "x5")
 DIFFERENTIAL = (("o1n", "o1p"), ("o2p", "o2n"))
@@ -77,19 +77,6 @@ def pair_rows(layout: db.Layout, sizes: Path) -> list[db.Instance]:
     return sorted(found, key=lambda instance: instance.dbbox().bottom)
 
 
-def ringed(layout: db.Layout, instances: list[db.Instance]) -> bool:
-    """Whether one closed substrate tie holds all the instances in its hole."""
-    ties = (region(layout, ACTIV) & region(layout, PSD)).merged()
-    inside = db.Region()
-    for instance in instances:
-        inside.insert(instance.bbox())
-    for polygon in ties.each():
-        for hole in range(polygon.holes()):
-            if (inside - db.Region(db.Polygon(list(polygon.each_point_hole(hole))))).is_empty():
-                return True
-    return False
-
-
 @pytest.fixture(scope="module")
 def design(tmp_path_factory) -> db.Layout:
     return lay_out(tmp_path_factory.mktemp("design") / "slicer", SIZES.read_text())
@@ -146,19 +133,14 @@ def test_pair_rows_drawn(design):
     assert rows[0].dbbox().top < rows[1].dbbox().bottom
 
 
-def test_guard_ring(design):
-    print("checking a closed substrate ring round the pair")
-    assert ringed(design, pair_rows(design, SIZES))
-
-
 @pytest.mark.parametrize("case", CASES)
 def test_other_sizes(tmp_path, case):
     layout = lay_out(tmp_path / case, resize(SIZES.read_text(), CASES[case]))
     rows = pair_rows(layout, tmp_path / case / "sizes.toml")
-    print(f"  checking {case}: top cell, pair rows and ring")
+    print(f"  checking {case}: top cell, pair rows, guard ring and dummies")
     assert layout.top_cell().name == floorplan.TOP
     assert len(rows) == 2
-    assert ringed(layout, rows)
+    assert checks.check(tmp_path / case / "slicer.gds").passed
 
 
 def test_odd_pair_refused(tmp_path):
@@ -170,8 +152,7 @@ def test_odd_pair_refused(tmp_path):
 
 @pytest.fixture(scope="module")
 def routing() -> dict[str, float]:
-    _, wiring = floorplan.shortest(slicer.devices(SIZES))
-    return wiring
+    return floorplan.shortest(slicer.devices(SIZES)).wiring
 
 
 def test_signal_routing_short(routing):

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -15,9 +16,45 @@ def netlist_command(arguments) -> None:
 
 
 def layout_command(arguments) -> None:
-    from .layout import floorplan
-    target = floorplan.write(Path(arguments.folder))
-    print(f"suwid layout: wrote {target}")
+    from .layout import checks, floorplan
+    folder = Path(arguments.folder)
+    if arguments.check:
+        target = folder / "slicer.gds"
+    else:
+        target = floorplan.write(folder)
+        print(f"suwid layout: wrote {target}")
+
+    # Check the written file, never the writer's data
+    report = checks.check(target)
+    for line in report.lines:
+        print(f"suwid layout: {line}")
+    if not report.passed:
+        raise checks.LayoutCheckError(f"{target} fails the guard-ring or dummy check; see the lines above")
+
+
+def signoff_command(arguments) -> int:
+    from . import verify
+    folder = Path(arguments.folder)
+    configuration = Path(arguments.config)
+
+    # Extract the layout and verify the extracted netlist
+    print(f"suwid signoff: signoff extract {configuration} slicer", flush=True)
+    extracted = subprocess.run(["signoff", "extract", str(configuration), "slicer"])
+    if extracted.returncode:
+        print(f"suwid signoff: signoff extract exited with {extracted.returncode}, so suwid verify does not run "
+              "on the extracted netlist", flush=True)
+    else:
+        netlist = Path("build/extracted/slicer.spice")
+        result = verify.verify(folder, arguments.corners, arguments.mc, arguments.seed, netlist, configuration,
+                               arguments.jobs, folder / "verify_extracted")
+        for target in result.written:
+            print(f"suwid signoff: wrote {target}")
+        outcome = "every row passed" if result.passed else "a row or a run failed, see the table above"
+        print(f"suwid signoff: suwid verify on {netlist}: {outcome}", flush=True)
+
+    # Sign off; its last line and exit status are the verdict
+    print(f"suwid signoff: signoff run {configuration}", flush=True)
+    return subprocess.run(["signoff", "run", str(configuration)]).returncode
 
 
 def lut_command(arguments) -> None:
@@ -79,9 +116,20 @@ def main(argv=None) -> int:
     command.set_defaults(run=netlist_command)
 
     # layout of a built slicer
-    command = commands.add_parser("layout", help="write slicer.gds from the sizes in a build folder")
+    command = commands.add_parser("layout", help="write slicer.gds from the sizes in a build folder and check it")
     command.add_argument("folder", help="build folder that holds sizes.toml, for example build/slicer")
+    command.add_argument("--check", action="store_true", help="check the folder's slicer.gds without writing it")
     command.set_defaults(run=layout_command)
+
+    # extraction, verify on the extracted netlist, then sign-off
+    command = commands.add_parser("signoff", help="extract the layout, verify the extracted netlist, then run signoff")
+    command.add_argument("folder", help="build folder of a laid-out slicer, for example build/slicer")
+    command.add_argument("--corners", default="typ,slow,fast", help="corners of suwid verify (default typ,slow,fast)")
+    command.add_argument("--mc", type=int, default=40, help="mismatch samples of each offset row (default 40)")
+    command.add_argument("--seed", type=int, default=11, help="seed of the first sample; the others follow it")
+    command.add_argument("--config", default="signoff/slicer.toml", help="sign-off configuration")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once (default nproc)")
+    command.set_defaults(run=signoff_command)
 
     # sizing from a spec file, or the audit of a sized slicer
     command = commands.add_parser("size", help="size a block from its spec file, or audit a sized slicer")
@@ -118,12 +166,13 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     if arguments.command == "lut" and not arguments.device:
         arguments.device = ["all"]
+    from .layout.checks import LayoutCheckError
     try:
-        arguments.run(arguments)
-    except (slicer.SizesError, KitError, RuntimeError, ValueError, OSError) as error:
+        status = arguments.run(arguments)
+    except (slicer.SizesError, KitError, LayoutCheckError, RuntimeError, ValueError, OSError) as error:
         print(f"suwid {arguments.command}: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

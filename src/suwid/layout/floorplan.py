@@ -682,8 +682,17 @@ def label_ports(canvas: shapes.Canvas, ends: dict[str, tuple[float, float]]) -> 
         canvas.text("metal3_label", port, x + LABEL_LENGTH / 2, y)
 
 
-def build(devices: list[slicer.Device], width: float, pmos_rows: int) -> tuple[db.Layout, Counter]:
-    """The slicer's layout in a new KLayout database, top cell TOP, and the length of each net's routing in um."""
+@dataclass
+class Drawn:
+    """A layout in a new KLayout database, top cell TOP, with its plan and the length of each net's routing in um."""
+
+    layout: db.Layout
+    plan: Plan
+    wiring: Counter
+
+
+def build(devices: list[slicer.Device], width: float, pmos_rows: int) -> Drawn:
+    """The slicer's layout with rows width um wide and pmos_rows PMOS rows."""
     layout = db.Layout()
     layout.dbu = 0.001
     canvas = shapes.Canvas(layout, layout.create_cell(TOP))
@@ -709,7 +718,7 @@ def build(devices: list[slicer.Device], width: float, pmos_rows: int) -> tuple[d
     wiring = Counter()
     draw_straps(canvas, found, wiring)
     label_ports(canvas, draw_tracks(canvas, placed, wiring))
-    return layout, wiring
+    return Drawn(layout, placed, wiring)
 
 
 def area(layout: db.Layout) -> float:
@@ -722,17 +731,17 @@ def weighted_wiring(wiring: Counter) -> float:
                for net, length in wiring.items() if net not in slicer.PORTS)
 
 
-def shortest(devices: list[slicer.Device]) -> tuple[db.Layout, Counter]:
+def shortest(devices: list[slicer.Device]) -> Drawn:
     """The layout with the least weighted inner routing over the row widths and PMOS row counts tried, then the
-    least area, and the routing of each of its nets in um."""
+    least area."""
     built = (build(devices, width, count) for width in ROW_WIDTHS for count in PMOS_ROWS)
-    return min(built, key=lambda found: (round(weighted_wiring(found[1])), area(found[0])))
+    return min(built, key=lambda drawn: (round(weighted_wiring(drawn.wiring)), area(drawn.layout)))
 
 
 def write(folder: Path) -> Path:
     """Lay out the slicer from FOLDER/sizes.toml into FOLDER/slicer.gds."""
     folder = Path(folder)
-    layout, _ = shortest(slicer.devices(folder / "sizes.toml"))
+    layout = shortest(slicer.devices(folder / "sizes.toml")).layout
     target = folder / "slicer.gds"
     options = db.SaveLayoutOptions()
     options.write_context_info = False
