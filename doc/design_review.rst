@@ -33,8 +33,8 @@ First review
    * - 4
      - Dummies whose gate and source sit on ``vss`` are devices that the schematic does not list, so LVS fails.
      - medium
-     - The dummies M1DA and M1DB are written into slicer.spice with their drawn connections (drain on the pair's drain net, gate, source and bulk on ``vss``).
-     - signoff lvs on the clean build. The no_dummies fault comes with the layout checks.
+     - The dummies M1DA and M1DB are written into slicer.spice with their drawn connections: drain on the pair's drain net, gate and bulk on ``vss``, source on the tail ``tail1``.
+     - signoff lvs on every sign-off run. suwid's own dummy check of the written layout, which finds each row-end dummy with its size and gate net, and the no_dummies fault, which the sign-off's fault run plants on every run and which that check catches.
    * - 5
      - The pair_shrunk fault is missed too often. A 40-sample sigma reads 2.0 mV or less in 10 to 14% of the seeds when the shrunk pair gives only 2.3 mV.
      - medium

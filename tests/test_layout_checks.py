@@ -202,6 +202,25 @@ def test_dummy_gate_on_another_net_fails(tmp_path):
     assert failing == ["dummies: pair row 1, left end: 2 x 0.5 um on tail1 at x = 0.5 um, fails, dummy gate on tail1, not on vss"]
 
 
+@pytest.mark.parametrize("index", [1, 4])
+def test_one_odd_pair_finger_leaves_the_dummies_alone(tmp_path, index):
+    print(f"checking that pair finger {index}, cut narrower, does not set the dummies' size")
+    row = Row()
+    net, _ = row.fingers[index]
+    row.fingers[index] = (net, WIDTH - 500)
+    report = checks.check(write(tmp_path, row))
+    print("\n".join(report.lines))
+    assert report.passed
+
+
+def test_pair_without_a_common_finger_size_fails(tmp_path):
+    print("checking a pair whose two fingers differ in size")
+    row = Row()
+    row.fingers = [("vss", WIDTH), ("inp", WIDTH), ("inn", WIDTH - GRID), ("vss", WIDTH)]
+    with pytest.raises(checks.LayoutCheckError, match="no size in common: 1 of 1.995 x 0.5 um, 1 of 2 x 0.5 um"):
+        checks.check(write(tmp_path, row))
+
+
 # Unreadable layouts
 
 def test_missing_layout_fails(tmp_path):

@@ -1,5 +1,6 @@
 # Guard-ring and dummy checks of a written layout
 
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -207,24 +208,39 @@ class End:
     row: int
     side: str
     dummy: Finger | None
-    neighbour: Finger
+    model: Finger
     problem: str
+
+
+def pair_finger(found: Layout) -> Finger:
+    """A finger of the size that most of the pair's fingers have.
+
+    A single pair finger of another size is LVS's to find, so it does not set the size that the dummies must have.
+    """
+    pair = found.pair()
+    counts = Counter((finger.width, finger.length) for finger in pair)
+    (size, count), = counts.most_common(1)
+    if 2 * count <= len(pair):
+        raise LayoutCheckError(f"the pair's {len(pair)} fingers have no size in common: "
+                               f"{', '.join(f'{n} of {found.microns(w)} x {found.microns(l)} um' for (w, l), n in sorted(counts.items()))}")
+    return next(finger for finger in pair if (finger.width, finger.length) == size)
 
 
 def dummies(found: Layout) -> list[End]:
     """What stands at both ends of every pair row, with the problem of each end ('' where the dummy is right)."""
     ends = []
+    model = pair_finger(found)
     for number, row in enumerate(pair_rows(found), 1):
-        for side, dummy, neighbour in zip(("left", "right"), row.ends(), (row.fingers[row.first], row.fingers[row.last])):
-            ends.append(End(number, side, dummy, neighbour, end_problem(found, dummy, neighbour)))
+        for side, dummy in zip(("left", "right"), row.ends()):
+            ends.append(End(number, side, dummy, model, end_problem(found, dummy, model)))
     return ends
 
 
-def end_problem(found: Layout, dummy: Finger | None, neighbour: Finger) -> str:
+def end_problem(found: Layout, dummy: Finger | None, model: Finger) -> str:
     if dummy is None:
         return "no dummy finger"
-    if (dummy.width, dummy.length) != (neighbour.width, neighbour.length):
-        return (f"dummy {finger_text(found, dummy)}, not the pair's finger {finger_text(found, neighbour)}")
+    if (dummy.width, dummy.length) != (model.width, model.length):
+        return (f"dummy {finger_text(found, dummy)}, not the pair's finger {finger_text(found, model)}")
     if dummy.net != DUMMY_NET:
         return f"dummy gate on {dummy.net or 'an unlabelled net'}, not on {DUMMY_NET}"
     return ""

@@ -13,6 +13,16 @@ You need the machine's EDA tools on PATH (ngspice, KLayout, Magic, Netgen and `s
 
 CI runs `.ci/run`, which installs what it uses, runs `make test` and prints signoff/pending.
 
+The tool's own flow from a fresh clone to the verdict is:
+
+```console
+$ make
+$ . .venv/bin/activate
+$ suwid layout build/slicer && suwid signoff build/slicer
+```
+
+The first command draws the layout and checks its guard ring and dummies; the second extracts it, runs `suwid verify` on the extracted netlist, and ends with the last line and exit status of `signoff run signoff/slicer.toml`. The guide Laying out and signing off the slicer describes both.
+
 ## Sign-off
 
 The project signs off with the command `signoff`, which is installed on the machine and is a tool the project needs. It runs the kit's KLayout DRC, a Magic and Netgen LVS, an RC extraction, and the benches of benches/slicer on the extracted netlist over the corners and mismatch samples of the specification table. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the one list of what is not met or not built yet.
@@ -29,7 +39,9 @@ The specification is signoff/slicer.limits.toml, a copy of a locked file that th
 | `suwid size --audit build/slicer` | recomputes the offset sigma from the A1 pair drawn in build/slicer/slicer.spice and fails when it is over the limit |
 | `suwid verify build/slicer --corners typ,slow,fast --mc 40 --seed 11` | runs every bench row of signoff/slicer.toml at the chosen corners with seeded mismatch samples, on build/slicer/slicer.spice or on another netlist given with `--netlist`, measures the delay and offset runs again with the crossing finder, and writes build/slicer/verify/table.md, values.csv and two plots; the guide Verifying the slicer describes it |
 | `suwid netlist SIZES --out FOLDER` | writes FOLDER/slicer.spice (subcircuit `slicer`, flat `sg13_lv_nmos` and `sg13_lv_pmos` devices, dummies included) from a sizes file |
-| `suwid layout build/slicer` | writes build/slicer/slicer.gds with klayout.db and the kit's SG13_dev PCells, in the shape whose routing costs the least delay |
+| `suwid layout build/slicer` | writes build/slicer/slicer.gds with klayout.db and the kit's SG13_dev PCells, in the shape whose routing costs the least delay, then checks the written file for a closed guard ring round the input pair and a dummy finger at each end of its rows, and fails when either is wrong |
+| `suwid layout --check build/slicer` | runs the guard-ring and dummy checks on the existing build/slicer/slicer.gds |
+| `suwid signoff build/slicer` | runs `signoff extract`, then `suwid verify` on build/extracted/slicer.spice at typ, slow and fast, then `signoff run signoff/slicer.toml`, whose verdict is its last line |
 
 To try a bench while you design, run the sign-off command on the schematic, for example `signoff sim signoff/slicer.toml delay --corner ss_hot --schematic --at vdd=1.14 --at iref=8e-6`. The ends of the specification's supply and reference ranges (8 uA with 1.14 V for the delay, levels and gain, 12 uA with 1.26 V for the current and gain) are rows of signoff/slicer.toml, so CI holds them. `make crossings` runs what CI does not: the offset bench at both ends, 40 samples at tt on the extracted netlist, and writes build/crossings.txt.
 
@@ -43,7 +55,7 @@ The design inputs live in specs/slicer.toml: the margins below each limit, the b
 | src/suwid/sizing/ | the spec reader, the ctcomp sizing from the tables, its confirming ngspice runs, its outputs and the audit |
 | src/suwid/emit.py | the Hdl21 generator and the device-by-device comparison of two netlists |
 | src/suwid/verify.py, src/suwid/measure.py | the bench runs over corners and samples with their result table, and the crossing finder |
-| src/suwid/layout/ | PCell access, rows, the common-centroid pair and the floorplan |
+| src/suwid/layout/ | PCell access, rows, the common-centroid pair, the floorplan and the guard-ring and dummy checks |
 | src/suwid/kit.py | the kit's folder under `$PDK_ROOT`, its model files, corner words, devices and PCell library paths |
 | src/suwid/spice.py | ngspice batch runs in their own folders and the binary raw-file reader |
 | src/suwid/lut.py, src/suwid/plots.py | the gm/ID sweeps, the table format, the look-ups and the table plots |
@@ -52,7 +64,7 @@ The design inputs live in specs/slicer.toml: the margins below each limit, the b
 | specs/slicer.toml | the slicer's design inputs |
 | signoff/ | the sign-off configuration, the specification and the pending list |
 | tests/ | pytest tests, `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
-| doc/ | the slicer datasheet, the sizing and verification guides, the gm/ID tables and mismatch coefficients, the design review table and the CI times |
+| doc/ | the slicer datasheet, the sizing, verification and layout guides, the gm/ID tables and mismatch coefficients, the design review table and the CI times |
 
 ## Packages
 
