@@ -6,8 +6,10 @@ HDL21_VENV := .venv-hdl21
 SUWID := $(VENV)/bin/suwid
 SPEC := specs/slicer.toml
 BUILD := build/slicer
+RF_GM_SPEC := specs/rf_gm.toml
+RF_GM_BUILD := build/rf_gm
 
-.PHONY: all venv hdl21 lut views layout gds signoff crossings test unit clean
+.PHONY: all venv hdl21 lut views layout gds rf_gm signoff crossings rf_gm_crossings rf_gm_loops test unit clean
 
 all: hdl21 lut signoff
 
@@ -44,9 +46,16 @@ layout: venv
 gds:
 	$(SUWID) layout $(BUILD)
 
-# Sign-off of what was just built
-signoff: layout
-	signoff run signoff/slicer.toml
+# RF transconductor sized from its spec; it has no layout before the next release
+rf_gm: venv
+	$(SUWID) size gmin --spec $(RF_GM_SPEC) --out $(RF_GM_BUILD)
+
+# Sign-off of what was just built, both blocks run whole
+signoff: layout rf_gm
+	status=0; \
+	signoff run signoff/slicer.toml || status=1; \
+	signoff run signoff/rf_gm.toml || status=1; \
+	exit $$status
 
 # Offset at both ends of the supply and reference ranges on the extracted netlist, outside CI, and at
 # vcm = 0.7 V with 1.14 V and 12 uA, where A1's pair has the least headroom
@@ -63,18 +72,64 @@ crossings: layout
 	grep -E "^row offset_sigma[:,]" build/crossings.txt; \
 	exit $$status
 
-# Unit tests, which size slicers from the tables in build/lut and verify the one in build/slicer
+# Gm and supply benches of the transconductor with the passives set against the transistors, at both ends of
+# the supply, outside CI. A missed row is only recorded in the report; a failed run, a missing figure or a
+# netlist that changed between cases fails the target. signoff sim exits 1 on a missed row, so only a higher
+# status counts as a failed run.
+RF_GM_CROSSINGS := ss_hot_bcs ss_cold_bcs ff_hot_wcs ff_cold_wcs
+RF_GM_SUPPLIES := 1.14 1.26
+RF_GM_RUNS := $(RF_GM_BUILD)/crossings
+
+rf_gm_crossings: rf_gm
+	rm -rf $(RF_GM_RUNS) $(RF_GM_BUILD)/crossings.txt
+	mkdir -p $(RF_GM_RUNS)
+	status=0; \
+	for corner in $(RF_GM_CROSSINGS); do \
+	  for vdd in $(RF_GM_SUPPLIES); do \
+	    run=$(RF_GM_RUNS)/$${corner}_$$vdd; \
+	    echo "rf_gm_crossings: $$corner at $$vdd V"; \
+	    signoff sim signoff/rf_gm_crossings.toml gm supply --corner $$corner --schematic --at vdd=$$vdd -j 2 \
+	      --out $$run > $$run.txt; \
+	    code=$$?; \
+	    grep -E "^(gm|supply) " $$run.txt; \
+	    { echo "case $$corner vdd=$$vdd"; grep -is "^XM1P " $$run/netlists/rf_gm.schematic.spice; \
+	      cat $$run.txt; echo; } >> $(RF_GM_BUILD)/crossings.txt; \
+	    if [ $$code -gt 1 ] || grep -q ", not measured:" $$run.txt \
+	        || ! grep -Eq "^gm $$corner vdd=$$vdd: gm_ms=[0-9]" $$run.txt \
+	        || ! grep -Eq "^supply $$corner vdd=$$vdd: idd_half_ua=[-0-9]" $$run.txt; then \
+	      echo "rf_gm_crossings: $$corner at $$vdd V failed or printed no figure, see $$run.txt" >&2; \
+	      status=1; \
+	    fi; \
+	  done; \
+	done; \
+	if [ $$(for copy in $(RF_GM_RUNS)/*/netlists/rf_gm.schematic.spice; do cksum < $$copy; done | sort -u | wc -l) -gt 1 ]; then \
+	  echo "rf_gm_crossings: $(RF_GM_BUILD)/rf_gm.spice changed while the cases ran" >&2; \
+	  status=1; \
+	fi; \
+	echo "rf_gm_crossings: wrote $(RF_GM_BUILD)/crossings.txt"; \
+	exit $$status
+
+# Replica loop gain and start-up from zero of the transconductor at every corner and supply end, outside CI
+rf_gm_loops: rf_gm
+	$(PYTHON) src/suwid/rf_gm_loops.py
+
+# Unit tests, which size slicers from the tables in build/lut, verify the one in build/slicer and read the
+# transconductor in build/rf_gm
 unit: venv hdl21
 	$(VENV)/bin/python -m pytest tests
 
-# Tables, the sized slicer and its layout, unit tests, then sign-off, all from source; the verify tests
-# run on the slicer just built
+# Tables, the sized slicer and its layout, the sized transconductor, unit tests, then sign-off of both blocks,
+# all from source; the verify tests run on the slicer just built
 test: venv hdl21
-	rm -rf build/lut $(BUILD) build/extracted build/signoff
+	rm -rf build/lut $(BUILD) $(RF_GM_BUILD) build/extracted build/signoff
 	$(MAKE) lut
 	$(MAKE) views
+	$(MAKE) rf_gm
 	$(MAKE) unit
-	signoff run signoff/slicer.toml
+	status=0; \
+	signoff run signoff/slicer.toml || status=1; \
+	signoff run signoff/rf_gm.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -139,6 +139,41 @@ After the first cut, the plan's budgets moved to the two ends of the supply and 
      - The part was found in scratch operating points of the first cut's schematic: 2.3 uA of leakage through the dummies from A1's outputs to ``vss``, and 9.7 uA of excess in the weak-inversion mirror fingers, which grew only by 4% with the reference. The dummies now end on the tail, and the fingers carry twice the current density (1 um wide at 5 uA, closer to moderate inversion), which leaves 3.5 uA of excess at ff_hot. The slicer datasheet gives the figures.
      - The confirming runs of ``suwid size``: the operating point at tt, ff_hot and ff_cold with 12 uA and 1.26 V (148.3 uA against 148.5 uA for the design) and the transient at 8 uA and 1.14 V. The tables' operating point takes each mirror copy at its own drain voltage, so the sizing predicts the drain-voltage excess. After extraction, the supply_current_high_end row and the delay rows at 8 uA and 1.14 V, in CI.
 
+Transconductor findings of the review of the changed plan
+---------------------------------------------------------
+
+The same review worked four cases through the transconductor's part of the plan, on single devices and a small test unit that the reviewer sized, so the figures show mechanisms and their size rather than final values. The RF transconductor datasheet gives the figures of the sized unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - A DC-coupled input at 0.6 V sets each half's NMOS current by process and temperature, 20.5 uA at ss_cold to 164.6 uA at ff_hot in the test unit at L = 0.13 um. No header can then hold both the current and the output balance: one that holds the tt current leaves 48 uA to 96 uA in the held outputs, and one that balances the stack draws 167.5 uA a half at ff_hot and gives 0.93 mS at ss_cold.
+     - high
+     - The inputs reach the gates through MIM capacitors, the NMOS gates take their bias from a mirror of ``ibias`` through R1, and a replica half of one finger of each stack device sets the header so that its output sits at ``vref``. The coupling corner is at 1 MHz. The sized unit draws 100.4 uA to 108.5 uA a half and balances within 0.94 uA at every corner and supply end, and the loop keeps 68.8 degrees of phase margin or more and starts from zero everywhere.
+     - The gm, supply_current and output_balance rows at every corner and at 1.14 V and 1.26 V, on the schematic in CI; ``make rf_gm_loops`` and ``make rf_gm_crossings`` outside CI, with their figures in the datasheet.
+   * - 9
+     - With the gates and the output at 0.6 V, the drops obey vdd = VSD(M0) + VSG(M4) + 0.6 V, so the plan's five stacked drops did not add up. At ss, -40 C and 1.14 V a fully-on header passed only 24.5 uA a half and had 7 mV across it at balance.
+     - high
+     - The budget is two sides: VSD(M0) + VSD(M4) + VSD(M3) = vdd - 0.6 V and VDS(M2) + VDS(M1) = 0.6 V. ``suwid size gmin`` checks both from the tables at ss, -40 C, 1.14 V and at ff, 125 C, 1.26 V before it writes anything, and its confirming runs read VDS - VDSAT of every stack device at every corner and supply end. The PSP saturation voltage at the hot corners needed M3 and M4 at gm/ID 15 and 17 and the cascode bias hung from the header node.
+     - tests/test_gmin.py: a side 1 mV inside and 1 mV past its margin, and the table check with the margin set 1 mV either side of the least spare. The headroom figures of each sizing in build/rf_gm/sizing.md.
+   * - 10
+     - The PSP instance's capacitances leave out overlap and junction parts, so the cascode-node pole of the transconductor, estimated from them, would sit near four times too high. The review's test unit read a flatness of 0.81 at tt and 0.63 at ss_cold.
+     - high
+     - The tables store the overlap and junction terms (the slicer's finding 10). The sizing counts them at the cascode nodes and in the gate capacitance, with the Miller part, when it sizes the coupling capacitors. Its flatness estimate (0.75 at tt) lies below the gm bench's 0.857, so the confirming runs judge the flatness, and the stack stays at the shortest length.
+     - The gm_flatness row at every corner and at 1.14 V and 1.26 V (least 0.825 at ss_hot and 1.14 V), and the capacitance tests of the tables.
+   * - 11
+     - A gm bench that drives one input at a time lets the other half take part of the PMOS signal current through the header node at 100 MHz but not at 4.85 GHz, so the flatness read high and gm 27% low, and a magnitude row hid 48 degrees of excess phase.
+     - medium
+     - benches/rf_gm/gm.sp drives the inputs in antiphase, prints a half's gm as the difference of the two output currents per volt of differential input at 100 MHz and 4.85 GHz, and prints the excess phase. The excess phase of the sized unit is 52 to 60 degrees against the stretch limit of 20, a listed miss of the datasheet.
+     - The gm, gm_flatness and gm_phase rows.
+
 Range-end changes
 -----------------
 

@@ -82,14 +82,21 @@ def size_command(arguments) -> None:
         if sigma > limit:
             raise ValueError(f"audit of {arguments.audit}: offset sigma {sigma:.3f} mV is over the limit of {limit:g} mV")
         return
-    if arguments.topology != "ctcomp":
-        raise ValueError(f"topology {arguments.topology!r} is not built; suwid size knows ctcomp")
+    if arguments.topology not in ("ctcomp", "gmin"):
+        raise ValueError(f"topology {arguments.topology!r} is not built; suwid size knows ctcomp and gmin")
     if not arguments.spec:
         raise ValueError("give the spec file with --spec")
     design = spec.read(Path(arguments.spec), arguments.topology)
     coefficients = spec.read_toml(Path(arguments.lut) / "mismatch.toml", "mismatch fit")
-    result = ctcomp.size(design, Path(arguments.lut), coefficients, Path(arguments.out), arguments.jobs)
-    for target in report.write(result, design, Path(arguments.out)):
+    out = Path(arguments.out or ("build/rf_gm" if arguments.topology == "gmin" else "build/slicer"))
+    if arguments.topology == "gmin":
+        from .sizing import gmin
+        result = gmin.size(design, Path(arguments.lut), coefficients, out, arguments.jobs)
+        for target in gmin.write(result, design, out):
+            print(f"suwid size: wrote {target}")
+        return
+    result = ctcomp.size(design, Path(arguments.lut), coefficients, out, arguments.jobs)
+    for target in report.write(result, design, out):
         print(f"suwid size: wrote {target}")
 
 
@@ -133,9 +140,9 @@ def main(argv=None) -> int:
 
     # sizing from a spec file, or the audit of a sized slicer
     command = commands.add_parser("size", help="size a block from its spec file, or audit a sized slicer")
-    command.add_argument("topology", nargs="?", help="ctcomp, the clockless comparator")
+    command.add_argument("topology", nargs="?", help="ctcomp, the clockless comparator, or gmin, the RF transconductor")
     command.add_argument("--spec", help="spec file, for example specs/slicer.toml")
-    command.add_argument("--out", default="build/slicer", help="build folder (default build/slicer)")
+    command.add_argument("--out", help="build folder (default build/slicer, or build/rf_gm for gmin)")
     command.add_argument("--audit", metavar="FOLDER", help="recompute the offset from FOLDER's netlist and fail over the limit")
     command.add_argument("--lut", default="build/lut", help="table folder with mismatch.toml (default build/lut)")
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once (default nproc)")

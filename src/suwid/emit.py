@@ -6,23 +6,57 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import slicer
+from . import rf_gm, slicer
 
-GROUP_TITLES = {
+
+@dataclass(frozen=True)
+class Block:
+    name: str
+    title: str
+    ports: tuple[str, ...]
+    group_titles: dict[str, str]
+
+
+SLICER = Block("slicer", "Slicer", slicer.PORTS, {
     "bias": "bias mirror",
     "a1": "A1 input stage",
     "a2": "A2 with cross-coupled load and keep-alive sinks",
     "se": "differential to single-ended stage",
     "cs": "common-source stage",
     "logic": "enable inverter, inverter and NOR(x5, en_b)",
+})
+RF_GM = Block("rf_gm", "RF transconductor", rf_gm.PORTS, {
+    "logic": "enable inverter",
+    "bias": "reference mirror and gate biases",
+    "loop": "reference divider, replica half and header amplifier",
+    "header": "header and its decoupling",
+    "half p": "half p",
+    "half n": "half n",
+})
+
+
+@dataclass(frozen=True)
+class Primitive:
+    name: str
+    parameters: str
+    ports: tuple[str, ...]
+    fingers: bool = False
+
+
+# Kit models as ihp-hdl21 primitives, ports in the order of the SPICE card
+PRIMITIVES = {
+    "sg13_lv_nmos": Primitive("LV_NMOS", "IhpMosParams", ("d", "g", "s", "b"), fingers=True),
+    "sg13_lv_pmos": Primitive("LV_PMOS", "IhpMosParams", ("d", "g", "s", "b"), fingers=True),
+    "cap_cmim": Primitive("CAP_CMIM", "IhpCapParams", ("p", "n")),
+    "rhigh": Primitive("RHIGH", "IhpResParams", ("p", "n", "b")),
 }
-PRIMITIVES = {"sg13_lv_nmos": "LV_NMOS", "sg13_lv_pmos": "LV_PMOS"}
 
 # Names the generated script binds itself; a net or device of the same name would shadow them in the module body
-SCRIPT_NAMES = {"h", "µ", "IhpMosParams", *PRIMITIVES.values()}
+SCRIPT_NAMES = {"h", "µ", *(primitive.name for primitive in PRIMITIVES.values()),
+                *(primitive.parameters for primitive in PRIMITIVES.values())}
 
 SCRIPT_HEAD = '''\
-# Slicer Hdl21 generator, written by `suwid size` from {source}
+# {title} Hdl21 generator, written by `suwid size` from {source}
 # Generated file: do not edit it; change the sizes and run suwid size again.
 
 import argparse
@@ -30,28 +64,28 @@ import argparse
 import hdl21 as h
 import ihp_hdl21
 from hdl21.prefix import µ
-from ihp_hdl21.pdk_data import IhpMosParams
-from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
+from ihp_hdl21.pdk_data import {parameters}
+from ihp_hdl21.primitives import {primitives}
 
 
-# Sizes carry the micro prefix: IhpMosParams documents um, but the kit's subcircuits take metres.
+# Sizes carry the micro prefix: the ihp-hdl21 parameter classes document um, but the kit's subcircuits take metres.
 @h.module
-class slicer:
+class {name}:
     # ports
     {ports} = h.Ports({port_count})'''
 
 SCRIPT_TAIL = '''
 
 def main() -> None:
-    parser = argparse.ArgumentParser(description="write the SPICE netlist of the slicer")
+    parser = argparse.ArgumentParser(description="write the SPICE netlist of {name}")
     parser.add_argument("--out", required=True, help="SPICE file to write")
     arguments = parser.parse_args()
 
     # Map onto the kit's primitives and netlist
-    ihp_hdl21.compile(slicer)
+    ihp_hdl21.compile({name})
     with open(arguments.out, "w") as file:
-        h.netlist(slicer, file, fmt="spice")
-    print(f"slicer_hdl21: wrote {arguments.out}")
+        h.netlist({name}, file, fmt="spice")
+    print(f"{name}_hdl21: wrote {{arguments.out}}")
 
 
 if __name__ == "__main__":
@@ -62,7 +96,9 @@ PARAMETER_DEFAULTS = {"ng": 1.0, "m": 1.0}
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*")
-TERMINALS = ("drain", "gate", "source", "bulk")
+TERMINALS = {kind.model: kind.terminals for kind in rf_gm.KINDS.values()}
+
+Device = slicer.Device | rf_gm.Device
 
 
 class NetlistError(ValueError):
@@ -75,46 +111,69 @@ def checked_name(name: str) -> str:
     return name
 
 
-def hdl21_generator(devices: list[slicer.Device], source: str) -> str:
-    """The text of slicer_hdl21.py, which builds the slicer in Hdl21 from these devices and netlists it."""
-    lines = [SCRIPT_HEAD.format(source=source, ports=", ".join(map(checked_name, slicer.PORTS)),
-                                port_count=len(slicer.PORTS))]
-    declared = set(slicer.PORTS)
+def placed(device: Device) -> tuple[str, tuple[str, ...]]:
+    """The group of a slicer or rf_gm device and its nets in the order of its card."""
+    if isinstance(device, slicer.Device):
+        return device.group, (device.drain, device.gate, device.source, device.bulk)
+    return device.stage, device.nets
+
+
+def instance(device: Device) -> str:
+    """The generator's line of one device: the kit primitive, sizes in um with the micro prefix."""
+    primitive = PRIMITIVES.get(device.model)
+    if primitive is None:
+        raise ValueError(f"device {device.name}: model {device.model} is not one of {', '.join(PRIMITIVES)}")
+    _, nets = placed(device)
+    if len(nets) != len(primitive.ports):
+        raise ValueError(f"device {device.name}: {len(nets)} nets, but {device.model} has {len(primitive.ports)} terminals")
+    sizes = f"w={device.width:.6g} * µ, l={device.length:.6g} * µ"
+    if primitive.fingers:
+        sizes += f", ng={device.fingers}"
+    connections = ", ".join(f"{port}={checked_name(net)}" for port, net in zip(primitive.ports, nets))
+    return f"    {checked_name(device.name)} = {primitive.name}({primitive.parameters}({sizes}, m=1))({connections})"
+
+
+def hdl21_generator(devices: list[Device], source: str, block: Block = SLICER) -> str:
+    """The text of the block's Hdl21 generator, which builds it from these devices and netlists it."""
+    used = [PRIMITIVES[device.model] for device in devices if device.model in PRIMITIVES]
+    lines = [SCRIPT_HEAD.format(title=block.title, source=source, name=block.name,
+                                parameters=", ".join(sorted({primitive.parameters for primitive in used})),
+                                primitives=", ".join(sorted({primitive.name for primitive in used})),
+                                ports=", ".join(map(checked_name, block.ports)), port_count=len(block.ports))]
+    declared = set(block.ports)
     group = None
     for device in devices:
 
         # Open each group with its title and its new nets
-        if device.group != group:
-            group = device.group
-            members = [member for member in devices if member.group == group]
+        if placed(device)[0] != group:
+            group = placed(device)[0]
             nets = []
-            for member in members:
-                for net in (member.drain, member.gate, member.source, member.bulk):
+            for member_group, member_nets in map(placed, devices):
+                if member_group != group:
+                    continue
+                for net in member_nets:
                     if net not in declared and net not in nets:
                         nets.append(checked_name(net))
             declared.update(nets)
             lines.append("")
-            lines.append(f"    # {GROUP_TITLES.get(group, group)}")
+            lines.append(f"    # {block.group_titles.get(group, group)}")
             if len(nets) == 1:
                 lines.append(f"    {nets[0]} = h.Signal()")
             elif nets:
                 lines.append(f"    {', '.join(nets)} = h.Signals({len(nets)})")
 
-        # Write the device as the kit primitive, sizes in um with the micro prefix
-        lines.append(f"    {checked_name(device.name)} = {PRIMITIVES[device.model]}(IhpMosParams("
-                     f"w={device.width:.6g} * µ, l={device.length:.6g} * µ, ng={device.fingers}, m=1))"
-                     f"(d={device.drain}, g={device.gate}, s={device.source}, b={device.bulk})")
+        lines.append(instance(device))
 
-    lines.append(SCRIPT_TAIL)
+    lines.append(SCRIPT_TAIL.format(name=block.name))
     return "\n".join(lines)
 
 
-def write_hdl21(devices: list[slicer.Device], folder: Path, source: str) -> Path:
-    """Write slicer_hdl21.py into the folder."""
+def write_hdl21(devices: list[Device], folder: Path, source: str, block: Block = SLICER) -> Path:
+    """Write the block's Hdl21 generator, such as slicer_hdl21.py, into the folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "slicer_hdl21.py"
-    target.write_text(hdl21_generator(devices, source))
+    target = folder / f"{block.name}_hdl21.py"
+    target.write_text(hdl21_generator(devices, source, block))
     return target
 
 
@@ -210,7 +269,8 @@ def compare_netlists(reference_text: str, hdl21_text: str, name: str = "slicer")
         nets = tuple(mapping[net] for net in found.nets)
         if len(nets) != len(expected.nets):
             differences.append(f"{label}: {len(nets)} terminals in the Hdl21 netlist, {len(expected.nets)} in the reference")
-        for terminal, have, want in zip(TERMINALS, nets, expected.nets):
+        terminals = TERMINALS.get(expected.model, [f"terminal {index + 1}" for index in range(len(expected.nets))])
+        for terminal, have, want in zip(terminals, nets, expected.nets):
             if have != want:
                 differences.append(f"{label}: {terminal} on {have} in the Hdl21 netlist, on {want} in the reference")
         for key in ("w", "l", "ng", "m"):

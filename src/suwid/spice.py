@@ -33,12 +33,14 @@ class Raw:
 
 
 def init_file(folder: Path) -> Path:
-    """A .spiceinit in the run folder that loads the kit's compiled PSP model and keeps ngspice to one thread."""
-    osdi = kit.root() / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
-    if not osdi.is_file():
-        raise kit.KitError(f"{osdi} does not exist; the kit's PSP model is not compiled for ngspice")
+    """A .spiceinit in the run folder that loads the kit's compiled PSP and resistor models and keeps ngspice to
+    one thread."""
+    models = [kit.root() / "libs.tech" / "ngspice" / "osdi" / name for name in ("psp103.osdi", "r3_cmc.osdi")]
+    for osdi in models:
+        if not osdi.is_file():
+            raise kit.KitError(f"{osdi} does not exist; the kit's models are not compiled for ngspice")
     target = folder / ".spiceinit"
-    target.write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi '{osdi}'\n")
+    target.write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi '{osdi}'\n" for osdi in models))
     return target
 
 

@@ -1,4 +1,4 @@
-# Confirming runs of a sized slicer in ngspice
+# Confirming runs of a sized cell in ngspice
 
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -36,15 +36,21 @@ def wired(netlist: str, wiring: dict[str, float]) -> str:
     return "\n".join(lines[:end] + ["* wiring from the spec file"] + added + lines[end:]) + "\n"
 
 
-def header(corner: Corner, mismatch: bool = False) -> list[str]:
-    """The kit's models at the corner's process section and temperature, and the sized netlist; with
-    mismatch, the section that draws each device's mismatch when the netlist is parsed."""
-    library = kit.models() / "cornerMOSlv.lib"
-    section = kit.section(corner.process) + ("_mismatch" if mismatch else "")
-    return [f".lib {library} {section}", f".temp {corner.temp:g}", ".include slicer.spice"]
+def header(corner: Corner, mismatch: bool = False, cell: str = "slicer", passives: bool = False) -> list[str]:
+    """The kit's models at the corner's process section and temperature, and the sized netlist of the cell; with
+    mismatch, the section that draws each device's mismatch when the netlist is parsed. With passives, the MIM
+    capacitor and resistor models at the corner's cap and res sections as well."""
+    folder = kit.models()
+    suffix = "_mismatch" if mismatch else ""
+    lines = [f".lib {folder / 'cornerMOSlv.lib'} {kit.section(corner.process)}{suffix}"]
+    if passives:
+        lines += [f".lib {folder / 'cornerCAP.lib'} cap_{corner.cap}{suffix}",
+                  f".lib {folder / 'cornerRES.lib'} res_{corner.res}{suffix}"]
+    return lines + [f".temp {corner.temp:g}", f".include {cell}.spice"]
 
 
-def bench_deck(path: Path, corner: Corner, parameters: dict[str, float], mismatch: bool = False) -> str:
+def bench_deck(path: Path, corner: Corner, parameters: dict[str, float], mismatch: bool = False, cell: str = "slicer",
+               passives: bool = False) -> str:
     """A sign-off bench deck made runnable alone: the kit's models, the corner's temperature, the sized
     netlist and the parameters that signoff would set, in place of the deck's own defaults."""
     path = Path(path)
@@ -57,7 +63,7 @@ def bench_deck(path: Path, corner: Corner, parameters: dict[str, float], mismatc
     body = [line for line, default in zip(lines[1:], defaults)
             if not (default and default.group(1).lower() in parameters)]
     values = [f".param {name}={value:g}" for name, value in parameters.items()]
-    return "\n".join([lines[0], *header(corner, mismatch), *values, *body]) + "\n"
+    return "\n".join([lines[0], *header(corner, mismatch, cell, passives), *values, *body]) + "\n"
 
 
 def figures(output: str, names: list[str], where: str) -> dict[str, float]:
@@ -73,15 +79,16 @@ def figures(output: str, names: list[str], where: str) -> dict[str, float]:
 
 
 def run_all(cases: list[tuple[str, str, list[str], Corner, float, float, float]], netlist: str, folder: Path,
-            jobs: int) -> list[Run]:
-    """Run each (name, deck, figures, corner, vdd, iref, vcm) in its own folder, at most jobs at once."""
+            jobs: int, cell: str = "slicer") -> list[Run]:
+    """Run each (name, deck, figures, corner, vdd, iref, vcm) in its own folder with the cell's netlist, at most
+    jobs at once."""
     folder = Path(folder)
 
     def one(case) -> Run:
         name, deck, wanted, corner, vdd, iref, vcm = case
         place = folder / name
         place.mkdir(parents=True, exist_ok=True)
-        (place / "slicer.spice").write_text(netlist)
+        (place / f"{cell}.spice").write_text(netlist)
         try:
             output = spice.run(deck, place, "confirm")
         except spice.SpiceError as error:

@@ -18,6 +18,8 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "typ"
+    cap: str = "typ"
 
 
 @dataclass(frozen=True)
@@ -106,7 +108,8 @@ def read(path: Path, topology: str) -> Spec:
     corners = []
     for entry in table.get("corner", []):
         try:
-            corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"])))
+            corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]),
+                                  str(entry.get("res", "typ")), str(entry.get("cap", "typ"))))
         except (KeyError, TypeError, ValueError):
             raise SpecError(f"limits table {limits_path}: corner {entry!r} needs name, process, vdd and temp") from None
     if not corners:
