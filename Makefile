@@ -9,7 +9,7 @@ BUILD := build/slicer
 RF_GM_SPEC := specs/rf_gm.toml
 RF_GM_BUILD := build/rf_gm
 
-.PHONY: all venv hdl21 lut views layout gds rf_gm signoff crossings rf_gm_crossings rf_gm_loops test unit clean
+.PHONY: all venv hdl21 lut views layout gds rf_gm proof signoff crossings rf_gm_crossings rf_gm_loops test unit clean
 
 all: hdl21 lut signoff
 
@@ -49,6 +49,13 @@ gds:
 # RF transconductor sized from its spec; it has no layout before the next release
 rf_gm: venv
 	$(SUWID) size gmin --spec $(RF_GM_SPEC) --out $(RF_GM_BUILD)
+
+# Predicted gm, current and offset sigma of both blocks against ngspice, 1000 offset samples each
+proof:
+	status=0; \
+	$(SUWID) proof $(BUILD) || status=1; \
+	$(SUWID) proof $(RF_GM_BUILD) || status=1; \
+	exit $$status
 
 # Sign-off of what was just built, both blocks run whole
 signoff: layout rf_gm
@@ -118,8 +125,8 @@ rf_gm_loops: rf_gm
 unit: venv hdl21
 	$(VENV)/bin/python -m pytest tests
 
-# Tables, the sized slicer and its layout, the sized transconductor, unit tests, then sign-off of both blocks,
-# all from source; the verify tests run on the slicer just built
+# Tables, the sized slicer and its layout, the sized transconductor, unit tests, the tool proof of both blocks,
+# then sign-off of both, all from source; the verify tests run on the slicer just built
 test: venv hdl21
 	rm -rf build/lut $(BUILD) $(RF_GM_BUILD) build/extracted build/signoff
 	$(MAKE) lut
@@ -127,6 +134,7 @@ test: venv hdl21
 	$(MAKE) rf_gm
 	$(MAKE) unit
 	status=0; \
+	$(MAKE) proof || status=1; \
 	signoff run signoff/slicer.toml || status=1; \
 	signoff run signoff/rf_gm.toml || status=1; \
 	exit $$status

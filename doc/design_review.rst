@@ -43,8 +43,8 @@ First review
    * - 6
      - The tool proof's 15% tolerance is eaten by Monte Carlo noise, and an area-only fit is biased low at short channels by the kit's absolute length error.
      - medium
-     - The proof uses 1000 samples and prints the 95% interval. The mismatch fit includes the absolute length and width terms.
-     - The proof run and the fit's hand check, which come with ``suwid lut`` and ``suwid verify``.
+     - The proof uses 1000 samples and prints the 95% interval of the simulated sigma beside the error. The mismatch fit includes the absolute length and width terms, and the sizing's offset terms carry them.
+     - ``suwid proof`` on both blocks in CI (its table is in the guide Proving the sizing), the unit test of the interval against a hand chi-square calculation, and the fit's hand check of ``suwid lut``.
    * - 7
      - The table's VSB axis stopped at 0.4 V, while the A2 and later pairs sit at 0.38 V to 0.8 V, so the sizing looked up outside the grid.
      - medium
@@ -173,6 +173,24 @@ The same review worked four cases through the transconductor's part of the plan,
      - medium
      - benches/rf_gm/gm.sp drives the inputs in antiphase, prints a half's gm as the difference of the two output currents per volt of differential input at 100 MHz and 4.85 GHz, and prints the excess phase. The excess phase of the sized unit is 52 to 60 degrees against the stretch limit of 20, a listed miss of the datasheet.
      - The gm, gm_flatness and gm_phase rows.
+
+Tool proof finding of the review of the changed plan
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - One netlist of a thousand slicer copies, each closed in a high-gain loop, settled at false operating points made by leakage (inputs at -60 V to +6000 V), and 100 copies had not converged after 11 minutes. A 40-sample sigma lies within 0.78 to 1.22 of the true value, so one comparison with it cannot show agreement to 15%.
+     - high
+     - ``suwid proof`` runs one sample per ngspice process, each with its own seed, on a bench that closes the slicer in a bounded loop (0.1 V times tanh of 100 times the output's distance from mid-rail) and starts from the nominal operating point. A gain of 1e4 in the tanh, as first planned, left Newton's method at a false point for seed 1 after 94 s. A sample outside its input or output window is counted as failed. The 1000-sample sigma is the figure, and the first 40 samples are held against signoff's 40, which draw the same mismatch from the same seeds.
+     - The proof's two method checks in proof.md: 20 closed-loop points against open-loop sweeps of the same samples (loop opened by ``alter``, within 20 uV), and the 40-sample sigma against ``signoff sim ... offset --schematic`` (within 2%). The unit tests of the sample windows and of a sample whose run fails.
 
 Range-end changes
 -----------------

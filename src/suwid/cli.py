@@ -112,6 +112,21 @@ def verify_command(arguments) -> None:
                            "see the table above")
 
 
+def proof_command(arguments) -> None:
+    from . import proof
+    folder = Path(arguments.folder)
+    found, unlisted, idle = proof.run(folder, arguments.samples, arguments.jobs, Path(arguments.pending))
+    for line in proof.table(found):
+        print(f"suwid proof: {line}")
+    print(f"suwid proof: wrote {folder / 'proof.md'}")
+    for key in proof.misses(found):
+        print(f"suwid proof: missed {key}" + ("" if key not in unlisted else f", and {arguments.pending} does not list it"))
+    if idle:
+        print(f"suwid proof: {arguments.pending} lists {', '.join(idle)}, under which nothing misses; drop the row")
+    if unlisted or idle:
+        raise RuntimeError("the proof missed a figure or a check that is not pending, or a pending row covers nothing")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="suwid", description="slicers of an OOK impulse receiver on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -147,6 +162,14 @@ def main(argv=None) -> int:
     command.add_argument("--lut", default="build/lut", help="table folder with mismatch.toml (default build/lut)")
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once (default nproc)")
     command.set_defaults(run=size_command)
+
+    # predictions against ngspice
+    command = commands.add_parser("proof", help="hold a sized block's predictions against ngspice")
+    command.add_argument("folder", help="build folder of a sized block, build/slicer or build/rf_gm")
+    command.add_argument("--samples", type=int, default=1000, help="offset samples, 1000 or more (default 1000)")
+    command.add_argument("--pending", default="signoff/pending", help="pending list (default signoff/pending)")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once (default nproc)")
+    command.set_defaults(run=proof_command)
 
     # benches over corners and mismatch samples
     command = commands.add_parser("verify", help="run the benches over corners and mismatch samples")

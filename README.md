@@ -11,7 +11,7 @@ You need the machine's EDA tools on PATH (ngspice, KLayout, Magic, Netgen and `s
 | command | does |
 |---|---|
 | `make` | creates `.venv` and `.venv-hdl21`, builds the gm/ID tables and the mismatch fit under build/lut, sizes the slicer from specs/slicer.toml and lays it out under build/slicer, sizes the transconductor from specs/rf_gm.toml under build/rf_gm, and runs `signoff run` on both |
-| `make test` | builds the tables, the fit, the sized slicer with its layout and the sized transconductor from source, runs the unit tests, then runs `signoff run signoff/slicer.toml` and `signoff run signoff/rf_gm.toml` whole |
+| `make test` | builds the tables, the fit, the sized slicer with its layout and the sized transconductor from source, runs the unit tests and the tool proof of both blocks (`make proof`), then runs `signoff run signoff/slicer.toml` and `signoff run signoff/rf_gm.toml` whole |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test` and prints signoff/pending.
 
@@ -39,6 +39,7 @@ The specifications are signoff/slicer.limits.toml and signoff/rf_gm.limits.toml,
 | `suwid lut --mismatch` | fits the pair coefficients A_VT and A_beta and the length and width errors from the kit's Monte Carlo into build/lut/mismatch.toml |
 | `suwid size ctcomp --spec specs/slicer.toml --out build/slicer` | sizes the slicer from its spec file and the limits table that it names, checks its levels and gain from the tables, confirms its delay and current in ngspice, and writes sizes.toml, slicer.spice, slicer_hdl21.py, prediction.toml and sizing.md; the guide Sizing the slicer describes the steps |
 | `suwid size gmin --spec specs/rf_gm.toml --out build/rf_gm` | sizes the transconductor: the cascode lengths from the output resistance, the stack current from the transconductance at the worst corner, both sides of the stack checked from the tables at ss, -40 C, 1.14 V and ff, 125 C, 1.26 V, then the gm, supply and headroom benches confirm it in ngspice at every corner and both supply ends; writes sizes.toml, rf_gm.spice, rf_gm_hdl21.py, prediction.toml and sizing.md |
+| `suwid proof build/slicer` (or build/rf_gm) | holds the block's prediction.toml against ngspice on the sized schematic: gm and current from one operating point each, the offset sigma from 1000 Monte Carlo samples, with the method checks, and writes proof.md; the guide Proving the sizing describes it |
 | `suwid size --audit build/slicer` | recomputes the offset sigma from the A1 pair drawn in build/slicer/slicer.spice and fails when it is over the limit |
 | `suwid verify build/slicer --corners typ,slow,fast --mc 40 --seed 11` | runs every bench row of signoff/slicer.toml at the chosen corners with seeded mismatch samples, on build/slicer/slicer.spice or on another netlist given with `--netlist`, measures the delay and offset runs again with the crossing finder, and writes build/slicer/verify/table.md, values.csv and two plots; the guide Verifying the slicer describes it |
 | `suwid netlist SIZES --out FOLDER` | writes FOLDER/slicer.spice (subcircuit `slicer`, flat `sg13_lv_nmos` and `sg13_lv_pmos` devices, dummies included) from a sizes file |
@@ -58,6 +59,7 @@ The slicer's design inputs live in specs/slicer.toml: the margins below each lim
 | src/suwid/sizing/ | the spec reader, the ctcomp and gmin sizings from the tables, their confirming ngspice runs, their outputs and the audit |
 | src/suwid/emit.py | the Hdl21 generator and the device-by-device comparison of two netlists |
 | src/suwid/verify.py, src/suwid/measure.py | the bench runs over corners and samples with their result table, and the crossing finder |
+| src/suwid/proof.py | the tool proof: the predictions against operating points, the supply bench and 1000 offset samples |
 | src/suwid/layout/ | PCell access, rows, the common-centroid pair, the floorplan and the guard-ring and dummy checks |
 | src/suwid/kit.py | the kit's folder under `$PDK_ROOT`, its model files, corner words, devices and PCell library paths |
 | src/suwid/spice.py | ngspice batch runs in their own folders and the binary raw-file reader |
@@ -67,7 +69,7 @@ The slicer's design inputs live in specs/slicer.toml: the margins below each lim
 | specs/slicer.toml, specs/rf_gm.toml | each block's design inputs |
 | signoff/ | the sign-off configuration, the specification and the pending list |
 | tests/ | pytest tests, `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
-| doc/ | the slicer and transconductor datasheets, the sizing, verification and layout guides, the gm/ID tables and mismatch coefficients, the design review table and the CI times |
+| doc/ | the slicer and transconductor datasheets, the sizing, verification, proof and layout guides, the gm/ID tables and mismatch coefficients, the design review table and the CI times |
 
 ## Packages
 
