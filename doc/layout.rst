@@ -81,4 +81,4 @@ Signing off
 2. ``suwid verify DIR --netlist build/extracted/slicer.spice`` at the corners that you name with ``--corners`` (typ, slow and fast by default), with ``--mc`` samples (40) from ``--seed`` (11), into DIR/verify_extracted. The guide Verifying the slicer describes the table.
 3. ``signoff run signoff/slicer.toml``, whose output is printed as it comes.
 
-When the extraction fails, verify does not run and the sign-off runs all the same. suwid never reads the sign-off command's verdict, so the last line of ``suwid signoff`` is that command's own, and only ``SIGNOFF PASS`` is signed off. The whole run, faults included, takes about half an hour on eight cores.
+When the extraction fails, verify does not run and the sign-off runs all the same. suwid never reads the sign-off command's verdict, so the last line of ``suwid signoff`` is that command's own, and only ``SIGNOFF PASS`` is signed off. From a fresh clone at commit 9f10a62, after ``make``, ``suwid layout build/slicer && suwid signoff build/slicer`` took 32 minutes on four cores of a busy machine (12 minutes of verify on the extracted netlist, 20 of sign-off with its faults) and ended with ``SIGNOFF PASS slicer``, the same last line as the sign-off run of ``make``.

@@ -54,7 +54,7 @@ Two checks go into proof.md with their tolerances:
 Results
 -------
 
-From ``suwid proof`` on the sizings of specs/slicer.toml and specs/rf_gm.toml in this release, with 2 ngspice runs at once on the 8-core machine while other jobs used the remaining cores:
+From ``suwid proof`` on the sizings of specs/slicer.toml and specs/rf_gm.toml in this release, pinned to two cores of the otherwise idle 8-core machine (``taskset -c 6,7``, ``--jobs 2``):
 
 .. list-table::
    :header-rows: 1
@@ -104,4 +104,4 @@ From ``suwid proof`` on the sizings of specs/slicer.toml and specs/rf_gm.toml in
 
 No sample failed. The slicer's 20 closed-loop points lay within 6.74 uV of their open-loop sweeps, and the first 40 samples read 1.7481 mV against signoff's 1.7479 mV. The transconductor's first 40 read 2.6208 mV against signoff's 2.6208 mV. The transconductor's prediction counts the M1 and M4 pairs only; the cascodes and bias devices that it leaves out may make up the 11% that it reads low, which was not checked.
 
-The 1000 slicer samples and their checks took 212 s and the transconductor's 149 s, signoff's 40 samples included, so both blocks take about 6 minutes on 2 cores against the 5 minutes that the plan budgets. A sample took about 0.35 s of one core in a timed run of five, most of it the parse of the kit's model library.
+The slicer's proof took 151 s (126 s of it the 1000 samples) and the transconductor's 119 s (108 s), signoff's 40 samples included, so both blocks take 4.5 minutes on 2 cores against the 5 minutes that the plan budgets. An earlier run, before the signoff check ran at the prediction's common mode alone and while the machine's other cores were busy, took 212 s and 149 s. A sample takes about a quarter of a second of one core, most of it the parse of the kit's model library.

@@ -154,6 +154,8 @@ def test_signoff_sigma_is_read_for_its_corner():
     output = ("row offset_sigma_extremes, met on the schematic: 1.9 mV (at most 2) at ff_hot, sigma of 40 samples\n"
               "row offset_sigma, met on the schematic: 1.747919 mV (at most 2) at tt, sigma of 40 samples\n")
     assert proof.signoff_sigma(output, "tt") == (1.747919, 40)
+    at = "row offset_sigma, met on the schematic: 1.75 mV (at most 2) at tt vcm=0.6, sigma of 40 samples\n"
+    assert proof.signoff_sigma(at, "tt") == (1.75, 40)
     with pytest.raises(proof.ProofError, match="no offset_sigma row at ss_hot"):
         proof.signoff_sigma(output, "ss_hot")
 

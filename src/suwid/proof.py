@@ -46,11 +46,13 @@ class Block:
     offset_bench: str
     passives: bool
     loop: bool
+    signoff_at: tuple[str, ...] = ()
 
 
 BLOCKS = {
     "slicer": Block("slicer", "signoff/slicer.toml", "pair", "gm_us", "benches/slicer/pair_gm.sp",
-                    "benches/slicer/supply.sp", "idd_ua", "benches/slicer/offset_loop.sp", passives=False, loop=True),
+                    "benches/slicer/supply.sp", "idd_ua", "benches/slicer/offset_loop.sp", passives=False, loop=True,
+                    signoff_at=("vcm=0.6",)),
     "rf_gm": Block("rf_gm", "signoff/rf_gm.toml", "gm", "gm_ms", "benches/rf_gm/half_gm.sp",
                    "benches/rf_gm/supply.sp", "idd_half_ua", "benches/rf_gm/offset.sp", passives=True, loop=False),
 }
@@ -324,7 +326,7 @@ def loop_checks(block: Block, corner: Corner, netlist: str, folder: Path, jobs: 
         return list(pool.map(one, range(1, LOOP_CHECKS + 1)))
 
 
-SIGNOFF_SIGMA = re.compile(r"^row offset_sigma[:,] .*?(-?[\d.]+(?:e-?\d+)?) mV .* at (\S+), sigma of (\d+) samples")
+SIGNOFF_SIGMA = re.compile(r"^row offset_sigma[:,] .*?(-?[\d.]+(?:e-?\d+)?) mV .* at (\S+)(?: \S+=\S+)*, sigma of (\d+) samples")
 
 
 def signoff_sigma(output: str, corner: str) -> tuple[float, int]:
@@ -337,9 +339,10 @@ def signoff_sigma(output: str, corner: str) -> tuple[float, int]:
 
 
 def signoff_offset(block: Block, corner: Corner, folder: Path, jobs: int) -> tuple[float, int]:
-    """The 40-sample offset sigma of `signoff sim ... offset --schematic` at the corner."""
+    """The 40-sample offset sigma of `signoff sim ... offset --schematic` at the corner, at the common mode of the
+    prediction where the bench's rows hold more than one."""
     command = ["signoff", "sim", block.config, "offset", "--corner", corner.name, "--schematic", "-j", str(jobs),
-               "--out", str(folder)]
+               "--out", str(folder)] + [word for setting in block.signoff_at for word in ("--at", setting)]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     except FileNotFoundError:
