@@ -125,16 +125,16 @@ rf_gm_loops: rf_gm
 unit: venv hdl21
 	$(VENV)/bin/python -m pytest tests
 
-# Tables, the sized slicer and its layout, the sized transconductor, then the unit tests beside the tool proof of
-# both blocks, and sign-off of both, all from source; the verify tests run on the slicer just built. The unit
-# tests mostly keep one core busy, so the proof takes the other.
+# Tables, the sized slicer and its layout, the sized transconductor, unit tests, the tool proof of both blocks,
+# then sign-off of both, all from source; the verify tests run on the slicer just built
 test: venv hdl21
 	rm -rf build/lut $(BUILD) $(RF_GM_BUILD) build/extracted build/signoff
 	$(MAKE) lut
 	$(MAKE) views
 	$(MAKE) rf_gm
+	$(MAKE) unit
 	status=0; \
-	$(MAKE) -j2 -k unit proof || status=1; \
+	$(MAKE) proof || status=1; \
 	signoff run signoff/slicer.toml || status=1; \
 	signoff run signoff/rf_gm.toml || status=1; \
 	exit $$status

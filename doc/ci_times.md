@@ -18,6 +18,6 @@ The times below were measured on this machine with `.ci/run` pinned to two cores
 
 The whole run took 55 minutes against the 60-minute limit. The slicer's benches on the extracted netlist are the largest part, 3658 s of one core: the cmr bench 974 s (62 common-mode steps a corner, up to 176 s at ss_cold), the 200 offset samples 923 s, the delay transients 798 s and the gain runs 584 s. The same benches took 1135 s of two cores at commit 1ad4d0d. They are unchanged since, so the extracted netlist of the present layout runs them slower; which of its parts costs the time was not traced. The slowest unit tests are the two whole sizings of the test specs (129 s and 41 s), the short verify run of every bench (81 s) and the mismatch fit's checks (50 s).
 
-From the next commit on, `make test` runs the unit tests and the tool proof at once (`make -j2 -k unit proof`). The unit tests mostly keep one core busy, so the proof takes the other, and the two steps no longer add up.
+Running the unit tests and the proof at once (`make -j2 -k unit proof`) was tried at commit 9b66347: the two together took 700 s, against 437 s and 252 s one after the other, because the sizing and verify tests keep both cores busy for much of their time. `make test` runs them one after the other.
 
 `make crossings`, `make rf_gm_crossings` and `make rf_gm_loops` are not part of CI. The first sizes and lays out the slicer again, extracts it and runs 40 offset samples at tt three times. The transconductor's crossings (8 cases of two benches) and its loop runs (28 ngspice runs) took under two minutes each on two cores. `suwid verify build/slicer --corners typ,slow,fast --mc 40` took 50 s on the schematic and 4 min 35 s on the extracted netlist with six cores at commit 1ad4d0d.
