@@ -156,7 +156,7 @@ The same review worked four cases through the transconductor's part of the plan,
    * - 8
      - A DC-coupled input at 0.6 V sets each half's NMOS current by process and temperature, 20.5 uA at ss_cold to 164.6 uA at ff_hot in the test unit at L = 0.13 um. No header can then hold both the current and the output balance: one that holds the tt current leaves 48 uA to 96 uA in the held outputs, and one that balances the stack draws 167.5 uA a half at ff_hot and gives 0.93 mS at ss_cold.
      - high
-     - The inputs reach the gates through MIM capacitors, the NMOS gates take their bias from a mirror of ``ibias`` through R1, and a replica half of one finger of each stack device sets the header so that its output sits at ``vref``. The coupling corner is at 1 MHz. The sized unit draws 100.4 uA to 108.5 uA a half and balances within 0.94 uA at every corner and supply end, and the loop keeps 68.8 degrees of phase margin or more and starts from zero everywhere.
+     - The inputs reach the gates through MIM capacitors, the NMOS gates take their bias from a mirror of ``ibias`` through R1, and a replica half of one finger of each stack device sets the header so that its output sits at ``vref``. The coupling corner is at 1 MHz. In the sign-off run of the RF transconductor datasheet, the sized unit draws 100.4 uA to 108.5 uA a half and balances within 0.94 uA at every corner and supply end; in ``make rf_gm_loops`` on the same netlist the loop keeps 68.8 degrees of phase margin or more and starts from zero everywhere.
      - The gm, supply_current and output_balance rows at every corner and at 1.14 V and 1.26 V, on the schematic in CI; ``make rf_gm_loops`` and ``make rf_gm_crossings`` outside CI, with their figures in the datasheet.
    * - 9
      - With the gates and the output at 0.6 V, the drops obey vdd = VSD(M0) + VSG(M4) + 0.6 V, so the plan's five stacked drops did not add up. At ss, -40 C and 1.14 V a fully-on header passed only 24.5 uA a half and had 7 mV across it at balance.
@@ -166,12 +166,12 @@ The same review worked four cases through the transconductor's part of the plan,
    * - 10
      - The PSP instance's capacitances leave out overlap and junction parts, so the cascode-node pole of the transconductor, estimated from them, would sit near four times too high. The review's test unit read a flatness of 0.81 at tt and 0.63 at ss_cold.
      - high
-     - The tables store the overlap and junction terms (the slicer's finding 10). The sizing counts them at the cascode nodes and in the gate capacitance, with the Miller part, when it sizes the coupling capacitors. Its flatness estimate (0.75 at tt) lies below the gm bench's 0.857, so the confirming runs judge the flatness, and the stack stays at the shortest length.
-     - The gm_flatness row at every corner and at 1.14 V and 1.26 V (least 0.825 at ss_hot and 1.14 V), and the capacitance tests of the tables.
+     - The tables store the overlap and junction terms (the slicer's finding 10). The sizing counts them at the cascode nodes and in the gate capacitance, with the Miller part, when it sizes the coupling capacitors. Its flatness estimate (0.75 at tt, build/rf_gm/sizing.md) lies below the gm bench's 0.857 in the datasheet's sign-off run, so the confirming runs judge the flatness, and the stack stays at the shortest length.
+     - The gm_flatness row at every corner and at 1.14 V and 1.26 V (least 0.825 at ss_hot and 1.14 V in the datasheet's sign-off run), and the capacitance tests of the tables.
    * - 11
      - A gm bench that drives one input at a time lets the other half take part of the PMOS signal current through the header node at 100 MHz but not at 4.85 GHz, so the flatness read high and gm 27% low, and a magnitude row hid 48 degrees of excess phase.
      - medium
-     - benches/rf_gm/gm.sp drives the inputs in antiphase, prints a half's gm as the difference of the two output currents per volt of differential input at 100 MHz and 4.85 GHz, and prints the excess phase. The excess phase of the sized unit is 52 to 60 degrees against the stretch limit of 20, a listed miss of the datasheet.
+     - benches/rf_gm/gm.sp drives the inputs in antiphase, prints a half's gm as the difference of the two output currents per volt of differential input at 100 MHz and 4.85 GHz, and prints the excess phase. The excess phase of the sized unit is 52 to 60 degrees in the datasheet's sign-off run, against the stretch limit of 20, a listed miss of the datasheet.
      - The gm, gm_flatness and gm_phase rows.
 
 Tool proof finding of the review of the changed plan
@@ -189,7 +189,7 @@ Tool proof finding of the review of the changed plan
    * - 12
      - One netlist of a thousand slicer copies, each closed in a high-gain loop, settled at false operating points made by leakage (inputs at -60 V to +6000 V), and 100 copies had not converged after 11 minutes. A 40-sample sigma lies within 0.78 to 1.22 of the true value, so one comparison with it cannot show agreement to 15%.
      - high
-     - ``suwid proof`` runs one sample per ngspice process, each with its own seed, on a bench that closes the slicer in a bounded loop (0.1 V times tanh of 100 times the output's distance from mid-rail) and starts from the nominal operating point. A gain of 1e4 in the tanh, as first planned, left Newton's method at a false point for seed 1 after 94 s. A sample outside its input or output window is counted as failed. The 1000-sample sigma is the figure, and the first 40 samples are held against signoff's 40, which draw the same mismatch from the same seeds.
+     - ``suwid proof`` runs one sample per ngspice process, each with its own seed, on a bench that closes the slicer in a bounded loop (0.1 V times tanh of 100 times the output's distance from mid-rail) and starts from the nominal operating point. In a scratch run, a gain of 1e4 in the tanh, as first planned, left Newton's method at a false point for seed 1 after 94 s. A sample outside its input or output window is counted as failed. The 1000-sample sigma is the figure, and the first 40 samples are held against signoff's 40, which draw the same mismatch from the same seeds.
      - The proof's two method checks in proof.md: 20 closed-loop points against open-loop sweeps of the same samples (loop opened by ``alter``, within 20 uV), and the 40-sample sigma against ``signoff sim ... offset --schematic`` (within 2%). The unit tests of the sample windows and of a sample whose run fails.
 
 Range-end changes

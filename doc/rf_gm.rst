@@ -79,7 +79,7 @@ In power-down, ``en`` low pulls ``ibias`` to ``vss`` and ``vb4`` and ``vg0`` to 
 Budgets
 -------
 
-The figures of this section are the sizing's own look-ups in the gm/ID tables (build/rf_gm/sizing.md) beside the hand calculation that they stand for.
+The figures of this section are the sizing's own look-ups in the gm/ID tables (build/rf_gm/sizing.md) beside the hand calculation that they stand for. Where a paragraph quotes a bench, the figure comes from the sign-off run of the next section, or from the sizing's confirming runs (build/rf_gm/sizing.md), as it says.
 
 Headroom
 ~~~~~~~~
@@ -110,32 +110,32 @@ With the output at 0.6 V, the stack is two sides that share no voltage. The PMOS
      - M1 0.130 V, M2 0.188 V
      - 0.281 V
 
-The spare on paper is large, but the PSP model's saturation voltage at L = 0.13 um lies well above 2/(gm/ID) at the hot corners, and the header's drop grows there. The headroom bench (benches/rf_gm/headroom.sp) therefore reads VDS - VDSAT of each stack device at every corner and both supply ends in the confirming runs, and the sizing fails below 10 mV. Its least figures are M4 28 mV and M3 59 mV at ff_hot and 1.14 V, M1 69 mV at ff_hot and 1.14 V, and M2 114 mV at ss_hot and 1.26 V. M3 and M4 therefore sit at gm/ID 15 and 17, above the 10 to 13 of the plan. In an earlier pass with gm/ID 11 and 13 and the cascode bias hung from ``vdd``, M4 was in triode at ff_hot and 1.14 V (-76 mV) and the gm there fell to 1.76 mS.
+The spare on paper is large, but the PSP model's saturation voltage at L = 0.13 um lies well above 2/(gm/ID) at the hot corners, and the header's drop grows there. The headroom bench (benches/rf_gm/headroom.sp) therefore reads VDS - VDSAT of each stack device at every corner and both supply ends in the confirming runs, and the sizing fails below 10 mV. In the sizing's confirming runs its least figures are M4 28 mV and M3 59 mV at ff_hot and 1.14 V, M1 69 mV at ff_hot and 1.14 V, and M2 114 mV at ss_hot and 1.26 V. M3 and M4 therefore sit at gm/ID 15 and 17, above the 10 to 13 of the plan. In a scratch sizing run of an earlier pass, with gm/ID 11 and 13 and the cascode bias hung from ``vdd``, M4 was in triode at ff_hot and 1.14 V (-76 mV) and the gm there fell to 1.76 mS.
 
 Transconductance
 ~~~~~~~~~~~~~~~~
 
-A stack finger carries 5 uA, half of the reference over MB1's two fingers. At tt the tables give gm/ID = 18 for M1 and 17 for M4, so a half of 18 fingers has gm1 + gm4 = (18 + 17) x 90 uA = 3.15 mS, which is what the sizing predicts (3.152 mS). A scratch operating point of the sized schematic at tt and 1.2 V reads 1.619 + 1.523 = 3.142 mS with 91.2 uA in the stack. The coupling capacitors keep 93% of the input on each gate against the gate capacitance with its Miller part. The gm bench reads 2.705 mS at tt, 8% below the sizing's 2.938 mS for the coupled transconductance. The sizing counts no capacitance of the MIM plates to the substrate, which would explain part of it; the cause was not traced further. The sizing takes the finger count from the least gm of one finger over the corners and supply ends (137.6 uS at ff_hot and 1.14 V, 16 fingers for the 2.2 mS target, which is the limit with 10% margin) and adds fingers until the gm bench meets the target everywhere. It took 18.
+A stack finger carries 5 uA, half of the reference over MB1's two fingers. At tt the tables give gm/ID = 18 for M1 and 17 for M4, so a half of 18 fingers has gm1 + gm4 = (18 + 17) x 90 uA = 3.15 mS, which is what the sizing predicts (3.152 mS). A scratch operating point of the sized schematic at tt and 1.2 V reads 1.619 + 1.523 = 3.142 mS with 91.2 uA in the stack. The coupling capacitors keep 93% of the input on each gate against the gate capacitance with its Miller part. In the sign-off run, the gm bench reads 2.705 mS at tt, 8% below the sizing's 2.938 mS for the coupled transconductance. The sizing counts no capacitance of the MIM plates to the substrate, which would explain part of it; the cause was not traced further. The sizing takes the finger count from the least gm of one finger over the corners and supply ends (137.6 uS at ff_hot and 1.14 V, 16 fingers for the 2.2 mS target, which is the limit with 10% margin) and adds fingers until the gm bench of its confirming runs meets the target everywhere. It took 18.
 
 Current
 ~~~~~~~
 
-A half draws its stack current and half of everything else: 90 uA + (5 uA replica + 10 uA reference + 2.5 + 2.5 + 1.2 uA of gate biases + 1.4 uA divider + 0.7 uA amplifier) / 2 = 101.65 uA at tt. The supply bench reads 102.9 uA at tt and 1.2 V, and 108.5 uA at ff_hot and 1.26 V. The 6 uA above the tt figure there was not traced to its branches.
+A half draws its stack current and half of everything else: 90 uA + (5 uA replica + 10 uA reference + 2.5 + 2.5 + 1.2 uA of gate biases + 1.4 uA divider + 0.7 uA amplifier) / 2 = 101.65 uA at tt. In the sign-off run, the supply bench reads 102.9 uA at tt and 1.2 V, and 108.5 uA at ff_hot and 1.26 V. The 6 uA above the tt figure there was not traced to its branches.
 
 Flatness and phase
 ~~~~~~~~~~~~~~~~~~
 
-The cascode nodes ``x1`` and ``x4`` each form a pole at the cascode's source conductance over the node's capacitance, overlap and junction parts included. The sizing's estimate gives a flatness of 0.75 at tt, well below the 0.857 that the gm bench reads, so the estimate is kept only as a guide and the confirming runs judge the flatness. Short stack devices keep the poles high, so every stack device is at the shortest length; the output resistance did not ask for longer cascodes.
+The cascode nodes ``x1`` and ``x4`` each form a pole at the cascode's source conductance over the node's capacitance, overlap and junction parts included. The sizing's estimate gives a flatness of 0.75 at tt, well below the 0.857 that the gm bench reads in the sign-off run, so the estimate is kept only as a guide and the confirming runs judge the flatness. Short stack devices keep the poles high, so every stack device is at the shortest length; the output resistance did not ask for longer cascodes.
 
 Output resistance
 ~~~~~~~~~~~~~~~~~
 
-Each side is a cascode, r = (1 + (gm + gmb + gds)2 / gds1) / gds2 for the NMOS side and likewise for the PMOS side, and the output sees the two in parallel. The tables give 67.2 kOhm at tt and the gm bench reads 70.75 kOhm.
+Each side is a cascode, r = (1 + (gm + gmb + gds)2 / gds1) / gds2 for the NMOS side and likewise for the PMOS side, and the output sees the two in parallel. The tables give 67.2 kOhm at tt and the gm bench reads 70.75 kOhm in the sign-off run.
 
 Offset
 ~~~~~~
 
-The offset is the input that cancels the difference of the two halves' output currents. Each of the M1 and M4 pairs contributes gm times its threshold difference, whose sigma takes A_VT / sqrt(W L) and the length's spread through the threshold's slope with length, and the stack current times its current-factor difference. The tables give 5.59 uA for the M1 pair and 3.88 uA for the M4 pair, so 6.80 uA over the coupled 2.938 mS, 2.31 mV at tt. The offset bench reads 2.62 mV over 40 samples at tt. The inputs are AC coupled, so no DC input can null the outputs; the bench divides the DC difference current by the 100 MHz transconductance.
+The offset is the input that cancels the difference of the two halves' output currents. Each of the M1 and M4 pairs contributes gm times its threshold difference, whose sigma takes A_VT / sqrt(W L) and the length's spread through the threshold's slope with length, and the stack current times its current-factor difference. The tables give 5.59 uA for the M1 pair and 3.88 uA for the M4 pair, so 6.80 uA over the coupled 2.938 mS, 2.31 mV at tt. The offset bench reads 2.62 mV over 40 samples at tt in the sign-off run, and 2.59 mV over 1000 samples in ``suwid proof build/rf_gm`` (the guide Proving the sizing). The inputs are AC coupled, so no DC input can null the outputs; the bench divides the DC difference current by the 100 MHz transconductance.
 
 Measured figures
 ----------------
@@ -222,7 +222,7 @@ Limits: gm 2 mS or more, supply current 120 uA or less, flatness 0.8 or more, ba
 
 Three stretch rows are missed:
 
-- The excess phase is 52 to 60 degrees. The cascode-node poles alone account for about 40 degrees in the sizing's estimate. The wide PMOS devices that the headroom needs add to it, and the first hand sizing with M3 and M4 at gm/ID 11 and 13 read 43 to 49 degrees.
+- The excess phase is 52 to 60 degrees. The cascode-node poles alone account for about 40 degrees in the sizing's estimate. The wide PMOS devices that the headroom needs add to it, and the first hand sizing with M3 and M4 at gm/ID 11 and 13 read 43 to 49 degrees in a sign-off run of its netlist (tests/cases/rf_gm_sizes.toml, with RB3 still hung from ``vdd``).
 - The input-referred noise reaches 4.0 nV/rtHz at the hot corners, where gm is least.
 - In power-down at ff_hot, 226 nA leaks through the 70 um header and the M4 fingers below it. A header of L = 0.18 um or 0.25 um cut this only to 179 nA or 159 nA in scratch runs, so the length stays at 0.13 um.
 
@@ -265,7 +265,7 @@ Crossings
      - 102.3 / 103.9
      - 0.67 / 0.03
 
-The table fixes the reference at 10 uA, so the crossings run no other reference current. The first hand sizing, whose cascode bias hung from ``vdd``, missed the gm row with ss and bcs (1.937 mS at 1.14 V) and the current row with ff and wcs (122.2 uA at 1.26 V).
+The table fixes the reference at 10 uA, so the crossings run no other reference current. The same crossing runs on the first hand sizing's netlist, whose cascode bias hung from ``vdd``, missed the gm row with ss and bcs (1.937 mS at 1.14 V) and the current row with ff and wcs (122.2 uA at 1.26 V).
 
 Replica loop
 ~~~~~~~~~~~~
@@ -316,7 +316,7 @@ Replica loop
      - 62.7 / 64.7
      - 1.42 / 1.46
 
-The least phase margin is 68.8 degrees at ff_cold and 1.14 V. A large inductor and capacitor break at MA1's gate gave 75.6 degrees at tt and 1.14 V against 74.6 degrees from the injection. Every start-up ended within 1 uV of the operating point, with ``vr`` 4.5 mV to 7.7 mV below ``vref``: the amplifier's own offset.
+The least phase margin is 68.8 degrees at ff_cold and 1.14 V. In a scratch run, a large inductor and capacitor break at MA1's gate gave 75.6 degrees at tt and 1.14 V against 74.6 degrees from the injection. Every start-up ended within 1 uV of the operating point, with ``vr`` 4.5 mV to 7.7 mV below ``vref``: the amplifier's own offset.
 
 Area
 ----

@@ -15,9 +15,9 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import chi2
 
-from . import kit, spice
+from . import spice
 from .sizing import confirm
-from .sizing.spec import Corner
+from .sizing.spec import Corner, SpecError, corners_of, read_toml
 
 SAMPLES = 1000
 TOLERANCE = 0.15
@@ -131,43 +131,32 @@ def read_prediction(folder: Path, block: Block) -> dict:
 def corner_named(prediction: dict, name: str) -> Corner:
     """The corner of the prediction's limits table with this name."""
     path = ROOT / prediction["limits"]
-    if not path.is_file():
-        raise ProofError(f"limits table {path} does not exist")
-    for entry in tomllib.loads(path.read_text()).get("corner", []):
-        if entry.get("name") == name:
-            return Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                          str(entry.get("res", "typ")), str(entry.get("cap", "typ")))
+    try:
+        corners = corners_of(read_toml(path, "limits table"), path)
+    except SpecError as error:
+        raise ProofError(str(error)) from None
+    for corner in corners:
+        if corner.name == name:
+            return corner
     raise ProofError(f"limits table {path} has no corner {name!r}")
 
 
 # Decks
-def header(corner: Corner, seed: int | None, block: Block) -> list[str]:
-    """The kit's models at the corner, with each device's mismatch drawn from the seed when there is one."""
-    folder = kit.models()
-    suffix = "_mismatch" if seed is not None else ""
-    lines = [f".lib {folder / 'cornerMOSlv.lib'} {kit.section(corner.process)}{suffix}"]
-    if block.passives:
-        lines += [f".lib {folder / 'cornerRES.lib'} res_{corner.res}{suffix}",
-                  f".lib {folder / 'cornerCAP.lib'} cap_{corner.cap}{suffix}"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    return lines + [f".temp {corner.temp:g}", f".include {block.name}.spice"]
-
-
 def deck(bench: str, corner: Corner, block: Block, seed: int | None = None, control: str | None = None,
          nodesets: list[str] = ()) -> str:
-    """A bench with the models, the sized netlist and the corner's supply; control replaces its .control block, and
-    nodesets go ahead of it."""
-    text = confirm.bench_deck(ROOT / bench, corner, {"vdd": corner.vdd}, cell=block.name)
+    """A bench with the models, the sized netlist and the corner's supply, with each device's mismatch drawn from
+    the seed when there is one; control replaces its .control block, and nodesets go ahead of it."""
+    try:
+        text = confirm.bench_deck(ROOT / bench, corner, {"vdd": corner.vdd}, mismatch=seed is not None,
+                                  cell=block.name, passives=block.passives, seed=seed)
+    except confirm.ConfirmError as error:
+        raise ProofError(str(error)) from None
     lines = text.splitlines()
-    models = [index for index, line in enumerate(lines) if line.startswith((".lib ", ".temp ", ".include "))]
-    lines = lines[:models[0]] + header(corner, seed, block) + lines[models[-1] + 1:]
     start = next((index for index, line in enumerate(lines) if line.strip().lower() == ".control"), None)
     if start is None:
         raise ProofError(f"{bench} has no .control block")
     tail = control.strip().splitlines() + [".end"] if control is not None else lines[start:]
-    lines = lines[:start] + list(nodesets) + tail
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines[:start] + list(nodesets) + tail) + "\n"
 
 
 NODE = re.compile(r"^\s*([\w.]+)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", re.I)

@@ -36,21 +36,25 @@ def wired(netlist: str, wiring: dict[str, float]) -> str:
     return "\n".join(lines[:end] + ["* wiring from the spec file"] + added + lines[end:]) + "\n"
 
 
-def header(corner: Corner, mismatch: bool = False, cell: str = "slicer", passives: bool = False) -> list[str]:
+def header(corner: Corner, mismatch: bool = False, cell: str = "slicer", passives: bool = False,
+           seed: int | None = None) -> list[str]:
     """The kit's models at the corner's process section and temperature, and the sized netlist of the cell; with
-    mismatch, the section that draws each device's mismatch when the netlist is parsed. With passives, the MIM
-    capacitor and resistor models at the corner's cap and res sections as well."""
+    mismatch, the section that draws each device's mismatch when the netlist is parsed, from seed when one is given.
+    With passives, the resistor and MIM capacitor models at the corner's res and cap sections as well, in the
+    order that signoff includes them, so that a seed draws the same mismatch as in signoff's own runs."""
     folder = kit.models()
     suffix = "_mismatch" if mismatch else ""
     lines = [f".lib {folder / 'cornerMOSlv.lib'} {kit.section(corner.process)}{suffix}"]
     if passives:
-        lines += [f".lib {folder / 'cornerCAP.lib'} cap_{corner.cap}{suffix}",
-                  f".lib {folder / 'cornerRES.lib'} res_{corner.res}{suffix}"]
+        lines += [f".lib {folder / 'cornerRES.lib'} res_{corner.res}{suffix}",
+                  f".lib {folder / 'cornerCAP.lib'} cap_{corner.cap}{suffix}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     return lines + [f".temp {corner.temp:g}", f".include {cell}.spice"]
 
 
 def bench_deck(path: Path, corner: Corner, parameters: dict[str, float], mismatch: bool = False, cell: str = "slicer",
-               passives: bool = False) -> str:
+               passives: bool = False, seed: int | None = None) -> str:
     """A sign-off bench deck made runnable alone: the kit's models, the corner's temperature, the sized
     netlist and the parameters that signoff would set, in place of the deck's own defaults."""
     path = Path(path)
@@ -63,7 +67,7 @@ def bench_deck(path: Path, corner: Corner, parameters: dict[str, float], mismatc
     body = [line for line, default in zip(lines[1:], defaults)
             if not (default and default.group(1).lower() in parameters)]
     values = [f".param {name}={value:g}" for name, value in parameters.items()]
-    return "\n".join([lines[0], *header(corner, mismatch, cell, passives), *values, *body]) + "\n"
+    return "\n".join([lines[0], *header(corner, mismatch, cell, passives, seed), *values, *body]) + "\n"
 
 
 def figures(output: str, names: list[str], where: str) -> dict[str, float]:

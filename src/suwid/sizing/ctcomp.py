@@ -304,12 +304,8 @@ class Slicer:
         kind = slicer.MODELS[self.kind(name)]
         if kind not in coefficients:
             raise SizingError(f"the mismatch fit has no coefficients for {kind}")
-        fitted = coefficients[kind]
         area = size.w * size.l
-        a_vt, a_beta = 1e-3 * fitted["a_vt_mv_um"], 1e-2 * fitted["a_beta_pct_um"]
-        sigma_l, sigma_w = 1e-3 * fitted["sigma_l_nm"], 1e-3 * fitted["sigma_w_nm"]
-        threshold = a_vt ** 2 / area + 2 * (sigma_l * self.length_slope(name, found)) ** 2
-        factor = a_beta ** 2 / area + 2 * (sigma_l / size.l) ** 2 + 2 * (sigma_w / size.w) ** 2
+        threshold, factor = pair_variances(coefficients[kind], size.w, size.l, self.length_slope(name, found))
         device_sigma = math.sqrt(threshold + factor / bias.gm_id ** 2)
         sigma = math.sqrt(threshold * bias.gm ** 2 + factor * bias.ids ** 2) / reference / ahead
         return Term(label, (name, PARTNERS.get(name, name)), area, device_sigma, sigma)
@@ -455,6 +451,18 @@ class Slicer:
         rise = common + parts["se_rise"] + parts["cs_rise"] + parts["logic_rise"]
         fall = common + parts["se_fall"] + parts["cs_fall"] + parts["logic_fall"]
         return {"rise": rise, "fall": fall, **parts}
+
+
+def pair_variances(fitted: dict, width: float, length: float, slope: float) -> tuple[float, float]:
+    """The variances of a matched pair's threshold difference (V^2) and relative current-factor difference from
+    the fitted coefficients: A_VT and the length's spread through the threshold's slope with length (V/um), then
+    A_beta and the length's and width's spreads. Sizes in um."""
+    area = width * length
+    a_vt, a_beta = 1e-3 * fitted["a_vt_mv_um"], 1e-2 * fitted["a_beta_pct_um"]
+    sigma_l, sigma_w = 1e-3 * fitted["sigma_l_nm"], 1e-3 * fitted["sigma_w_nm"]
+    threshold = a_vt ** 2 / area + 2 * (sigma_l * slope) ** 2
+    factor = a_beta ** 2 / area + 2 * (sigma_l / length) ** 2 + 2 * (sigma_w / width) ** 2
+    return threshold, factor
 
 
 @dataclass(frozen=True)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import lut, rf_gm
 from . import confirm
-from .ctcomp import Size, SizingError, up
+from .ctcomp import Size, SizingError, pair_variances, up
 from .devices import OperatingError, Tables
 from .spec import Corner, Spec, SpecError
 
@@ -66,8 +66,8 @@ class Half:
     @property
     def phase(self) -> float:
         """Excess phase lag at 4.85 GHz against 100 MHz, in degrees."""
-        return -math.degrees(math.atan2((self.response(HIGH_HZ) / self.response(LOW_HZ)).imag,
-                                        (self.response(HIGH_HZ) / self.response(LOW_HZ)).real))
+        ratio = self.response(HIGH_HZ) / self.response(LOW_HZ)
+        return -math.degrees(math.atan2(ratio.imag, ratio.real))
 
     @property
     def rout(self) -> float:
@@ -127,7 +127,6 @@ class Gmin:
 
     def __init__(self, spec: Spec, tables: Tables):
         self.spec, self.tables = spec, tables
-        self.stack = spec.section("stack")
         self.low_supply, self.high_supply = spec.pair("ranges", "supply_v")
         self.out = spec.number("stack", "output_v")
         self.header_v = spec.number("stack", "header_v")
@@ -248,10 +247,6 @@ class Gmin:
         sizes["MB4"] = Size(self.diode_width("pmos", vsg4 + self.header_v, ua["vb4_ua"], lengths["M4"]), lengths["M4"], 1)
         sizes["MP2"] = Size(max(0.15, up(sizes["MB4"].w * ua["vc2_ua"] / ua["vb4_ua"])), lengths["M4"], 1)
         m2, m3 = sizes["M2P"], sizes["M3P"]
-        vds2, vsb2 = self.voltages("M2", nominal.vdd)
-        vds3, vsb3 = self.voltages("M3", nominal.vdd)
-        vgs2 = self.tables.vgs_for("nmos", "tt", nominal.temp, m2.w, m2.l, current, vds2, vsb2)
-        vsg3 = self.tables.vgs_for("pmos", "tt", nominal.temp, m3.w, m3.l, current, vds3, vsb3)
         sizes["MB2"] = Size(max(0.15, up(m2.w / m2.ng * ua["vc2_ua"] / self.finger_current)), m2.l, 1)
         sizes["MB3"] = Size(max(0.15, up(m3.w / m3.ng * ua["vc3_ua"] / self.finger_current)), m3.l, 1)
         sizes["RB2"] = self.resistor(self.m1_v / ua["vc2_ua"])
@@ -289,10 +284,10 @@ class Gmin:
             raise SpecError(f"spec {self.spec.path}: [fixed] gives no sizes for {', '.join(missing)}")
         return sizes
 
-    def diode_width(self, kind: str, volts: float, current: float, length: float, vsb: float = 0.0) -> float:
+    def diode_width(self, kind: str, volts: float, current: float, length: float) -> float:
         """The width of a diode that carries this current at this gate voltage at tt."""
         table = self.tables.table(kind, "tt")
-        density = float(table.diagonal("ids", length, volts, vsb, self.nominal.temp)[0]) / table.width
+        density = float(table.diagonal("ids", length, volts, 0.0, self.nominal.temp)[0]) / table.width
         if density <= 0:
             raise SizingError(f"a {kind} diode at {volts:.3f} V carries no current")
         return max(0.15, up(current / density))
@@ -361,14 +356,8 @@ def offset_terms(sizing: Gmin, sizes: dict[str, Size], half: Half, coefficients:
         model = rf_gm.KINDS[kind].model
         if model not in coefficients:
             raise SizingError(f"the mismatch fit has no coefficients for {model}")
-        fitted = coefficients[model]
-        area = size.w * size.l
-        a_vt, a_beta = 1e-3 * fitted["a_vt_mv_um"], 1e-2 * fitted["a_beta_pct_um"]
-        sigma_l, sigma_w = 1e-3 * fitted["sigma_l_nm"], 1e-3 * fitted["sigma_w_nm"]
-        slope = threshold_slope(sizing, half, name, size)
-        threshold = a_vt ** 2 / area + 2 * (sigma_l * slope) ** 2
-        factor = a_beta ** 2 / area + 2 * (sigma_l / size.l) ** 2 + 2 * (sigma_w / size.w) ** 2
-        terms.append(Term((f"{name}P", f"{name}N"), area,
+        threshold, factor = pair_variances(coefficients[model], size.w, size.l, threshold_slope(sizing, half, name, size))
+        terms.append(Term((f"{name}P", f"{name}N"), size.w * size.l,
                           math.sqrt(threshold * half.gm[name] ** 2 + factor * half.current ** 2)))
     return terms
 
@@ -498,9 +487,8 @@ def size(spec: Spec, lut_folder, coefficients: dict, folder, jobs: int, benches=
             print(f"suwid size: {side.text()}", flush=True)
         check_sides(sides)
         netlist = rf_gm.cards(rf_gm.checked(entries(sizes)), "suwid size")
-        low, high = sizing.low_supply, sizing.high_supply
-        runs = confirm_runs(netlist, list(spec.corners), (low, high), benches, Path(folder) / "sizing" / f"attempt{attempt}",
-                            jobs, sizing.reference)
+        runs = confirm_runs(netlist, list(spec.corners), (sizing.low_supply, sizing.high_supply), benches,
+                            Path(folder) / "sizing" / f"attempt{attempt}", jobs, sizing.reference)
         gates = [gate(runs, "gm_ms", 1e3 * gm_target, upper=False),
                  gate(runs, "idd_half_ua", current_bound, upper=True),
                  gate(runs, "gm_hf_ratio", spec.limit("gm_flatness", "min"), upper=False),
@@ -522,7 +510,7 @@ def size(spec: Spec, lut_folder, coefficients: dict, folder, jobs: int, benches=
                           supply_estimate(sizing, fingers), gates, attempts)
 
         # Remedy: one more stack finger while the current has room for it
-        step = 1e6 * sizing.finger_current * gates[1].worst / (1e6 * supply_estimate(sizing, fingers))
+        step = gates[1].worst * sizing.finger_current / supply_estimate(sizing, fingers)
         if gates[1].worst + step > current_bound:
             break
         fingers += 1

@@ -105,13 +105,18 @@ def read(path: Path, topology: str) -> Spec:
     rows = {row.get("name"): row for row in table.get("spec", []) if isinstance(row, dict)}
     if not rows:
         raise SpecError(f"limits table {limits_path} has no [[spec]] rows")
+    return Spec(path, limits_path, inputs, rows, corners_of(table, limits_path))
+
+
+def corners_of(table: dict, path: Path) -> tuple[Corner, ...]:
+    """The [[corner]] entries of a limits table read from path."""
     corners = []
     for entry in table.get("corner", []):
         try:
             corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]),
                                   str(entry.get("res", "typ")), str(entry.get("cap", "typ"))))
         except (KeyError, TypeError, ValueError):
-            raise SpecError(f"limits table {limits_path}: corner {entry!r} needs name, process, vdd and temp") from None
+            raise SpecError(f"limits table {path}: corner {entry!r} needs name, process, vdd and temp") from None
     if not corners:
-        raise SpecError(f"limits table {limits_path} has no [[corner]] entries")
-    return Spec(path, limits_path, inputs, rows, tuple(corners))
+        raise SpecError(f"limits table {path} has no [[corner]] entries")
+    return tuple(corners)
