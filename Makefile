@@ -9,7 +9,8 @@ BUILD := build/slicer
 RF_GM_SPEC := specs/rf_gm.toml
 RF_GM_BUILD := build/rf_gm
 
-.PHONY: all venv hdl21 lut views layout gds rf_gm proof signoff crossings rf_gm_crossings rf_gm_loops test unit clean
+.PHONY: all venv hdl21 lut views layout gds rf_gm proof signoff crossings trip_check rf_gm_crossings rf_gm_loops test unit \
+        clean
 
 all: hdl21 lut signoff
 
@@ -78,6 +79,13 @@ crossings: layout
 	done; \
 	grep -E "^row offset_sigma[:,]" build/crossings.txt; \
 	exit $$status
+
+# Trip point of the bounded loop against nested DC sweeps of the same sample, on the extracted slicer at every
+# corner and over 20 mismatch samples at tt, outside CI
+trip_check: layout
+	signoff extract signoff/slicer.toml slicer
+	signoff sim signoff/slicer_trip.toml trip --out build/trip_check > build/trip_check.txt; \
+	status=$$?; grep -E "^row trip_agreement" build/trip_check.txt; exit $$status
 
 # Gm and supply benches of the transconductor with the passives set against the transistors, at both ends of
 # the supply, outside CI. A missed row is only recorded in the report; a failed run, a missing figure or a

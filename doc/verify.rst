@@ -11,6 +11,41 @@ Verifying the slicer
 
 The corner words name the table's corners: typ is tt, slow every ss corner and fast every ff corner, and a corner's own name (sf, fs, ss_hot, ...) is accepted too. A name that the table does not have fails. ``--netlist`` verifies another netlist of the same cell, which must hold the subcircuit ``slicer``. ``--jobs`` sets how many ngspice runs go at once (the number of cores by default).
 
+Benches
+-------
+
+Each bench finds the slicer's trip point first and measures relative to it. The trip point comes from one operating point with the slicer closed in a bounded loop: a behavioural source drives the differential input by 0.1 V times tanh(100 times the output's distance from mid-rail), so the input settles where the output sits at half of vdd, and the drive can never run away. The loop is then opened with ``alter`` (no new parse, so a mismatch sample keeps its draw), and a DC source holds the input at the trip point. A loop whose drive ends 50 mV or more from zero, or whose output ends 10 mV or more from mid-rail, has found no trip point, and the run fails with a line that starts with ``loop:``. This is the method that the tool proof checked on 20 samples of the schematic, and benches/slicer/trip_check.sp checks it against the nested DC sweeps that the benches used before (see Measured).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Prints
+     - Method after the trip point
+   * - delay
+     - trip_mv, tpd_rise_ns, tpd_fall_ns, voh_v, vol_v
+     - steps from 100 mV beyond the trip point to 10 mV past it, 100 ps edges; the transient's largest step is 100 ps
+   * - offset
+     - trip_mv, vos_mv, hyst_mv
+     - DC sweeps up and down over 0.2 mV either side of the trip point in 20 uV steps; the offset is the mid-point of the two crossings. A hysteresis wider than the window leaves a sweep without its crossing, which fails the run.
+   * - gain
+     - trip_mv, vout_op, adc_db
+     - AC analysis at the trip point, at 1 kHz
+   * - noise
+     - trip_mv, vout_op, adc_db, vn_uvrms
+     - .noise at the trip point, output noise from 1 kHz to 10 GHz divided by the gain at 1 kHz
+   * - cmr
+     - vcm_low_v, vcm_high_v
+     - each edge of the common-mode range by bisection (below)
+   * - wakeup
+     - trip_mv, vout_pd_v, twake_ns
+     - ``en`` low, the input 10 mV below and then above the trip point, ``en`` rising at 20 ns; the transient's largest step is 100 ps
+   * - supply
+     - idd_ua, ipd_na, out_high_v, out_low_v
+     - operating points at 50 mV either side of zero, then in power-down with the reference off; no trip point
+
+A common mode passes when the slicer has a trip point there and meets the pass test of the dc_gain, out_high and out_low rows: the gain at 1 kHz at the trip point is 60 dB or more, and the output 10 mV past the trip point on either side is 1.08 V or more and 0.12 V or less. The nominal common mode of the bench (0.6 V) must pass, or the run fails. Each edge is then searched between the nominal common mode and its rail (0 V below, vdd above). The rail is tried first. If it passes, the bench prints the rail's value with a line that starts with ``note:``, because that figure is a bound and not a measured edge. Otherwise the bench halves the bracket between the last passing and the first failing common mode until it is 5 mV wide or less, and prints the passing end. Seven halvings cover the 0.6 V between the nominal common mode and either rail, so a corner takes at most 17 steps. The search assumes that the common modes that pass form one range.
+
 Runs
 ----
 

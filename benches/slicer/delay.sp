@@ -2,14 +2,18 @@
 
 .param vcm=0.6
 .param iref=10u
-.param trip=0
 
-* input: vcm +- vid/2
+* input: vcm +- vid/2, with vid = loop drive + trip + step. For the operating point a bounded loop drives vid
+* by 0.1 V times tanh of the output's distance from mid-rail, so vid settles at the trip point; the loop is
+* then opened, vtrip holds the trip point and vstep steps about it.
 Vcm cm 0 {vcm}
-Vid vid 0 dc 0 pwl(0 {trip-0.1} 10n {trip-0.1} 10.1n {trip+0.01} 30.1n {trip+0.01} 30.2n {trip+0.1} 40.1n {trip+0.1} 40.2n {trip-0.01} 61n {trip-0.01})
+Vhalf half 0 {vdd/2}
+Bloop drive 0 V = -0.1*tanh(100*(v(out) - v(half)))
+Eloop held 0 drive 0 1
+Vtrip trip held dc 0
+Vstep vid trip dc 0 pwl(0 -0.1 10n -0.1 10.1n 0.01 30.1n 0.01 30.2n 0.1 40.1n 0.1 40.2n -0.01 61n -0.01)
 Ep inp cm vid 0 0.5
 En inn cm vid 0 -0.5
-Vhalf half 0 {vdd/2}
 
 * slicer, enabled, 20 fF load
 Vdd vdd 0 {vdd}
@@ -18,27 +22,30 @@ Xdut inp inn out vdd ibias vdd 0 slicer
 Cload out 0 20f
 
 .control
-* find the trip point, coarse then fine
-dc Vid -50m 50m 1m
-meas dc coarse when v(out)=v(half) cross=1
-let low = coarse-1.5m
-let high = coarse+1.5m
-dc Vid $&low $&high 5u
-meas dc trip_v when v(out)=v(half) cross=1
+* trip point from the closed loop; a drive past half its range or an output off mid-rail fails the run
+op
+let trip_v = v(vid)
+let drive_mv = 1e3*v(held)
+let out_error_mv = 1e3*(v(out) - v(half))
+if abs(drive_mv) >= 50 or abs(out_error_mv) >= 10
+  echo "loop: no trip point, the drive stands at $&drive_mv mV and out at $&out_error_mv mV from mid-rail"
+  quit 1
+end
 let trip_mv = 1e3*trip_v
 print trip_mv
 let rise_at = trip_v-0.045
 let fall_at = trip_v+0.045
-let half = v(half)[0]
-set trip = "$&trip_v"
+let half = v(half)
 set rise_at = "$&rise_at"
 set fall_at = "$&fall_at"
 set half = "$&half"
-alterparam trip=$trip
-reset
+
+* open the loop and hold the trip point
+alter @Eloop[gain] = 0
+alter @Vtrip[dc] = trip_v
 
 * steps of 10 mV overdrive from 100 mV beyond the trip point
-tran 20p 61n
+tran 100p 61n
 set filetype=binary
 write delay.raw v(vid) v(out) v(half)
 meas tran tpd_rise trig v(vid) val=$rise_at rise=1 targ v(out) val=$half rise=1

@@ -4,39 +4,43 @@
 .param iref=10u
 .param vstep=50m
 
-* enabled, output high
-Vdd1 vdd1 0 {vdd}
-Iref1 vdd1 ibias1 {iref}
-Vp1 inp1 0 {vcm+vstep/2}
-Vn1 inn1 0 {vcm-vstep/2}
-Xhigh inp1 inn1 out1 vdd1 ibias1 vdd1 0 slicer
-Cl1 out1 0 20f
+* input: vcm +- vid/2
+Vcm cm 0 {vcm}
+Vid vid 0 dc {vstep}
+Ep inp cm vid 0 0.5
+En inn cm vid 0 -0.5
 
-* enabled, output low
-Vdd2 vdd2 0 {vdd}
-Iref2 vdd2 ibias2 {iref}
-Vp2 inp2 0 {vcm-vstep/2}
-Vn2 inn2 0 {vcm+vstep/2}
-Xlow inp2 inn2 out2 vdd2 ibias2 vdd2 0 slicer
-Cl2 out2 0 20f
-
-* power-down, reference off
-Vdd3 vdd3 0 {vdd}
-Iref3 vdd3 ibias3 0
-Ven3 en3 0 0
-Vp3 inp3 0 {vcm}
-Vn3 inn3 0 {vcm}
-Xdown inp3 inn3 out3 en3 ibias3 vdd3 0 slicer
-Cl3 out3 0 20f
+* slicer, 20 fF load
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Iref vdd ibias {iref}
+Xdut inp inn out en ibias vdd 0 slicer
+Cload out 0 20f
 
 .control
+* enabled, output high, then low. One copy of the slicer with its state altered between operating points
+* converges where three copies in one deck needed ngspice's transient fallback.
 op
-let high = -i(Vdd1)
-let low = -i(Vdd2)
-let idd_ua = 0.5e6*(high+low+abs(high-low))
-let ipd_na = -1e9*i(Vdd3)
-let out_high_v = v(out1)
-let out_low_v = v(out2)
+let high = -i(Vdd)
+let out_high_v = v(out)
+set high = "$&high"
+set out_high_v = "$&out_high_v"
+alter @Vid[dc] = -50m
+op
+let low = -i(Vdd)
+let out_low_v = v(out)
+set low = "$&low"
+set out_low_v = "$&out_low_v"
+
+* power-down with the reference off and the inputs together
+alter @Vid[dc] = 0
+alter @Ven[dc] = 0
+alter @Iref[dc] = 0
+op
+let ipd_na = -1e9*i(Vdd)
+let idd_ua = 0.5e6*($high + $low + abs($high - $low))
+let out_high_v = $out_high_v
+let out_low_v = $out_low_v
 print idd_ua ipd_na out_high_v out_low_v
 quit
 .endc

@@ -2,16 +2,20 @@
 
 .param vcm=0.6
 .param iref=10u
-.param trip=0
 
-* input: 10 mV below the trip point, then 10 mV above it
+* input: vcm +- vid/2, with vid = loop drive + trip + step. For the operating point a bounded loop drives vid
+* by 0.1 V times tanh of the output's distance from mid-rail, so vid settles at the trip point; the loop is
+* then opened, vtrip holds the trip point and vstep holds the input 10 mV below it, then 10 mV above it.
 Vcm cm 0 {vcm}
-Vid vid 0 dc 0 pwl(0 {trip-0.01} 10n {trip-0.01} 10.1n {trip+0.01} 100n {trip+0.01})
+Vhalf half 0 {vdd/2}
+Bloop drive 0 V = -0.1*tanh(100*(v(out) - v(half)))
+Eloop held 0 drive 0 1
+Vtrip trip held dc 0
+Vstep vid trip dc 0 pwl(0 -0.01 10n -0.01 10.1n 0.01 100n 0.01)
 Ep inp cm vid 0 0.5
 En inn cm vid 0 -0.5
-Vhalf half 0 {vdd/2}
 
-* enable: high for the DC search; in the transient, low until 20 ns
+* enable: high for the trip point; in the transient, low until 20 ns
 Ven en 0 dc {vdd} pwl(0 0 20n 0 20.1n {vdd} 100n {vdd})
 
 * slicer, 20 fF load
@@ -21,23 +25,26 @@ Xdut inp inn out en ibias vdd 0 slicer
 Cload out 0 20f
 
 .control
-* find the trip point, coarse then fine
-dc Vid -50m 50m 1m
-meas dc coarse when v(out)=v(half) cross=1
-let low = coarse-1.5m
-let high = coarse+1.5m
-dc Vid $&low $&high 5u
-meas dc trip_v when v(out)=v(half) cross=1
+* trip point from the closed loop; a drive past half its range or an output off mid-rail fails the run
+op
+let trip_v = v(vid)
+let drive_mv = 1e3*v(held)
+let out_error_mv = 1e3*(v(out) - v(half))
+if abs(drive_mv) >= 50 or abs(out_error_mv) >= 10
+  echo "loop: no trip point, the drive stands at $&drive_mv mV and out at $&out_error_mv mV from mid-rail"
+  quit 1
+end
 let trip_mv = 1e3*trip_v
 print trip_mv
-let half = v(half)[0]
-set trip = "$&trip_v"
+let half = v(half)
 set half = "$&half"
-alterparam trip=$trip
-reset
+
+* open the loop and hold the trip point
+alter @Eloop[gain] = 0
+alter @Vtrip[dc] = trip_v
 
 * power-down at both polarities, then en rises at 20 ns
-tran 20p 100n
+tran 100p 100n
 meas tran vpd_below find v(out) at=9.9n
 meas tran vpd_above find v(out) at=19.9n
 let vout_pd_v = max(vpd_below, vpd_above)
