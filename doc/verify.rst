@@ -70,6 +70,8 @@ The delay bench writes delay.raw and the offset bench offset_up.raw and offset_d
 Measured
 --------
 
+``make trip_check`` runs benches/slicer/trip_check.sp through ``signoff sim signoff/slicer_trip.toml trip`` on the extracted netlist. Each run finds the trip point with the bounded loop, opens the loop, and finds it again with the nested DC sweeps that the benches used before (1 mV steps over 50 mV either side of zero, then 25 uV, 1 uV and 0.03 uV steps about the crossing). On the extraction of commit b6e7f55, the two agreed within 0.0005 uV at each of the seven corners and within 0.005 uV on each of 20 mismatch samples at tt (whose trip points ranged from -2.16 mV to 3.30 mV), against the 20 uV that the check allows. The unit tests hold the same check on the sized schematic at tt.
+
 The table below gives each row's worst figure at each corner, on the schematic and then on the extracted netlist (schematic / extracted), from ``suwid verify build/slicer --corners typ,slow,fast --mc 40 --seed 11`` and the same with ``--netlist build/extracted/slicer.spice``, at commit 1ad4d0d with six cores (``nproc`` 6). The schematic run took 50 s and the extracted one 4 min 35 s, 315 ngspice runs each. The crossing finder measured 460 figures of each run again and found no disagreement. A row marked missed is a stretch row. The area, 1828 um2, is the layout's and the same in both runs.
 
 .. list-table::

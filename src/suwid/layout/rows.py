@@ -1,6 +1,7 @@
 # Device rows
 
 import dataclasses
+import functools
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -116,7 +117,8 @@ def pack(layout: db.Layout, devices: list[Device], kind: str, budgets: list[floa
     return rows
 
 
-def terminals(item: Placed) -> list[Strap]:
+@functools.cache
+def terminals(item: Placed) -> tuple[Strap, ...]:
     """Where each S/D strip and gate rises to Metal2, with y from the bottom of the row's diffusion.
 
     Strips rise at the upper edge of the diffusion; gates below it, under every finger or under the
@@ -131,7 +133,7 @@ def terminals(item: Placed) -> list[Strap]:
     gates = list(between_ends(item.gates, centres, item.ring))
     if item.joined:
         gates = [(item.gates[0], centres[len(centres) // 2])]
-    return found + [Strap(net, centre, item.level(GATE_Y), item.flipped, gate=True) for net, centre in gates]
+    return tuple(found + [Strap(net, centre, item.level(GATE_Y), item.flipped, gate=True) for net, centre in gates])
 
 
 def between_ends(nets: tuple[str, ...], places: tuple[float, ...], ring: str) -> list[tuple[str, float]]:
