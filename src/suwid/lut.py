@@ -139,8 +139,9 @@ class Multilinear:
         self.corners = [tuple((step >> bit) & 1 for bit in range(len(axes))) for step in range(2 ** len(axes))]
         self.lists = [axis.tolist() for axis in self.axes]
 
-    def single(self, point: list[float]) -> float:
-        """One point in plain Python, which is many times faster than numpy for a single point."""
+    def locate(self, point: list[float]) -> tuple[tuple[int, ...], list[float]]:
+        """The grid cell that holds one point and the weight of each of its corners, in plain Python, which is
+        many times faster than numpy for a single point."""
         indices, fractions = [], []
         for column, (axis, value) in enumerate(zip(self.lists, point)):
             if value < axis[0] - 1e-9 or value > axis[-1] + 1e-9:
@@ -148,15 +149,25 @@ class Multilinear:
             index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
             indices.append(index)
             fractions.append((value - axis[index]) / (axis[index + 1] - axis[index]))
-        block = self.grid[indices[0]:indices[0] + 2, indices[1]:indices[1] + 2, indices[2]:indices[2] + 2,
-                          indices[3]:indices[3] + 2].tolist()
-        result = 0.0
+        weights = []
         for corner in self.corners:
             weight = 1.0
             for bit, fraction in zip(corner, fractions):
                 weight *= fraction if bit else 1 - fraction
+            weights.append(weight)
+        return tuple(indices), weights
+
+    def at(self, indices: tuple[int, ...], weights: list[float]) -> float:
+        """The grid's value at a point that locate found, which may be another grid's on the same axes."""
+        first, second, third, fourth = indices
+        block = self.grid[first:first + 2, second:second + 2, third:third + 2, fourth:fourth + 2].tolist()
+        result = 0.0
+        for corner, weight in zip(self.corners, weights):
             result += weight * block[corner[0]][corner[1]][corner[2]][corner[3]]
         return result
+
+    def single(self, point: list[float]) -> float:
+        return self.at(*self.locate(point))
 
     def __call__(self, points: np.ndarray) -> np.ndarray:
         points = np.atleast_2d(np.asarray(points, float))
@@ -270,11 +281,18 @@ class Table:
 
     def blend(self, quantity: str, place: int, points: np.ndarray) -> np.ndarray:
         """A current or conductance in its logarithm where the grid around is above zero, else linearly."""
-        linear = self.interpolator(quantity, place)(points)
+        linear = self.interpolator(quantity, place)
         if quantity not in LOGARITHMIC:
-            return linear
-        positive = self.interpolator(quantity, place, "positive")(points) > 1 - 1e-12
-        return np.where(positive, np.exp(self.interpolator(quantity, place, "log")(points)), linear)
+            return linear(points)
+        positive, logarithm = self.interpolator(quantity, place, "positive"), self.interpolator(quantity, place, "log")
+
+        # Locate a single point once for all three grids, which share their axes
+        if points.shape[0] == 1:
+            located = linear.locate(points[0].tolist())
+            if positive.at(*located) > 1 - 1e-12:
+                return np.exp(np.array([logarithm.at(*located)]))
+            return np.array([linear.at(*located)])
+        return np.where(positive(points) > 1 - 1e-12, np.exp(logarithm(points)), linear(points))
 
     def junction_scale(self, fingers: int) -> tuple[float, float]:
         """Drain and source junction area of a device with this finger count against the swept one's, per width."""
