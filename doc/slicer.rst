@@ -200,7 +200,7 @@ The tails of A2 and the single-ended stage keep only about 60 mV at ss_cold with
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout, in the CI run of commit 70a6dc2 on two cores (the run's report.json and spec/values.csv). The rows of the cmr, noise and wakeup benches, which came later, are from the CI run of commit 1ad4d0d, in which every other figure was the same and the sign-off ended with SIGNOFF PASS. Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset row is the sigma of 40 mismatch samples with the fixed seeds that the sign-off command draws.
+The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout, in the CI run of commit 95a7e2b on two cores (the run's report.json and spec/values.csv), which ended with SIGNOFF PASS. Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset row is the sigma of 40 mismatch samples with the fixed seeds that the sign-off command draws.
 
 .. list-table::
    :header-rows: 1
@@ -216,13 +216,13 @@ The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extrac
      - fs
    * - delay_rise (ns)
      - 6 or less
-     - 4.21
+     - 4.22
      - 5.15
      - 4.06
      - 4.56
      - 3.56
-     - 4.22
-     - 4.19
+     - 4.23
+     - 4.20
    * - delay_fall (ns)
      - 6 or less
      - 4.36
@@ -231,7 +231,7 @@ The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extrac
      - 4.69
      - 3.82
      - 4.41
-     - 4.31
+     - 4.32
    * - out_high (V)
      - 1.08 or more
      - 1.198
@@ -255,7 +255,7 @@ The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extrac
      - 114.4
      - 112.3
      - 100.1
-     - 123.2
+     - 123.3
      - 118.0
      - 113.1
      - 115.7
@@ -300,10 +300,10 @@ The other rows read as follows.
      - 1828
    * - icm_low (V)
      - 0.5 or less
-     - 0.3 at every corner, the end of the bench's search, where no step failed
+     - 0 at every corner, the rail, which every step down to it passed
    * - icm_high (V)
      - 0.7 or more
-     - 0.9 at every corner, the end of the bench's search
+     - 1.125 at tt, 1.069 at ss_hot, 1.073 at ss_cold, 1.045 at ff_hot, 1.158 at ff_cold, 1.186 at sf, 1.073 at fs
    * - pd_out_low (V)
      - 0.12 or less
      - 0.00015 at ff_hot
@@ -313,6 +313,8 @@ The other rows read as follows.
    * - wakeup (ns), stretch
      - 20 or less
      - 1.48 at ss_hot
+
+The common-mode edges are searched by the cmr bench down to 0 V and up to vdd (the verify guide gives the method). The pass test asks only for the DC gain and the output levels, and the slicer meets it with its inputs at 0 V at every corner: there the input pair and its diode loads run in deep weak inversion, which should leave A1 a gain near one, the ratio of two transconductances at one current (A1's own gain there was not measured), and the later stages carry the chain (89.0 dB at tt and 90.1 dB at ff_hot at 0 V, from the bench's step lines in the same run). Its speed there was not measured. Towards vdd the pair's drain nears its tail, and the gain falls until it crosses 60 dB, at 1.125 V to 1.130 V at tt and 1.045 V to 1.050 V at ff_hot, the lowest upper edge. The trip point moves with the common mode as well, to 41 mV at 1.125 V at tt.
 
 The wake-up row holds the case that the specification defines, with the input 10 mV above the trip point. With the input 10 mV below it, the extracted slicer's ``out`` pulses high for about 1.2 ns after ``en`` rises (21.2 ns to 22.5 ns at tt, and alike at ss_hot and ff_hot, in scratch copies of the wake-up deck), because in power-down ``o2n`` sits about 5 mV above ``o2p`` and the slicer wakes leaning high. The schematic does not show it. No row of the specification holds that case.
 
@@ -337,18 +339,18 @@ The specification's ranges (supply 1.14 V to 1.26 V, reference 8 uA to 12 uA) ar
      - fs
    * - delay_rise_low_end (ns)
      - 6 or less
-     - 4.83
+     - 4.84
      - 5.88
      - 4.77
      - 5.18
-     - 4.08
+     - 4.09
      - 4.85
-     - 4.81
+     - 4.82
    * - delay_fall_low_end (ns)
      - 6 or less
      - 5.01
      - 5.89
-     - 4.97
+     - 4.98
      - 5.32
      - 4.38
      - 5.07

@@ -16,7 +16,8 @@ BUILD = ROOT / "build" / "slicer"
 TT = Corner("tt", "tt", 1.2, 27)
 
 # Stand-in that passes the cmr bench everywhere: 70 dB of gain, levels 10 mV inside the rails
-PASSING = {"adc_in": 70.0, "adc_out": 70.0, "cm_low": -1.0, "cm_high": 2.0, "voh": 1.19, "vol": 0.01, "offset": 0.0}
+PASSING = {"adc_in": 70.0, "adc_out": 70.0, "cm_low": -1.0, "cm_high": 2.0, "voh": 1.19, "vol": 0.01, "offset": 0.0,
+           "hyst": 0.0}
 
 
 def run_bench(tmp_path: Path, bench: str, netlist: str, **parameters: float) -> dict[str, list[float]]:
@@ -131,3 +132,16 @@ def test_offset_bench_hysteresis_sweeps_about_the_loop_point(tmp_path):
           f"hysteresis {figures['hyst_mv'][-1]:.5f} mV")
     assert abs(figures["vos_mv"][-1] - figures["trip_mv"][-1]) <= 0.02
     assert abs(figures["hyst_mv"][-1]) <= 0.02
+
+
+@pytest.mark.parametrize("hysteresis, inside", [(0.00035, True), (0.00045, False)])
+def test_offset_bench_hysteresis_window(tmp_path, hysteresis, inside):
+    print(f"stand-in with {1e3 * hysteresis:g} mV of hysteresis against the offset bench's sweeps of 0.2 mV either side")
+    if not inside:
+        with pytest.raises(spice.SpiceError):
+            stand_in(tmp_path, "offset.sp", offset=0.002, hyst=hysteresis, adc_in=110.0)
+        return
+    figures = stand_in(tmp_path, "offset.sp", offset=0.002, hyst=hysteresis, adc_in=110.0)
+    print(f"offset {figures['vos_mv'][-1]:.4f} mV, hysteresis {figures['hyst_mv'][-1]:.4f} mV")
+    assert figures["vos_mv"][-1] == pytest.approx(2.0, abs=0.02)
+    assert figures["hyst_mv"][-1] == pytest.approx(1e3 * hysteresis, abs=0.04)

@@ -1,23 +1,60 @@
 # CI times
 
-The times below were measured on this machine with `.ci/run` pinned to two cores (`taskset -c 6,7`, so `nproc` reads 2), on a clean clone with an empty HOME, at commit 2878f72, while nothing else ran on the machine. `make test` prints no time for each step, so the steps are taken from the times at which each step's last file was written, the unit tests from pytest's own total, and the sign-off steps from the seconds that `signoff run` printed.
+The times below were measured with `.ci/run` pinned to two cores (`taskset -c 6,7`, so `nproc` reads 2), on a clean clone of commit 95a7e2b beside a copy of shared/, with an empty HOME, while nothing else ran on the machine. `make test` prints no time for each step, so the steps are taken from the times at which each step's last file was written, the unit tests from pytest's own total, and the sign-off steps from the seconds that `signoff run` printed. The column for 2878f72 is the run that the previous version of this page recorded, on the same machine on another day.
 
-| CI step | time on 2 cores |
-|---|---|
-| virtual environments `.venv` and `.venv-hdl21` | 64 s |
-| gm/ID tables of both devices at tt, ss, ff, sf and fs, and the mismatch fit (`make lut`) | 130 s |
-| `suwid size ctcomp` with its level conditions and confirming runs, and `suwid layout` with its checks | 60 s |
-| `suwid size gmin` with its confirming runs at 7 corners and both supply ends | 34 s |
-| unit tests (313 tests) | 437 s |
-| tool proof of both blocks, 1000 offset samples each and signoff's 40 (`make proof`) | 252 s |
-| slicer sign-off: lock, DRC, LVS, extraction | 22 s |
-| slicer sign-off: benches at 7 corners and at both range ends, 40 offset samples at tt, ss_cold, ff_hot and at vcm = 0.7 V | 1844 s |
-| slicer sign-off: 7 faults, two of them sizing the slicer again | 420 s |
-| transconductor sign-off on the schematic: benches at 7 corners and 3 supplies, 40 offset samples | 38 s |
-| `make test` in all | 3282 s |
+| CI step | 2878f72 | 95a7e2b |
+|---|---|---|
+| virtual environments `.venv` and `.venv-hdl21` | 64 s | 102 s |
+| gm/ID tables of both devices at tt, ss, ff, sf and fs, and the mismatch fit (`make lut`) | 130 s | 200 s |
+| `suwid size ctcomp` with its level conditions and confirming runs, and `suwid layout` with its checks | 60 s | 68 s |
+| `suwid size gmin` with its confirming runs at 7 corners and both supply ends | 34 s | 49 s |
+| unit tests (313 tests, then 340) | 437 s | 523 s |
+| tool proof of both blocks, 1000 offset samples each and signoff's 40 (`make proof`) | 252 s | 444 s |
+| slicer sign-off: lock, DRC, LVS, extraction | 22 s | 35 s |
+| slicer sign-off: benches at 7 corners and at both range ends, 40 offset samples at tt, ss_cold, ff_hot and at vcm = 0.7 V | 1844 s | 999 s |
+| slicer sign-off: 7 faults, two of them sizing the slicer again | 420 s | 396 s |
+| transconductor sign-off on the schematic: benches at 7 corners and 3 supplies, 40 offset samples | 38 s | 41 s |
+| `make test` in all | 3282 s | 2827 s |
 
-The whole run took 55 minutes against the 60-minute limit. The slicer's benches on the extracted netlist are the largest part, 3658 s of one core: the cmr bench 974 s (62 common-mode steps a corner, up to 176 s at ss_cold), the 200 offset samples 923 s, the delay transients 798 s and the gain runs 584 s. The same benches took 1135 s of two cores at commit 1ad4d0d. They are unchanged since, so the extracted netlist of the present layout runs them slower; which of its parts costs the time was not traced. The slowest unit tests are the two whole sizings of the test specs (129 s and 41 s), the short verify run of every bench (81 s) and the mismatch fit's checks (50 s).
+The run of 95a7e2b took 47 minutes, against the 35 minutes that the benches' issue aimed for. The steps whose code did not change ran slower than in the run of 2878f72: the tables 1.54 times, the tool proof 1.76 times and the virtual environments 1.6 times. The machine itself was slower on that day, and its speed moves by tens of percent between days (the tables took 83 s in the run of 1ad4d0d). Scaled by the tables' ratio, the run of 95a7e2b would take about 31 minutes on the machine of the 2878f72 run, but that is an estimate, not a measurement. Commits after 95a7e2b halve `suwid layout` (the layout search caches each device's terminals) and take a quarter off `suwid size ctcomp` (a table look-up locates its point once for the three grids of a current), with the same sizes and layout. Their effect on the CI run was not measured on two cores.
 
-Running the unit tests and the proof at once (`make -j2 -k unit proof`) was tried at commit 9b66347: the two together took 700 s, against 437 s and 252 s one after the other, because the sizing and verify tests keep both cores busy for much of their time. `make test` runs them one after the other.
+## Slicer benches on the extracted netlist
 
-`make crossings`, `make rf_gm_crossings` and `make rf_gm_loops` are not part of CI. The first sizes and lays out the slicer again, extracts it and runs 40 offset samples at tt three times. The transconductor's crossings (8 cases of two benches) and its loop runs (28 ngspice runs) took under two minutes each on two cores. `suwid verify build/slicer --corners typ,slow,fast --mc 40` took 50 s on the schematic and 4 min 35 s on the extracted netlist with six cores at commit 1ad4d0d.
+Core-seconds of each bench in the slicer's sign-off, summed over its runs from each run folder's file times. The two runs are on different days, so the paired times after the table compare the two versions of each deck on the same day.
+
+| bench | runs | 2878f72 | 95a7e2b |
+|---|---|---|---|
+| cmr | 7 | 974 | 235 |
+| offset | 200 | 923 | 1001 |
+| delay | 42 | 798 | 325 |
+| gain | 63 | 584 | 245 |
+| supply | 35 | 379 for the three | 64 |
+| noise | 7 | | 31 |
+| wakeup | 7 | | 62 |
+| all | 361 | 3658 | 1963 |
+
+Each deck before and after the change, run one after the other on one core of the same extracted netlist (seconds of one run, tt and ss_hot):
+
+| bench | before, tt | after, tt | before, ss_hot | after, ss_hot |
+|---|---|---|---|---|
+| cmr | 200.4 | 36.6 | 241.4 | 25.5 |
+| delay | 21.5 | 7.1 | 20.8 | 6.1 |
+| wakeup | 32.1 | 8.4 | 33.3 | 7.6 |
+| gain | 9.4 | 3.0 | 9.2 | 3.5 |
+| noise | 10.1 | 3.7 | 9.3 | 4.7 |
+| supply | 2.9 | 1.6 | 2.9 | 1.2 |
+| offset | 6.6 | 5.0 | 3.8 | 4.4 |
+
+The cmr bench ran 62 common-mode steps a corner, each with three nested sweeps, and now runs at most 17, each with one operating point of the bounded loop. The delay and wake-up transients take a largest step of 100 ps in place of 20 ps. Against a run with 5 ps steps, 100 ps moved the delays by 4 ps or less (at tt and ss_hot, and at ss_hot and ff_hot with 8 uA and 1.14 V), where 20 ps moved them by 0.3 ps or less and 200 ps by up to 23 ps. The supply bench runs one copy of the slicer in three operating points in place of three copies in one. With three copies, ss_cold at 12 uA and 1.26 V needed ngspice's transient fallback and took 57 s, and its power-down current read -0.24 nA; one copy converges directly and reads 0.02 nA.
+
+The offset bench did not get cheaper. Its closed-loop operating point takes about 870 Newton iterations through dynamic gmin stepping, against about 170 for an operating point with the loop open, and each iteration of the extracted netlist costs about 2 ms against 0.3 ms on the schematic. Of one sample's 3.5 s in ngspice, the parse takes 0.5 s, the loop's operating point 1.9 s and the two sweeps about the trip point 1.1 s. KLU (`.options klu`) halved the iterations of that operating point but made the sweeps and transients many times slower (a delay run took 515 s). `noopiter` saved 12% of the iterations, and `rshunt` and fixed gmin steps saved none. A tanh slope of 10 in place of 100 saved 30%, but it leaves the output up to 55 mV from mid-rail, outside the window that the tool proof checked, so the loop was kept as the proof has it.
+
+## The extracted netlist's slow-down
+
+The benches took 1135 s of two cores at commit 1ad4d0d and 1844 s at 2878f72. Both commits were built again on this machine on one day. Their sizes, schematics and layouts are the same (a KLayout XOR of the two GDS files is empty), and `signoff extract` wrote the same extracted netlist to the byte: 74 devices, 591 resistors, 623 capacitors and 288 nodes. `signoff sim signoff/slicer.toml gain --corner tt` and `delay --corner ss_hot` ran as fast on either netlist (median ratios 1.04 and 0.98 over three paired runs on one core). The slow-down was therefore the machine's, as the tables' step of the same two runs shows (83 s and 130 s).
+
+The extracted netlist is slow to solve because of its supply network: 330 of its resistors are pieces of `vss` and 68 of `vdd`. Each NMOS device has a bulk node of its own, and Magic's output files suggest that it chains them to their neighbours through the p-well (Magic's source was not read). Collapsing `vss` into one node in a scratch copy cut the factorisation time of one operating point from 1.1 s to 0.39 s. Fewer contacts on the tie rings and strips took the `vss` resistors from 330 to 225 and stayed clean in DRC and LVS, but the factorisation time over nine operating points did not change (10.34 s and 10.50 s) and the delay at ss_hot with 8 uA and 1.14 V grew by 38 ps to 47 ps, so the layout was left as it is.
+
+## Outside CI
+
+`make crossings`, `make trip_check`, `make rf_gm_crossings` and `make rf_gm_loops` are not part of CI. The first sizes and lays out the slicer again, extracts it and runs 40 offset samples at tt three times. `make trip_check` runs the trip-point check at 7 corners and on 20 samples at tt, 27 runs. The transconductor's crossings (8 cases of two benches) and its loop runs (28 ngspice runs) took under two minutes each on two cores at commit 2878f72.
