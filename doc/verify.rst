@@ -72,7 +72,7 @@ Measured
 
 ``make trip_check`` runs benches/slicer/trip_check.sp through ``signoff sim signoff/slicer_trip.toml trip`` on the extracted netlist. Each run finds the trip point with the bounded loop, opens the loop, and finds it again with the nested DC sweeps that the benches used before (1 mV steps over 50 mV either side of zero, then 25 uV, 1 uV and 0.03 uV steps about the crossing). On the extraction of commit b6e7f55, the two agreed within 0.0005 uV at each of the seven corners and within 0.005 uV on each of 20 mismatch samples at tt (whose trip points ranged from -2.16 mV to 3.30 mV), against the 20 uV that the check allows. The unit tests hold the same check on the sized schematic at tt.
 
-The table below gives each row's worst figure at each corner, on the schematic and then on the extracted netlist (schematic / extracted), from ``suwid verify build/slicer --corners typ,slow,fast --mc 40 --seed 11`` and the same with ``--netlist build/extracted/slicer.spice``, at commit 1ad4d0d with six cores (``nproc`` 6). The schematic run took 50 s and the extracted one 4 min 35 s, 315 ngspice runs each. The crossing finder measured 460 figures of each run again and found no disagreement. A row marked missed is a stretch row. The area, 1828 um2, is the layout's and the same in both runs.
+The table below gives each row's worst figure at each corner, on the schematic and then on the extracted netlist (schematic / extracted), from ``suwid verify build/slicer --corners typ,slow,fast --mc 40 --seed 11 --jobs 6`` and the same with ``--netlist build/extracted/slicer.spice``, with the sizes and layout of commit a9217fc (the same as those of 95a7e2b), six runs at once. The schematic run took about 1 minute and the extracted one 4 min 23 s, 315 ngspice runs each. The crossing finder measured 460 figures of each run again and found no disagreement. A row marked missed is a stretch row. The area, 1828 um2, is the layout's and the same in both runs.
 
 .. list-table::
    :header-rows: 1
@@ -86,25 +86,25 @@ The table below gives each row's worst figure at each corner, on the schematic a
      - ff_cold
    * - offset_sigma
      - mV
-     - 1.65 / 1.532
+     - 1.65 / 1.533
      -  
      -  
      -  
      -  
    * - delay_rise
      - ns
-     - 2.994 / 4.21
-     - 3.603 / 5.146
-     - 2.849 / 4.062
-     - 3.298 / 4.564
-     - 2.576 / 3.561
+     - 3.011 / 4.22
+     - 3.615 / 5.15
+     - 2.847 / 4.064
+     - 3.305 / 4.563
+     - 2.592 / 3.563
    * - delay_fall
      - ns
-     - 3.055 / 4.361
-     - 3.602 / 5.158
-     - 2.895 / 4.259
-     - 3.372 / 4.69
-     - 2.691 / 3.816
+     - 3.057 / 4.363
+     - 3.607 / 5.159
+     - 2.906 / 4.261
+     - 3.38 / 4.693
+     - 2.704 / 3.82
    * - out_high
      - V
      - 1.2 / 1.198
@@ -114,17 +114,17 @@ The table below gives each row's worst figure at each corner, on the schematic a
      - 1.2 / 1.198
    * - out_low
      - V
-     - 1.3e-07 / 0.00236
-     - 1.62e-06 / 0.00236
-     - 1.96e-09 / 0.00216
-     - 4.36e-05 / 0.00259
-     - 5.84e-08 / 0.00238
+     - 3.148e-08 / 0.002392
+     - 1.967e-06 / 0.002365
+     - 4.122e-07 / 0.002158
+     - 4.364e-05 / 0.002637
+     - 2.182e-07 / 0.002447
    * - supply_current
      - uA
      - 115.7 / 114.4
      - 113.3 / 112.3
      - 101.3 / 100.1
-     - 124.5 / 123.2
+     - 124.5 / 123.3
      - 119.7 / 118
    * - dc_gain
      - dB
@@ -135,25 +135,25 @@ The table below gives each row's worst figure at each corner, on the schematic a
      - 112.2 / 112.2
    * - icm_low
      - V
-     - 0.3 / 0.3
-     - 0.3 / 0.3
-     - 0.3 / 0.3
-     - 0.3 / 0.3
-     - 0.3 / 0.3
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
    * - icm_high
      - V
-     - 0.9 / 0.9
-     - 0.9 / 0.9
-     - 0.9 / 0.9
-     - 0.9 / 0.9
-     - 0.9 / 0.9
+     - 1.125 / 1.125
+     - 1.059 / 1.069
+     - 1.064 / 1.073
+     - 1.055 / 1.045
+     - 1.163 / 1.158
    * - pd_out_low
      - V
-     - 2.53e-08 / 0.000143
-     - 4.1e-07 / 0.000143
-     - 1.68e-09 / 0.000143
-     - 6.94e-06 / 0.000153
-     - 2.47e-08 / 0.000143
+     - 2.534e-08 / 0.0001429
+     - 4.105e-07 / 0.0001434
+     - 1.678e-09 / 0.0001429
+     - 6.938e-06 / 0.0001527
+     - 2.469e-08 / 0.0001429
    * - noise
      - uV
      - 67.45 / 31.1
@@ -165,16 +165,16 @@ The table below gives each row's worst figure at each corner, on the schematic a
      - mV
      -  
      -  
-     - 1.473 / 1.45
-     - 2.004 (missed) / 1.727
+     - 1.472 / 1.449
+     - 2.005 (missed) / 1.727
      -  
    * - wakeup
      - ns
-     - 1.627 / 1.167
-     - 1.954 / 1.476
-     - 1.678 / 1.18
-     - 1.519 / 1.144
-     - 1.3 / 0.92
+     - 1.648 / 1.171
+     - 1.971 / 1.48
+     - 1.688 / 1.186
+     - 1.534 / 1.143
+     - 1.315 / 0.9167
    * - pd_current
      - nA
      - 0.46 / 0.4356
@@ -184,18 +184,18 @@ The table below gives each row's worst figure at each corner, on the schematic a
      - 0.3339 / 0.2912
    * - delay_rise_low_end
      - ns
-     - 3.416 / 4.835
-     - 4.09 / 5.88
-     - 3.31 / 4.768
-     - 3.721 / 5.18
-     - 2.938 / 4.084
+     - 3.426 / 4.841
+     - 4.096 / 5.884
+     - 3.329 / 4.775
+     - 3.723 / 5.183
+     - 2.941 / 4.095
    * - delay_fall_low_end
      - ns
-     - 3.483 / 5.007
-     - 4.084 / 5.89
-     - 3.344 / 4.973
-     - 3.803 / 5.319
-     - 3.068 / 4.378
+     - 3.491 / 5.01
+     - 4.088 / 5.891
+     - 3.352 / 4.976
+     - 3.81 / 5.321
+     - 3.079 / 4.382
    * - out_high_low_end
      - V
      - 1.14 / 1.138
@@ -205,11 +205,11 @@ The table below gives each row's worst figure at each corner, on the schematic a
      - 1.14 / 1.138
    * - out_low_low_end
      - V
-     - 1.31e-07 / 0.00187
-     - 1.68e-06 / 0.00186
-     - 1.63e-09 / 0.00166
-     - 4.43e-05 / 0.00215
-     - 5.44e-08 / 0.00196
+     - 3.174e-07 / 0.001915
+     - 1.721e-06 / 0.001912
+     - 1.581e-07 / 0.001687
+     - 4.436e-05 / 0.002155
+     - 1.729e-08 / 0.00196
    * - dc_gain_low_end
      - dB
      - 107.7 / 107.5
@@ -233,10 +233,10 @@ The table below gives each row's worst figure at each corner, on the schematic a
      - 112.8 / 112.8
    * - offset_sigma_high_cm
      - mV
-     - 1.668 / 1.547
+     - 1.667 / 1.547
      - 2.407 (missed) / 2.176 (missed)
      -  
      -  
      -  
 
-The figures without mismatch on the extracted netlist equal those of the CI's sign-off run of the same commit to the four digits that verify writes. The offset rows differ from it, because verify draws its own seeds (1.53 mV at tt against 1.45 mV in the sign-off run). The common-mode search of the cmr bench ends at 0.3 V and 0.9 V, and no step failed, so those two figures are the search's ends, not the edges of the range. The extracted noise is about half the schematic's, with equal noise densities, because the extracted slicer's bandwidth at the trip point is much lower (0.4 MHz against 28 MHz at tt, from scratch AC runs); the cause was not found.
+The figures without mismatch on the extracted netlist equal those of the CI's sign-off run of commit 95a7e2b to the four digits that verify writes (215 figures compared). The offset rows differ from it, because verify draws its own seeds (1.53 mV at tt against 1.45 mV in the sign-off run). Every common mode down to 0 V passes at every corner, so icm_low is the rail, a bound and not a measured edge, and the cmr bench says so in a note line. The extracted noise is about half the schematic's, with equal noise densities, because the extracted slicer's bandwidth at the trip point is much lower (0.4 MHz against 28 MHz at tt, from scratch AC runs at commit 1ad4d0d); the cause was not found.
