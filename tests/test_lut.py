@@ -95,6 +95,16 @@ def test_gm_id_look_up_returns_that_gm_id(table):
     assert table.at_gm_id(8.0, 1.0, 0.6).vgs > table.at_gm_id(15.0, 1.0, 0.6).vgs
 
 
+def test_single_point_look_up_equals_the_vector_one(table):
+    print("checking one point against the same point among others, in weak inversion, strong inversion and at VDS = 0")
+    gates = [0.05, 0.2125, 0.7, 1.1]
+    for quantity in ("ids", "gm", "gds", "cgg"):
+        for vds in (0.0, 0.6):
+            vector = table.raw(quantity, 0.5, gates, vds, 0.1, 27)
+            single = [float(table.raw(quantity, 0.5, gate, vds, 0.1, 27)[0]) for gate in gates]
+            assert single == pytest.approx(vector.tolist(), rel=1e-12)
+
+
 def test_unreachable_gm_id_fails_with_the_reachable_range(table):
     with pytest.raises(lut.LutError, match=r"gm/ID = 60 /V lies outside the reachable"):
         table.at_gm_id(60.0, 1.0, 0.6)
