@@ -16,7 +16,7 @@ The times below were measured with `.ci/run` pinned to two cores (`taskset -c 6,
 | transconductor sign-off on the schematic: benches at 7 corners and 3 supplies, 40 offset samples | 38 s | 41 s |
 | `make test` in all | 3282 s | 2827 s |
 
-The run of 95a7e2b took 47 minutes, against the 35 minutes that the benches' issue aimed for. The steps whose code did not change ran slower than in the run of 2878f72: the tables 1.54 times, the tool proof 1.76 times and the virtual environments 1.6 times. The machine itself was slower on that day, and its speed moves by tens of percent between days (the tables took 83 s in the run of 1ad4d0d). Scaled by the tables' ratio, the run of 95a7e2b would take about 31 minutes on the machine of the 2878f72 run, but that is an estimate, not a measurement. Commits after 95a7e2b halve `suwid layout` (the layout search caches each device's terminals) and take a quarter off `suwid size ctcomp` (a table look-up locates its point once for the three grids of a current), with the same sizes and layout. Their effect on the CI run was not measured on two cores.
+The run of 95a7e2b took 47 minutes, against the 35 minutes that the benches' issue aimed for. The steps whose code did not change ran slower than in the run of 2878f72: the tables 1.54 times, the tool proof 1.76 times and the virtual environments 1.6 times. The machine itself was slower on that day, and its speed moves by tens of percent between days (the tables took 83 s in the run of 1ad4d0d). Scaled by the tables' ratio, the run of 95a7e2b would take about 31 minutes on the machine of the 2878f72 run, but that is an estimate, not a measurement. Commits after 95a7e2b halve `suwid layout` (the layout search caches each device's terminals) and take a quarter off `suwid size ctcomp` (a table look-up locates its point once for the three grids of a current), with the same sizes and layout. Their effect on the CI run is not in the table above.
 
 ## Slicer benches on the extracted netlist
 
