@@ -25,7 +25,8 @@ let high = -i(Vdd)
 let out_high_v = v(out)
 set high = "$&high"
 set out_high_v = "$&out_high_v"
-alter @Vid[dc] = -50m
+let low_step = -@Vid[dc]
+alter @Vid[dc] = low_step
 op
 let low = -i(Vdd)
 let out_low_v = v(out)
