@@ -1,37 +1,37 @@
 # CI times
 
-The times below were measured with `.ci/run` pinned to two cores (`taskset -c 6,7`, so `nproc` reads 2), on a clean clone of commit 95a7e2b beside a copy of shared/, with an empty HOME, while nothing else ran on the machine. `make test` prints no time for each step, so the steps are taken from the times at which each step's last file was written, the unit tests from pytest's own total, and the sign-off steps from the seconds that `signoff run` printed. The column for 2878f72 is the run that the previous version of this page recorded, on the same machine on another day.
+The times below were measured with `.ci/run` pinned to two cores (`taskset -c 6,7`, so `nproc` reads 2), on a clean clone beside a copy of shared/, with an empty HOME. `make test` prints no time for each step, so the steps are taken from the times at which each step's last file was written, the unit tests from pytest's own total, and the sign-off steps from the seconds that `signoff run` printed. The column for 2878f72 is the run that an earlier version of this page recorded, on the same machine on another day. The runs of 2878f72 and 95a7e2b had the machine to themselves. During the run of beabb16, other work ran on the machine's other six cores (two sizing helpers, layout runs and short ngspice runs, at most six processes), so that run is, if anything, slower than the machine allowed that day.
 
-| CI step | 2878f72 | 95a7e2b |
-|---|---|---|
-| virtual environments `.venv` and `.venv-hdl21` | 64 s | 102 s |
-| gm/ID tables of both devices at tt, ss, ff, sf and fs, and the mismatch fit (`make lut`) | 130 s | 200 s |
-| `suwid size ctcomp` with its level conditions and confirming runs, and `suwid layout` with its checks | 60 s | 68 s |
-| `suwid size gmin` with its confirming runs at 7 corners and both supply ends | 34 s | 49 s |
-| unit tests (313 tests, then 340) | 437 s | 523 s |
-| tool proof of both blocks, 1000 offset samples each and signoff's 40 (`make proof`) | 252 s | 444 s |
-| slicer sign-off: lock, DRC, LVS, extraction | 22 s | 35 s |
-| slicer sign-off: benches at 7 corners and at both range ends, 40 offset samples at tt, ss_cold, ff_hot and at vcm = 0.7 V | 1844 s | 999 s |
-| slicer sign-off: 7 faults, two of them sizing the slicer again | 420 s | 396 s |
-| transconductor sign-off on the schematic: benches at 7 corners and 3 supplies, 40 offset samples | 38 s | 41 s |
-| `make test` in all | 3282 s | 2827 s |
+| CI step | 2878f72 | 95a7e2b | beabb16 |
+|---|---|---|---|
+| virtual environments `.venv` and `.venv-hdl21` | 64 s | 102 s | 50 s |
+| gm/ID tables of both devices at tt, ss, ff, sf and fs, and the mismatch fit (`make lut`) | 130 s | 200 s | 119 s |
+| `suwid size ctcomp` with its level conditions and confirming runs, and `suwid layout` with its checks | 60 s | 68 s | 28 s |
+| `suwid size gmin` with its confirming runs at 7 corners and both supply ends | 34 s | 49 s | 28 s |
+| unit tests (313 tests, then 340, then 343) | 437 s | 523 s | 292 s |
+| tool proof of both blocks, 1000 offset samples each and signoff's 40 (`make proof`) | 252 s | 444 s | 264 s |
+| slicer sign-off: lock, DRC, LVS, extraction | 22 s | 35 s | 18 s |
+| slicer sign-off: benches at 7 corners and at both range ends, 40 offset samples at tt, ss_cold, ff_hot and at vcm = 0.7 V | 1844 s | 999 s | 576 s |
+| slicer sign-off: 7 faults, two of them sizing the slicer again | 420 s | 396 s | 231 s |
+| transconductor sign-off on the schematic: benches at 7 corners and 3 supplies, 40 offset samples | 38 s | 41 s | 26 s |
+| `make test` in all | 3282 s | 2827 s | 1617 s |
 
-The run of 95a7e2b took 47 minutes, against the 35 minutes that the benches' issue aimed for. The steps whose code did not change ran slower than in the run of 2878f72: the tables 1.54 times, the tool proof 1.76 times and the virtual environments 1.6 times. The machine itself was slower on that day, and its speed moves by tens of percent between days (the tables took 83 s in the run of 1ad4d0d). Scaled by the tables' ratio, the run of 95a7e2b would take about 31 minutes on the machine of the 2878f72 run, but that is an estimate, not a measurement. Commits after 95a7e2b halve `suwid layout` (the layout search caches each device's terminals) and take a quarter off `suwid size ctcomp` (a table look-up locates its point once for the three grids of a current), with the same sizes and layout. Their effect on the CI run is not in the table above.
+The run of beabb16 took 27 minutes, within the 35 minutes that the benches' issue asks for. The run of 95a7e2b took 47 minutes. The two runs differ by the machine as much as by the code: the tables, whose code did not change, took 200 s in the run of 95a7e2b and 119 s in that of beabb16, and the machine's speed moves by tens of percent between days (the tables took 83 s in the run of 1ad4d0d). Between 95a7e2b and beabb16, `suwid layout` caches each device's terminals and halves its time, and `suwid size ctcomp` locates each table point once for the three grids of a current and takes a quarter less, with the same sizes and layout; neither shows apart from the machine's speed in the table above.
 
 ## Slicer benches on the extracted netlist
 
-Core-seconds of each bench in the slicer's sign-off, summed over its runs from each run folder's file times. The two runs are on different days, so the paired times after the table compare the two versions of each deck on the same day.
+Core-seconds of each bench in the slicer's sign-off, summed over its runs from each run folder's file times (from the writing of run.sp to the last write of run.log). The runs are on different days, so the paired times after the table compare the two versions of each deck on the same day.
 
-| bench | runs | 2878f72 | 95a7e2b |
-|---|---|---|---|
-| cmr | 7 | 974 | 235 |
-| offset | 200 | 923 | 1001 |
-| delay | 42 | 798 | 325 |
-| gain | 63 | 584 | 245 |
-| supply | 35 | 379 for the three | 64 |
-| noise | 7 | | 31 |
-| wakeup | 7 | | 62 |
-| all | 361 | 3658 | 1963 |
+| bench | runs | 2878f72 | 95a7e2b | beabb16 |
+|---|---|---|---|---|
+| cmr | 7 | 974 | 235 | 133 |
+| offset | 200 | 923 | 1001 | 588 |
+| delay | 42 | 798 | 325 | 173 |
+| gain | 63 | 584 | 245 | 144 |
+| supply | 35 | 379 for the three | 64 | 35 |
+| noise | 7 | | 31 | 19 |
+| wakeup | 7 | | 62 | 36 |
+| all | 361 | 3658 | 1963 | 1128 |
 
 Each deck before and after the change, run one after the other on one core of the same extracted netlist (seconds of one run, tt and ss_hot):
 
