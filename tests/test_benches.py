@@ -116,6 +116,37 @@ def test_loop_outside_its_window_fails_the_run(tmp_path, bench, changes):
     assert "loop: no trip point" in (tmp_path / "bench.log").read_text()
 
 
+def without_loop_point(tmp_path: Path, bench: str) -> Path:
+    """A copy of a bench whose loop operating point is taken out, as a loop that does not converge leaves it."""
+    lines = (BENCHES / bench).read_text().split("\n")
+    index = next(i for i, line in enumerate(lines) if line.strip() == "op" and "v(" in lines[i + 1])
+    lines[index] = lines[index].replace("op", "* no operating point")
+    copy = tmp_path / "deck" / bench
+    copy.parent.mkdir(parents=True)
+    copy.write_text("\n".join(lines))
+    return copy
+
+
+@pytest.mark.parametrize("bench", LOOP_BENCHES)
+def test_loop_point_that_does_not_converge_fails_the_run(tmp_path, bench):
+    print(f"{bench} without its loop operating point, on the passing stand-in")
+    deck = confirm.bench_deck(without_loop_point(tmp_path, bench), TT, {"vdd": 1.2, **PASSING})
+    (tmp_path / "slicer.spice").write_text((CASES / "slicer_stand_in.spice").read_text())
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path, "bench")
+    assert "loop: no trip point, the drive stands at 1e+09 mv" in (tmp_path / "bench.log").read_text().lower()
+
+
+def test_cmr_step_that_does_not_converge_fails(tmp_path):
+    print("cmr.sp without its loop operating point: no step may keep the last step's trip point")
+    deck = confirm.bench_deck(without_loop_point(tmp_path, "cmr.sp"), TT, {"vdd": 1.2, **PASSING})
+    (tmp_path / "slicer.spice").write_text((CASES / "slicer_stand_in.spice").read_text())
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path, "bench")
+    log = (tmp_path / "bench.log").read_text()
+    assert "fails at its nominal common mode" in log and "vcm_low_v" not in log
+
+
 def test_loop_trip_point_against_nested_sweeps(tmp_path):
     print("sized schematic at tt: the closed loop's trip point against the sweeps of the same netlist")
     figures = run_bench(tmp_path, "trip_check.sp", schematic())

@@ -56,6 +56,9 @@ while 1
   alter @Vcm[dc] = $vc
   alter @Eloop[gain] = 1
   alter @Vtrip[dc] = 0
+  * a loop that does not converge prints no node voltages; these values then fail the window
+  let drive_mv = 1e9
+  let out_error_mv = 1e9
   op
   let drive_mv = 1e3*v(held)
   let out_error_mv = 1e3*(v(out) - v(half))

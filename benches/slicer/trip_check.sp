@@ -20,6 +20,9 @@ Cload out 0 20f
 
 .control
 * trip point from the closed loop, as the sign-off benches find it
+* a loop that does not converge prints no node voltages; these values then fail the window
+let drive_mv = 1e9
+let out_error_mv = 1e9
 op
 let loop_v = v(vid)
 let drive_mv = 1e3*v(held)
