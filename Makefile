@@ -9,8 +9,8 @@ BUILD := build/slicer
 RF_GM_SPEC := specs/rf_gm.toml
 RF_GM_BUILD := build/rf_gm
 
-.PHONY: all venv hdl21 lut views layout gds rf_gm proof signoff crossings trip_check rf_gm_crossings rf_gm_loops test unit \
-        clean
+.PHONY: all venv hdl21 lut fit_check views layout gds rf_gm proof signoff crossings trip_check rf_gm_crossings rf_gm_loops \
+        test unit clean
 
 all: hdl21 lut signoff
 
@@ -33,6 +33,11 @@ $(HDL21_VENV)/.done:
 lut: venv
 	$(SUWID) lut --device all --corners typ,slow,fast,sf,fs --out build/lut
 	$(SUWID) lut --mismatch --out build/lut
+
+# Mismatch fit against 2000 diode pairs at each of three geometries that it does not use, outside CI; it fails
+# when a run fails or a gap is over 3%, and needs the tables and fit of make lut
+fit_check: venv
+	$(SUWID) lut --fit-check --out build/lut
 
 # Slicer sized from its spec, and its layout; the planted faults rebuild with views alone, in a copy that
 # has its venv and tables

@@ -57,10 +57,12 @@ def signoff_command(arguments) -> int:
     return subprocess.run(["signoff", "run", str(configuration)]).returncode
 
 
-def lut_command(arguments) -> None:
+def lut_command(arguments) -> int | None:
     from . import kit, lut, mismatch, plots
     devices = list(DEVICES) if "all" in arguments.device else [kit.device(name) for name in arguments.device]
     folder = Path(arguments.out)
+    if arguments.fit_check:
+        return fit_check(folder, arguments.jobs)
     if arguments.mismatch:
         target = mismatch.write(devices, folder, arguments.jobs)
         print(f"suwid lut: wrote {target}")
@@ -70,6 +72,20 @@ def lut_command(arguments) -> None:
     for table in lut.build(devices, corners, folder, arguments.jobs):
         if table.stem == "tt":
             print(f"suwid lut: wrote {plots.write(lut.Table(table))}")
+
+
+def fit_check(folder: Path, jobs: int) -> int:
+    from . import fitcheck
+    rows, target = fitcheck.write(folder, jobs)
+    for line in fitcheck.table(rows):
+        print(f"suwid lut: {line}")
+    print(f"suwid lut: wrote {target}")
+    high = [row for row in rows if row.over]
+    for row in high:
+        print(f"suwid lut: fit check: {row.geometry.label} um at {1e6 * row.current:g} uA predicts "
+              f"{1e3 * row.predicted:.3f} mV against {1e3 * row.simulated:.3f} mV simulated, a gap of "
+              f"{100 * row.gap:+.1f}%, over {100 * fitcheck.LIMIT:g}%")
+    return 1 if high else 0
 
 
 def size_command(arguments) -> None:
@@ -188,7 +204,10 @@ def main(argv=None) -> int:
     command.add_argument("--device", action="append", default=None,
                          help=f"{' or '.join(DEVICES)}, or all; may be given more than once (default all)")
     command.add_argument("--corners", default="typ,slow,fast", help="typ, slow, fast or tt, ss, ff, sf, fs (default typ,slow,fast)")
-    command.add_argument("--mismatch", action="store_true", help="fit A_VT and A_beta from pair Monte Carlo instead")
+    choice = command.add_mutually_exclusive_group()
+    choice.add_argument("--mismatch", action="store_true", help="fit A_VT and A_beta from pair Monte Carlo instead")
+    choice.add_argument("--fit-check", action="store_true",
+                        help="hold the fit in OUT/mismatch.toml against diode pairs of three other geometries")
     command.add_argument("--out", default="build/lut", help="table folder (default build/lut)")
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once (default nproc)")
     command.set_defaults(run=lut_command, device=None)

@@ -271,14 +271,9 @@ class Slicer:
     # Offset referred to the input
     def length_slope(self, name: str, found: Balance) -> float:
         """dVT/dL of a device at its bias, in V/um, from the tables' threshold over length."""
-        size, bias, condition = self.sizes[name], found.devices[name], found.condition
-        corner = condition.corner
-        table = self.tables.table(self.kind(name), corner.process)
-        lengths = table.axes["l"]
-        shorter, longer = max(size.l / 1.05, lengths[0]), min(size.l * 1.05, lengths[-1])
-        values = [self.tables.value(self.kind(name), corner.process, corner.temp, size.w, length, "vth",
-                                    bias.vgs, bias.vds, bias.vsb) for length in (shorter, longer)]
-        return (values[1] - values[0]) / (longer - shorter)
+        size, bias, corner = self.sizes[name], found.devices[name], found.condition.corner
+        return threshold_slope(self.tables, self.kind(name), corner.process, corner.temp, size.w, size.l,
+                               bias.vgs, bias.vds, bias.vsb)
 
     def offset_terms(self, found: Balance, coefficients: dict) -> list["Term"]:
         """Each matched pair's share of the input offset sigma, from the fitted coefficients."""
@@ -451,6 +446,15 @@ class Slicer:
         rise = common + parts["se_rise"] + parts["cs_rise"] + parts["logic_rise"]
         fall = common + parts["se_fall"] + parts["cs_fall"] + parts["logic_fall"]
         return {"rise": rise, "fall": fall, **parts}
+
+
+def threshold_slope(tables: Tables, kind: str, process: str, temp: float, width: float, length: float, vgs: float,
+                    vds: float, vsb: float = 0.0) -> float:
+    """dVT/dL of a device at one bias, in V/um, from the tables' threshold at 5% either side of its length."""
+    lengths = tables.table(kind, process).axes["l"]
+    shorter, longer = max(length / 1.05, lengths[0]), min(length * 1.05, lengths[-1])
+    values = [tables.value(kind, process, temp, width, each, "vth", vgs, vds, vsb) for each in (shorter, longer)]
+    return (values[1] - values[0]) / (longer - shorter)
 
 
 def pair_variances(fitted: dict, width: float, length: float, slope: float) -> tuple[float, float]:

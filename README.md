@@ -37,6 +37,7 @@ The specifications are signoff/slicer.limits.toml and signoff/rf_gm.limits.toml,
 |---|---|
 | `suwid lut --device all --corners typ,slow,fast,sf,fs` | sweeps both devices at every process corner into gm/ID tables under build/lut, with a plot beside each tt table; the guide gm/ID tables and mismatch coefficients describes the format and the look-ups |
 | `suwid lut --mismatch` | fits the pair coefficients A_VT and A_beta and the length and width errors from the kit's Monte Carlo into build/lut/mismatch.toml |
+| `suwid lut --fit-check` | holds that fit against 2000 diode pairs at each of three geometries that it does not use, each at two currents, writes build/lut/fit_check.md, and fails when a run fails or a gap is over 3%; `make fit_check` runs it outside CI |
 | `suwid size ctcomp --spec specs/slicer.toml --out build/slicer` | sizes the slicer from its spec file and the limits table that it names, checks its levels and gain from the tables, confirms its delay and current in ngspice, and writes sizes.toml, slicer.spice, slicer_hdl21.py, prediction.toml and sizing.md; the guide Sizing the slicer describes the steps |
 | `suwid size gmin --spec specs/rf_gm.toml --out build/rf_gm` | sizes the transconductor: the cascode lengths from the output resistance, the stack current from the transconductance at the worst corner, both sides of the stack checked from the tables at ss, -40 C, 1.14 V and ff, 125 C, 1.26 V, then the gm, supply and headroom benches confirm it in ngspice at every corner and both supply ends; writes sizes.toml, rf_gm.spice, rf_gm_hdl21.py, prediction.toml and sizing.md |
 | `suwid proof build/slicer` (or build/rf_gm) | holds the block's prediction.toml against ngspice on the sized schematic: gm and current from one operating point each, the offset sigma from 1000 Monte Carlo samples, with the method checks, and writes proof.md; the guide Proving the sizing describes it |
@@ -64,7 +65,7 @@ The slicer's design inputs live in specs/slicer.toml: the margins below each lim
 | src/suwid/kit.py | the kit's folder under `$PDK_ROOT`, its model files, corner words, devices and PCell library paths |
 | src/suwid/spice.py | ngspice batch runs in their own folders and the binary raw-file reader |
 | src/suwid/lut.py, src/suwid/plots.py | the gm/ID sweeps, the table format, the look-ups and the table plots |
-| src/suwid/mismatch.py | the pair Monte Carlo and the fit of the mismatch coefficients |
+| src/suwid/mismatch.py, src/suwid/fitcheck.py | the pair Monte Carlo and the fit of the mismatch coefficients, and the fit's check on diode pairs of other geometries |
 | benches/slicer/, benches/rf_gm/ | the ngspice testbenches that `signoff` runs, and the transconductor's headroom, loop-gain and start-up decks |
 | specs/slicer.toml, specs/rf_gm.toml | each block's design inputs |
 | signoff/ | the sign-off configuration, the specification and the pending list |
