@@ -93,7 +93,217 @@ The fit of ``make lut`` on commit 9763953 (seed 11, 1000 pairs at each geometry)
      - 3.6 +- 0.08
      - 4
 
-A_VT lands within 2% of the library's value for both devices, and the unit tests hold it within 10%. The library's current-factor term is a mobility factor, and the fit reads the current factor from the currents. The PMOS current factor reads at half of the library's term, which a short device's weaker dependence of current on mobility would explain. That explanation was not checked further. The quoted errors come from the fit's weights alone, one variance error of sqrt(2 / 999) for each geometry, so they understate the spread between seeds.
+A_VT lands within 2% of the library's value for both devices, and the unit tests hold it within 10%. The library's current-factor term is a mobility factor, and the fit reads the current factor from the currents. The PMOS current factor reads at half of the library's term. The section Checking the fit on other geometries traces most of that, and the short NMOS length error, to the fit's model of the length error. The quoted errors come from the fit's weights alone, one variance error of sqrt(2 / 999) for each geometry, so they understate the spread between seeds.
+
+Checking the fit on other geometries
+------------------------------------
+
+The fit is made from five small geometries, and the sizing uses it on much larger and longer pairs. ``suwid lut --fit-check`` holds it against pairs of three geometries that it does not use, where the slicer draws its matched pairs:
+
+.. code-block:: console
+
+   $ suwid lut --fit-check --out build/lut
+
+``make fit_check`` runs the same command outside CI, and ``make test`` does not run it. It needs the tables and mismatch.toml of ``make lut``.
+
+Each device of a pair is a diode fed the same current, and the figure is the difference of the two gate voltages. The pairs are drawn as the fit draws its own, with the kit's mos_tt_mismatch section, single-finger devices and ``setseed`` ahead of the netlist. Each geometry has 2000 pairs from seeds 31, 32 and 33 (667, 667 and 666 pairs), each seed in one ngspice process with one thread and its own run folder under build/lut/runs/fit_check, and both currents of a geometry run on the same draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Currents (uA)
+     - Why
+   * - sg13_lv_nmos
+     - 30/0.62
+     - 12.5, 200
+     - The A1 input pair's region: half of M1A (60/0.62, 6 fingers) at its current density, then in strong inversion.
+   * - sg13_lv_nmos
+     - 4/0.18
+     - 12.5, 100
+     - A short channel: the single-ended pair's width and current at a length between the fit's 0.13 um and 0.25 um.
+   * - sg13_lv_pmos
+     - 3.7/0.5
+     - 5, 25
+     - A PMOS case: the A1 diode loads M1LA and M1LB, at their current and at a fifth of it.
+
+The prediction starts from the sigma that the sizing gives a pair with its drains held: the threshold variance from A_VT and the length error, plus the current factor's relative variance over (gm/ID)^2, with gm/ID and dVT/dL from the tt tables at 27 C at the diode's voltage. A diode's drain follows its gate, so a threshold step moves the gate by only gm/(gm + gds) of itself, and the prediction is the held sigma times that factor from the same tables. In scratch operating points of single diodes, a 1 mV step of the kit's threshold parameter moved the gate by 0.956 mV at 30/0.62 um and 12.5 uA, and by 0.937 mV at 4/0.18 um and 12.5 uA, where the tables give 0.953 and 0.937.
+
+The command prints the table and writes it into build/lut/fit_check.md. The gap is (predicted - simulated) / simulated, and the command exits with status 1 when a gap is over 3% either way. It also exits with status 1, and writes no report, when the tables or mismatch.toml are missing or garbled, when mismatch.toml was fitted on other kit files, when an ngspice run fails or leaves a missing, short or garbled raw file, or when a diode sits outside 0.05 V to 1.2 V. With ngspice's tolerances tightened (reltol 1e-7, vntol 1e-12) no difference moved by more than 0.3 uV, in a scratch run of 200 pairs at each geometry and current.
+
+Results
+~~~~~~~
+
+The run at commit 66e4cc4, on the tables and fit of ``make lut`` at commit beabb16, with ``taskset -c 0,1 .venv/bin/suwid lut --fit-check --out build/lut --jobs 1``, took 44.5 s of wall time, and its 12,000 pairs read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Current (uA)
+     - gm/ID (1/V)
+     - gm/(gm+gds)
+     - Drains held (mV)
+     - Predicted (mV)
+     - Simulated (mV)
+     - 95% interval (mV)
+     - Gap
+   * - sg13_lv_nmos
+     - 30/0.62
+     - 12.5
+     - 24.17
+     - 0.9530
+     - 1.313
+     - 1.252
+     - 1.210
+     - 1.173 to 1.249
+     - +3.4%
+   * - sg13_lv_nmos
+     - 30/0.62
+     - 200
+     - 10.76
+     - 0.9587
+     - 1.336
+     - 1.281
+     - 1.223
+     - 1.186 to 1.262
+     - +4.8%
+   * - sg13_lv_nmos
+     - 4/0.18
+     - 12.5
+     - 17.78
+     - 0.9373
+     - 6.785
+     - 6.359
+     - 6.316
+     - 6.126 to 6.518
+     - +0.7%
+   * - sg13_lv_nmos
+     - 4/0.18
+     - 100
+     - 9.11
+     - 0.9500
+     - 6.872
+     - 6.528
+     - 6.346
+     - 6.155 to 6.549
+     - +2.9%
+   * - sg13_lv_pmos
+     - 3.7/0.5
+     - 5
+     - 13.09
+     - 0.9881
+     - 2.304
+     - 2.276
+     - 2.271
+     - 2.202 to 2.343
+     - +0.2%
+   * - sg13_lv_pmos
+     - 3.7/0.5
+     - 25
+     - 6.63
+     - 0.9854
+     - 2.482
+     - 2.446
+     - 2.385
+     - 2.313 to 2.461
+     - +2.6%
+
+Both rows of the A1 pair's region are over 3%, so the command exits with status 1. Held against the drains-held column instead, every row would read 1.4% to 9.3% high. The two gaps have three causes, found with scratch runs that are not part of the command.
+
+The draw. At 2000 pairs the 95% interval of a sigma spans -3.1% to +3.2% of it, so the 3% limit lies inside the sampling spread. The three geometries share their seeds and so their normal draws, and their sampling errors move together. Propagating the kit's own values (3.9 mV um and 0.5% um of one NMOS device, 2.2 mV um and 0.33% um of one PMOS device, 2 nm of length and 4 nm of width) through the gate shifts that single-diode operating points measured for each parameter stepped alone (the kit's PSP models instanced directly) gives 1.226, 1.241, 6.387, 6.429, 2.306 and 2.428 mV for the six rows, so this draw reads 1.1% to 1.8% low in every row. Two more draws of the whole check, with seeds 41 to 43 and 51 to 53, put the two gaps at 0.0% and +1.2%, and at +5.2% and +6.2%. Over the three draws (6000 pairs) they are +2.9% and +4.0%.
+
+The fit's length term. The fit models the length error's effect on the current factor as 1/L, and on the threshold as the slope of the threshold that PSP reports. Nominal runs of each fit geometry with 2 nm more length and 4 nm more width, put through the fit's own extraction at 0.45 V and 1.0 V, show the current factor moving by 4.4 /um at NMOS 10/0.13 um and 2.2 /um at NMOS 1/0.25 um, against the 7.7 /um and 4.0 /um of 1/L, and by 12.1 /um at PMOS 10/0.13 um. The fit makes up for it with a low NMOS length error and a high A_VT, and with a low PMOS A_beta. Fitted again with those derivatives, the variances that ``make lut`` stored give values close to the kit's library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coefficient
+     - sg13_lv_nmos, fitted
+     - sg13_lv_nmos, fitted again
+     - sg13_lv_nmos, library
+     - sg13_lv_pmos, fitted
+     - sg13_lv_pmos, fitted again
+     - sg13_lv_pmos, library
+   * - A_VT of a pair (mV um)
+     - 5.61
+     - 5.47
+     - 5.52
+     - 3.04
+     - 3.11
+     - 3.11
+   * - A_beta of a pair (% um)
+     - 0.63
+     - 0.64
+     - 0.71
+     - 0.24
+     - 0.40
+     - 0.47
+   * - length error of a device (nm)
+     - 1.13
+     - 1.92
+     - 2
+     - 2.39
+     - 2.03
+     - 2
+   * - width error of a device (nm)
+     - 4.18
+     - 3.95
+     - 4
+     - 3.59
+     - 3.96
+     - 4
+
+The extraction sees the kit's mobility factor in the current factor at 71% (PMOS 10/0.13 um) to 99% (long devices) of its value, which keeps A_beta below the library's term after the refit.
+
+The sizing's sum. A length error moves both the threshold and the current factor of the same device, and in these diodes the two move the gate in opposite directions, because dVT/dL is negative at these lengths while a longer device needs more gate voltage. The sizing adds them as independent terms. Taken as one term, the current's own change with length at the diode's bias from the tables, (d ln ID / dL) / (gm/ID), they nearly cancel at 30/0.62 um. The predictions of the six rows, each with the diode's gm/(gm+gds), read as follows against the simulated sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Fit, the sizing's sum (the check)
+     - Fit, one length term
+     - Fitted again, the sizing's sum
+     - Fitted again, one length term
+   * - nmos 30/0.62, 12.5 uA
+     - 1.252 mV, +3.4%
+     - 1.241 mV, +2.5%
+     - 1.244 mV, +2.8%
+     - 1.212 mV, +0.2%
+   * - nmos 30/0.62, 200 uA
+     - 1.281 mV, +4.8%
+     - 1.256 mV, +2.7%
+     - 1.305 mV, +6.7%
+     - 1.231 mV, +0.7%
+   * - nmos 4/0.18, 12.5 uA
+     - 6.359 mV, +0.7%
+     - 6.299 mV, -0.3%
+     - 6.503 mV, +3.0%
+     - 6.334 mV, +0.3%
+   * - nmos 4/0.18, 100 uA
+     - 6.528 mV, +2.9%
+     - 6.393 mV, +0.7%
+     - 6.759 mV, +6.5%
+     - 6.376 mV, +0.5%
+   * - pmos 3.7/0.5, 5 uA
+     - 2.276 mV, +0.2%
+     - 2.238 mV, -1.5%
+     - 2.315 mV, +1.9%
+     - 2.288 mV, +0.7%
+   * - pmos 3.7/0.5, 25 uA
+     - 2.446 mV, +2.6%
+     - 2.362 mV, -1.0%
+     - 2.459 mV, +3.1%
+     - 2.399 mV, +0.6%
+
+Only the refit with one length term puts every row within 1% of the draw. The refit alone widens the gaps to +6.7%, because it raises the length error, whose two effects the sizing's sum adds where they should cancel. Neither change is in this release. The fit's change alone makes the check worse, and the one-term length error changes every offset term of both sizings, so the two belong together with a new sizing of both blocks and their proofs. Until then the two gaps stand. Of the +3.4% at 12.5 uA, about 1.3% is the draw, 1.6% the fit's A_VT (5.61 against 5.52 mV um) and 0.9% the sizing's sum, and the smaller terms take 0.4% back. Of the +4.8% at 200 uA, the same parts are 1.5%, 1.6% and 2.0%, less 0.4%.
+
+The tables are swept at 2.5 um fingers, and a 30 um finger has a lower threshold, so its diode sits at 0.209 V at 12.5 uA, 54 mV below the tables' 0.262 V, with a gm/ID of 24.8 against the tables' 24.2 (scratch operating points). gm/ID only scales the current-factor part, so this moves the prediction by less than 0.2%.
+
+What was not run: corners other than tt and temperatures other than 27 C, body bias, devices of more than one finger (M1A has six), lengths above 1 um, the slicer's short PMOS mirror (0.84/0.15 um), the refit and the one-term length error in suwid itself, and a new sizing with either.
 
 Speed
 -----
