@@ -17,7 +17,7 @@ TT = Corner("tt", "tt", 1.2, 27)
 
 # Stand-in that passes the cmr bench everywhere: 70 dB of gain, levels 10 mV inside the rails
 PASSING = {"adc_in": 70.0, "adc_out": 70.0, "cm_low": -1.0, "cm_high": 2.0, "voh": 1.19, "vol": 0.01, "offset": 0.0,
-           "hyst": 0.0}
+           "hyst": 0.0, "pulse_v": 0.0, "pulse_from": 1e-9, "pulse_to": 2e-9, "step_fall": 0.0, "step_rise": 0.0}
 
 
 def run_bench(tmp_path: Path, bench: str, netlist: str, **parameters: float) -> dict[str, list[float]]:
@@ -95,7 +95,7 @@ def test_cmr_edge_against_a_scan_in_5_mV_steps(tmp_path):
 
 
 # Trip point from the bounded loop
-LOOP_BENCHES = ["delay.sp", "gain.sp", "noise.sp", "offset.sp", "wakeup.sp"]
+LOOP_BENCHES = ["chatter.sp", "delay.sp", "gain.sp", "noise.sp", "offset.sp", "wakeup.sp"]
 
 
 @pytest.mark.parametrize("bench", LOOP_BENCHES)
@@ -145,3 +145,74 @@ def test_offset_bench_hysteresis_window(tmp_path, hysteresis, inside):
     print(f"offset {figures['vos_mv'][-1]:.4f} mV, hysteresis {figures['hyst_mv'][-1]:.4f} mV")
     assert figures["vos_mv"][-1] == pytest.approx(2.0, abs=0.02)
     assert figures["hyst_mv"][-1] == pytest.approx(1e3 * hysteresis, abs=0.04)
+
+
+# Wake-up glitch: en crosses mid-rail at 20.05 ns, and the window ends 20 ns later
+@pytest.mark.parametrize("peak", [0.115, 0.125], ids=["1 ns pulse 5 mV under", "1 ns pulse 5 mV over"])
+def test_glitch_reads_the_peak_after_en_rises(tmp_path, peak):
+    print(f"stand-in, input below the trip point, whose out pulses to {peak} V from 21 ns to 22 ns")
+    figures = stand_in(tmp_path, "wakeup.sp", pulse_v=peak - PASSING["vol"], pulse_from=21e-9, pulse_to=22e-9)
+    glitch = figures["glitch_v"][-1]
+    print(f"glitch_v = {glitch:.4f} V against 0.12 V")
+    assert glitch == pytest.approx(peak, abs=0.001)
+    assert (glitch <= 0.12) == (peak < 0.12)
+
+
+@pytest.mark.parametrize("start, end", [(15e-9, 19.5e-9), (40.3e-9, 40.8e-9)],
+                         ids=["while en is low", "after the window"])
+def test_glitch_outside_the_window_is_not_read(tmp_path, start, end):
+    print(f"stand-in whose out pulses to 0.5 V from {start * 1e9:g} ns to {end * 1e9:g} ns")
+    figures = stand_in(tmp_path, "wakeup.sp", pulse_v=0.5, pulse_from=start, pulse_to=end)
+    assert figures["glitch_v"][-1] == pytest.approx(PASSING["vol"], abs=0.001)
+
+
+# Ramp through the trip point: the stand-in trips at 250 ns going up and at 750 ns coming back
+def test_ramp_counts_two_crossings_of_a_clean_output(tmp_path):
+    print("stand-in with no hysteresis on the ramp")
+    figures = stand_in(tmp_path, "chatter.sp")
+    print(f"crossings = {figures['crossings'][-1]:g}")
+    assert figures["crossings"] == [2.0]
+
+
+def test_ramp_counts_a_dip_while_high_as_two_more(tmp_path):
+    print("stand-in whose out dips 1.2 V from 600 ns to 610 ns, while the input is above the trip point")
+    figures = stand_in(tmp_path, "chatter.sp", pulse_v=-1.2, pulse_from=600e-9, pulse_to=610e-9)
+    print(f"crossings = {figures['crossings'][-1]:g}")
+    assert figures["crossings"] == [4.0]
+
+
+@pytest.mark.parametrize("changes", [{"pulse_v": 1.2, "pulse_from": 900e-9, "pulse_to": 2e-6}, {"adc_in": 20.0}],
+                         ids=["three crossings, out ends high", "20 dB, out stays near mid-rail"])
+def test_ramp_whose_output_ends_on_the_wrong_side_fails(tmp_path, changes):
+    print(f"stand-in with {changes}: the count is undecided, so the run must fail")
+    with pytest.raises(spice.SpiceError):
+        stand_in(tmp_path, "chatter.sp", **changes)
+    log = (tmp_path / "bench.log").read_text()
+    assert "ramp: out does not settle" in log
+    assert "crossings" not in spice.printed(log)[0]
+
+
+# Input step at the enable edges
+@pytest.mark.parametrize("fall, rise", [(1.05e-3, 0.0), (0.0, 1.05e-3), (0.95e-3, 0.95e-3)],
+                         ids=["falling edge 1.05 mV", "rising edge 1.05 mV", "both edges 0.95 mV"])
+def test_input_step_reads_each_edge(tmp_path, fall, rise):
+    print(f"stand-in that steps inn by {1e3 * fall:g} mV as en falls and {1e3 * rise:g} mV as it rises")
+    figures = stand_in(tmp_path, "pd_step.sp", step_fall=fall, step_rise=rise)
+    print(f"step_fall_mv = {figures['step_fall_mv'][-1]:.4f}, step_rise_mv = {figures['step_rise_mv'][-1]:.4f}")
+    assert figures["step_fall_mv"][-1] == pytest.approx(1e3 * fall, abs=0.01)
+    assert figures["step_rise_mv"][-1] == pytest.approx(1e3 * rise, abs=0.01)
+    assert figures["step_mv"][-1] == pytest.approx(1e3 * max(fall, rise), abs=0.01)
+    assert (figures["step_mv"][-1] <= 1.0) == (max(fall, rise) < 1e-3)
+
+
+# Missing or garbled netlist
+@pytest.mark.parametrize("bench, figure", [("wakeup.sp", "glitch_v"), ("chatter.sp", "crossings"),
+                                           ("pd_step.sp", "step_mv")])
+@pytest.mark.parametrize("damage", ["empty", "cut in half"])
+def test_bench_on_a_missing_or_garbled_netlist_fails(tmp_path, bench, figure, damage):
+    print(f"{bench} on a stand-in netlist that is {damage}")
+    text = (CASES / "slicer_stand_in.spice").read_text()
+    netlist = "" if damage == "empty" else text[:len(text) // 2]
+    with pytest.raises(spice.SpiceError):
+        run_bench(tmp_path, bench, netlist, **PASSING)
+    assert figure not in spice.printed((tmp_path / "bench.log").read_text())[0]

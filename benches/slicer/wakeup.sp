@@ -1,4 +1,4 @@
-* S2 slicer wake-up at 10 mV overdrive, and out in power-down
+* S2 slicer wake-up at 10 mV overdrive, out in power-down, and the wake-up glitch
 
 .param vcm=0.6
 .param iref=10u
@@ -59,6 +59,15 @@ if vout_end > $half and twake > 0
   let twake_ns = 1e9*twake
   print twake_ns
 end
+
+* glitch: the input held 10 mV below the trip point from power-down through en rising at 20 ns; the
+* highest out from en crossing mid-rail until 20 ns later
+alter @Vstep[pwl] = [ 0 -0.01 100n -0.01 ]
+tran 100p 41n
+meas tran en_rise when v(en)=$half rise=1
+let glitch_end = en_rise + 20n
+meas tran glitch_v max v(out) from=$&en_rise to=$&glitch_end
+print glitch_v
 quit
 .endc
 .end
