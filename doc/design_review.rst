@@ -19,7 +19,7 @@ First review
      - With ``en`` low, a NAND(x, en) drives ``out`` high and a NOR(x, en) passes NOT x, so the power-down output is not low for both input polarities. The mirror output floats with the tails off.
      - high
      - The last gate is NOR(x5, en_b), with en_b from a local inverter. In power-down, PMOS switches tie the mirror gate and the single-ended output to ``vdd``, and an NMOS switch ties the common-source output to ``vss``.
-     - The supply bench measures power-down current with the reference off (pd_current), and the wake-up bench holds ``out`` in power-down at both input polarities with the reference on (pd_out_low, at every corner after extraction). On the extracted netlist the wake-up itself shows a glitch that no row holds: with the input 10 mV below the trip point, ``out`` pulses high for about 1.2 ns after ``en`` rises, because in power-down ``o2n`` sits about 5 mV above ``o2p`` (scratch copies of the wake-up deck at tt, ss_hot and ff_hot).
+     - The supply bench measures power-down current with the reference off (pd_current), and the wake-up bench holds ``out`` in power-down at both input polarities with the reference on (pd_out_low, at every corner after extraction). On the extracted netlist the wake-up itself shows a glitch: with the input 10 mV below the trip point, ``out`` pulses high for 1.1 ns to 1.7 ns after ``en`` rises. The row wakeup_glitch holds it and stands in signoff/pending. In power-down ``o2n`` sits about 5 mV above ``o2p``, the right sign for that input. The edge of ``en`` then lifts ``o2p`` by about 106 mV and ``o2n`` by about 29 mV, through 3.5 fF of wiring between ``en`` and ``o2p`` against 0.6 fF to ``o2n``, so ``x3`` falls below ``m3`` and the later stages act on the wrong sign. With those capacitors moved to ``vss`` in a scratch copy of the extracted netlist, the glitch reads 9 mV at tt, ss_cold and ff_hot.
    * - 2
      - A five-transistor stage cannot pull the logic input low. Its output stays above its tail node, about 0.35 V to 0.75 V over the corners, against an inverter threshold near 0.6 V.
      - high

@@ -38,13 +38,30 @@ Each bench finds the slicer's trip point first and measures relative to it. The 
      - vcm_low_v, vcm_high_v
      - each edge of the common-mode range by bisection (below)
    * - wakeup
-     - trip_mv, vout_pd_v, twake_ns
-     - ``en`` low, the input 10 mV below and then above the trip point, ``en`` rising at 20 ns; the transient's largest step is 100 ps
+     - trip_mv, vout_pd_v, twake_ns, glitch_v
+     - ``en`` low, the input 10 mV below and then above the trip point, ``en`` rising at 20 ns; then a second run with the input 10 mV below the trip point throughout (below); the transient's largest step is 100 ps
+   * - chatter
+     - trip_mv, crossings
+     - a ramp from 0.5 mV below the trip point to 0.5 mV above it and back at 2 mV/us (below); the transient's largest step is 1 ns
+   * - pd_step
+     - step_fall_mv, step_rise_mv, step_mv
+     - ``inn`` on 2 pF at each edge of ``en`` (below); no trip point
    * - supply
      - idd_ua, ipd_na, out_high_v, out_low_v
      - operating points at 50 mV either side of zero, then in power-down with the reference off; no trip point
 
 A common mode passes when the slicer has a trip point there and meets the pass test of the dc_gain, out_high and out_low rows: the gain at 1 kHz at the trip point is 60 dB or more, and the output 10 mV past the trip point on either side is 1.08 V or more and 0.12 V or less. The nominal common mode of the bench (0.6 V) must pass, or the run fails. Each edge is then searched between the nominal common mode and its rail (0 V below, vdd above). The rail is tried first. If it passes, the bench prints the rail's value with a line that starts with ``note:``, because that figure is a bound and not a measured edge. Otherwise the bench halves the bracket between the last passing and the first failing common mode until it is 5 mV wide or less, and prints the passing end. Seven halvings cover the 0.6 V between the nominal common mode and either rail, so a corner takes at most 17 steps. The search assumes that the common modes that pass form one range.
+
+The wake-up bench's second run starts from the power-down operating point with the input held 10 mV below the trip point, and ``en`` rises at 20 ns as in the first run. Its figure glitch_v is the highest ``out`` from the moment ``en`` crosses half of vdd until 20 ns later. A slicer that wakes up cleanly reads near its low level there (0.1 mV on the present schematic).
+
+The chatter bench counts how often ``out`` crosses half of vdd while the input ramps through the trip point and back at 2 mV/us. A clean slicer crosses twice. The count is taken from the time points at which ``out`` changes side, and the toggles of the present extracted slicer come 7 ns to 10 ns apart at tt, so the largest step of 1 ns resolves each one. ``out`` must stand within a quarter of vdd of the rail that the input calls for at the start of the ramp, at its turn and at its end, or the count is undecided and the run fails with a line that starts with ``ramp:``. A waveform that starts and ends low crosses an even number of times, so an odd count always fails that way.
+
+The pd_step bench holds ``inn`` on a capacitor, as the threshold capacitors of the receiver hold it. ``inp`` is driven at the common mode, and ``inn`` sits on 2 pF that an ideal switch charges to the common mode and releases 5 ns before the edge of ``en``. The step is v(inn) against its value 0.1 ns before the edge. The deck runs twice:
+
+- ``en`` falls from the enabled operating point. A1's tail keeps drifting up for microseconds after its current stops, so step_fall_mv is the largest step from 20 ns to 1 us after the edge.
+- ``en`` rises from the power-down operating point, which stands for a power-down far longer than 1 us. step_rise_mv is the step 20 ns after the edge, by when it has settled.
+
+The figure of the pd_input_step row, step_mv, is the larger of the two. Both steps come from the common-mode movement of A1's tail and drains, so the bench needs no trip point, and the input stands at the bench's common mode (0.6 V). On the present slicer's schematic at tt the falling step reads 7.5 mV 20 ns after the edge, 10.6 mV after 1 us and 11.3 mV after 3 us, and the rising step moves by less than 0.1 uV between 20 ns and 30 ns after its edge (scratch decks with the same switch, capacitor and edges, on the schematic that ``make views`` draws at commit dbe0076). The falling step of a longer power-down is therefore larger than the bench reads, and the rising step from the power-down operating point covers it.
 
 Runs
 ----
@@ -240,3 +257,66 @@ The table below gives each row's worst figure at each corner, on the schematic a
      -  
 
 The figures without mismatch on the extracted netlist equal those of the CI's sign-off run of commit 95a7e2b to the four digits that verify writes (215 figures compared). The offset rows differ from it, because verify draws its own seeds (1.53 mV at tt against 1.45 mV in the sign-off run). Every common mode down to 0 V passes at every corner, so icm_low is the rail, a bound and not a measured edge, and the cmr bench says so in a note line. The extracted noise is about half the schematic's, with equal noise densities, because the extracted slicer's bandwidth at the trip point is much lower (0.4 MHz against 28 MHz at tt, from scratch AC runs at commit 1ad4d0d); the cause was not found.
+
+The rows wakeup_glitch, pd_input_step and chatter came later than the table above. The table below gives their worst figure at each corner (schematic / extracted), from ``signoff sim signoff/slicer.toml wakeup pd_step chatter`` and the same with ``--schematic``, on the views that ``make views`` draws at commit dbe0076 and their extraction by ``signoff extract``, one run at a time. Their wake-up times (twake_ns) equal the ones above. Only chatter and wakeup_glitch on the schematic are met, and the three rows stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - sf
+     - fs
+   * - wakeup_glitch
+     - V
+     - 0.0001 / 1.202
+     - 0.0001 / 1.202
+     - 0.0001 / 1.205
+     - 0.0001 / 1.199
+     - 0.0001 / 1.200
+     - 0.0001 / 1.204
+     - 0.0001 / 1.202
+   * - pd_input_step
+     - mV
+     - 12.54 / 14.63
+     - 13.51 / 15.95
+     - 12.36 / 14.66
+     - 11.69 / 13.43
+     - 11.28 / 13.01
+     - 12.86 / 15.14
+     - 12.26 / 14.17
+   * - step_fall_mv
+     - mV
+     - 10.55 / 12.12
+     - 12.57 / 14.68
+     - 8.52 / 9.81
+     - 11.69 / 13.43
+     - 9.24 / 10.43
+     - 10.23 / 11.83
+     - 10.85 / 12.37
+   * - step_rise_mv
+     - mV
+     - 12.54 / 14.63
+     - 13.51 / 15.95
+     - 12.36 / 14.66
+     - 11.32 / 13.01
+     - 11.28 / 13.01
+     - 12.86 / 15.14
+     - 12.26 / 14.17
+   * - chatter
+     - crossings
+     - 2 / 10
+     - 2 / 14
+     - 2 / 6
+     - 2 / 18
+     - 2 / 10
+     - 2 / 10
+     - 2 / 10
+
+On the schematic the glitch reads between 0.06 mV and 0.13 mV, the low level of ``out``. On the extracted netlist ``out`` goes fully high, for 1.1 ns to 1.7 ns at tt, ss_cold and ff_hot (scratch copies of the deck that write the waveforms). The input steps by 13 mV to 16 mV after extraction, not by the 29 mV to 42 mV that issue 20 gives for ``en`` falling. That figure's arrangement is not recorded, so the difference was not traced.
+

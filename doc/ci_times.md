@@ -49,6 +49,21 @@ The cmr bench ran 62 common-mode steps a corner, each with three nested sweeps, 
 
 The offset bench did not get cheaper. Its closed-loop operating point takes about 870 Newton iterations through dynamic gmin stepping, against about 170 for an operating point with the loop open, and each iteration of the extracted netlist costs about 2 ms against 0.3 ms on the schematic. Of one sample's 3.5 s in ngspice, the parse takes 0.5 s, the loop's operating point 1.9 s and the two sweeps about the trip point 1.1 s. KLU (`.options klu`) halved the iterations of that operating point but made the sweeps and transients many times slower (a delay run took 515 s). `noopiter` saved 12% of the iterations, and `rshunt` and fixed gmin steps saved none. A tanh slope of 10 in place of 100 saved 30%, but it leaves the output up to 55 mV from mid-rail, outside the window that the tool proof checked, so the loop was kept as the proof has it.
 
+## Wake-up glitch, input step and chatter benches
+
+The rows wakeup_glitch, pd_input_step and chatter add two benches, chatter and pd_step, and a second transient to the wakeup bench. Their cost was measured on the extracted netlist of commit dbe0076 at the seven corners. Each run folder of `signoff sim signoff/slicer.toml wakeup pd_step chatter -j 1` was run again alone with ngspice, one after the other on two cores (`taskset -c 2,3`) while other work ran on the machine's other cores, and the user and system CPU seconds of the runs were summed. The wakeup deck of commit beabb16, before the glitch run, was run again the same way on the same day.
+
+| bench | runs | core-seconds | one run |
+|---|---|---|---|
+| chatter | 7 | 48.1 | 5.9 to 7.8 |
+| pd_step | 7 | 18.4 | 2.3 to 3.4 |
+| wakeup with the glitch run | 7 | 48.5 | 6.2 to 7.6 |
+| wakeup of beabb16 | 7 | 37.3 | 4.6 to 6.6 |
+
+An earlier measurement of the same kind, on decks that differed only in the chatter bench's end checks and one measure of pd_step, read 51.4, 21.5, 48.7 and 39.9 core-seconds. The three rows therefore cost about 78 core-seconds (48.1 + 18.4 + 11.2), about 40 s of a sign-off that keeps both cores busy. The table of the slicer benches above takes file times, which include waiting, and its CI run read 62 s for the wakeup bench where this measurement reads 37.3 s. Scaled by that ratio, the three rows would add about 130 core-seconds to its 1963, or about 65 s on two cores. That is an estimate, not a measurement. At 95a7e2b the slicer's sign-off took 1034 s up to its faults (35 s and 999 s in the first table), against the 12 minutes that the section Build and CI of the suwid architecture gives it, so the new rows widen an overrun that was there before them.
+
+The chatter bench is the dearest of the three, because its 1 us ramp runs with a largest step of 1 ns. A ramp of 0.25 mV either side of the trip point in place of 0.5 mV saved a quarter of a run (4.6 s against 6.1 s at tt, one run each, the same 10 crossings). The extracted slicer toggles within about 45 uV of the trip point at tt, and the wider ramp keeps the end checks ten times that far away, so it was kept. The falling run of pd_step takes a largest step of 10 ns over its 1 us. In a scratch copy on the schematic at tt, that read within 0.02 mV of a run with 100 ps steps at six times from 10 ns to 3 us after the edge.
+
 ## The extracted netlist's slow-down
 
 The benches took 1135 s of two cores at commit 1ad4d0d and 1844 s at 2878f72. Both commits were built again on this machine on one day. Their sizes, schematics and layouts are the same (a KLayout XOR of the two GDS files is empty), and `signoff extract` wrote the same extracted netlist to the byte: 74 devices, 591 resistors, 623 capacitors and 288 nodes. `signoff sim signoff/slicer.toml gain --corner tt` and `delay --corner ss_hot` ran as fast on either netlist (median ratios 1.04 and 0.98 over three paired runs on one core). The slow-down was therefore the machine's, as the tables' step of the same two runs shows (83 s and 130 s).
