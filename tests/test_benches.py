@@ -183,7 +183,7 @@ def test_ramp_counts_a_dip_while_high_as_two_more(tmp_path):
 
 @pytest.mark.parametrize("changes", [{"pulse_v": 1.2, "pulse_from": 900e-9, "pulse_to": 2e-6}, {"adc_in": 20.0}],
                          ids=["three crossings, out ends high", "20 dB, out stays near mid-rail"])
-def test_ramp_whose_output_ends_on_the_wrong_side_fails(tmp_path, changes):
+def test_ramp_with_an_undecided_count_fails(tmp_path, changes):
     print(f"stand-in with {changes}: the count is undecided, so the run must fail")
     with pytest.raises(spice.SpiceError):
         stand_in(tmp_path, "chatter.sp", **changes)
