@@ -24,6 +24,9 @@ Cload out 0 20f
 
 .control
 * trip point from the closed loop; a drive past half its range or an output off mid-rail fails the run
+* a loop that does not converge prints no node voltages; these values then fail the window
+let drive_mv = 1e9
+let out_error_mv = 1e9
 op
 let trip_v = v(vid)
 let drive_mv = 1e3*v(held)
