@@ -9,7 +9,7 @@ BUILD := build/slicer
 RF_GM_SPEC := specs/rf_gm.toml
 RF_GM_BUILD := build/rf_gm
 
-.PHONY: all venv hdl21 lut fit_check views layout gds rf_gm proof signoff crossings trip_check rf_gm_crossings rf_gm_loops \
+.PHONY: all venv hdl21 lut fit_check views layout gds rf_gm proof signoff crossings trip_check margins rf_gm_crossings rf_gm_loops \
         test unit clean
 
 all: hdl21 lut signoff
@@ -91,6 +91,13 @@ trip_check: layout
 	signoff extract signoff/slicer.toml slicer
 	signoff sim signoff/slicer_trip.toml trip --out build/trip_check > build/trip_check.txt; \
 	status=$$?; grep -E "^row trip_agreement" build/trip_check.txt; exit $$status
+
+# Rows of the project's own that the slicer does not meet yet, on the extracted slicer at every corner, outside
+# CI: the input step at the enable edges and the crossings on a slow ramp. signoff sim exits 1 on a missed row.
+margins: layout
+	signoff extract signoff/slicer.toml slicer
+	signoff sim signoff/slicer_margins.toml pd_step chatter --out build/margins > build/margins.txt; \
+	status=$$?; grep -E "^row (pd_input_step|chatter)" build/margins.txt; exit $$status
 
 # Gm and supply benches of the transconductor with the passives set against the transistors, at both ends of
 # the supply, outside CI. A missed row is only recorded in the report; a failed run, a missing figure or a
