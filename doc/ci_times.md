@@ -60,7 +60,7 @@ The rows wakeup_glitch, pd_input_step and chatter add two benches, chatter and p
 | wakeup with the glitch run | 7 | 48.5 | 6.2 to 7.6 |
 | wakeup of beabb16 | 7 | 37.3 | 4.6 to 6.6 |
 
-An earlier measurement of the same kind, on decks that differed only in the chatter bench's end checks and one measure of pd_step, read 51.4, 21.5, 48.7 and 39.9 core-seconds. The three rows therefore cost about 78 core-seconds (48.1 + 18.4 + 11.2), about 40 s of a sign-off that keeps both cores busy. The table of the slicer benches above takes file times, which include waiting, and its CI run read 62 s for the wakeup bench where this measurement reads 37.3 s. Scaled by that ratio, the three rows would add about 130 core-seconds to its 1963, or about 65 s on two cores. That is an estimate, not a measurement. At 95a7e2b the slicer's sign-off took 1034 s up to its faults (35 s and 999 s in the first table), against the 12 minutes that the section Build and CI of the suwid architecture gives it. On the day of the measurement above, `signoff run signoff/slicer.toml --only spec` at commit e62c5a2, every row with the three new ones, took 623 s on two cores (`taskset -c 2,3`, with other work on the other cores). With lock to extraction at the 35 s of 95a7e2b (not timed that day), that is about 660 s, inside the budget, while on a day like that of 95a7e2b the new rows add to an overrun.
+An earlier measurement of the same kind, on decks that differed only in the chatter bench's end checks and one measure of pd_step, read 51.4, 21.5, 48.7 and 39.9 core-seconds. The three rows therefore cost about 78 core-seconds (48.1 + 18.4 + 11.2), about 40 s of a sign-off that keeps both cores busy. The table of the slicer benches above takes file times, which include waiting, and its CI run read 62 s for the wakeup bench where this measurement reads 37.3 s. Scaled by that ratio, the three rows would add about 130 core-seconds to its 1963, or about 65 s on two cores. That is an estimate, not a measurement. At 95a7e2b the slicer's sign-off took 1034 s up to its faults (35 s and 999 s in the first table), against the 12 minutes that the section Build and CI of the suwid architecture gives it. On the day of the measurement above, `signoff run signoff/slicer.toml --only spec` at commit e62c5a2, every row with the three new ones, took 623 s on two cores (`taskset -c 2,3`, with other work on the other cores). With lock to extraction at the 35 s of 95a7e2b (not timed that day), that is about 660 s, inside the budget, while on a day like that of 95a7e2b the new rows add to an overrun. Since commit b3d827e the pd_step and chatter benches stand in signoff/slicer_margins.toml, which `make margins` runs outside CI, so CI carries only the wake-up bench's glitch run, about 11 core-seconds.
 
 The chatter bench is the dearest of the three, because its 1 us ramp runs with a largest step of 1 ns. A ramp of 0.25 mV either side of the trip point in place of 0.5 mV saved a quarter of a run (4.6 s against 6.1 s at tt, one run each, the same 10 crossings). The extracted slicer toggles within about 45 uV of the trip point at tt, and the wider ramp keeps the end checks ten times that far away, so it was kept. The falling run of pd_step takes a largest step of 10 ns over its 1 us. In a scratch copy on the schematic at tt, that read within 0.02 mV of a run with 100 ps steps at six times from 10 ns to 3 us after the edge.
 
