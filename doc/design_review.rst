@@ -228,3 +228,63 @@ To hold the ends of the supply and reference ranges, the slicer changed in five 
      - delay_rise_low_end, delay_fall_low_end and dc_gain_low_end at ss_cold.
 
 The review found these parts sound: the dummies on the tail add nothing to the offset, and power-down reads 87 nA at ff_hot and 1.26 V. Over 112 power-down cases (every corner, 1.2 V and 1.26 V, the reference on and off, vcm = 0.5 V and 0.7 V, both input polarities) ``out`` stays at 0 V, no node floats and no crowbar current flows. Wake-up gives a valid output within 2.0 ns at every corner at both range ends. The narrowed switches drop 12 mV at tt.
+
+Margins, the input pair's share and the wake-up
+-----------------------------------------------
+
+The margins issue planned four changes: loads for A1 of a PMOS diode beside a PMOS current source, so that A1's gain rises to 6 or more and the input pair carries most of the offset; a second enable, delayed by two long-channel inverters, that releases the output stage once the stages before it have settled; a hold for A1's tail in power-down; and remedies in the sizing for a missed A1 tail. A reviewer who had only the requirements, the plan and the architecture's section on the slicer worked the cases below through it. The plan gave few sizes, so the reviewer built a stand-in A1 with the kit's models (a 40 um by 0.8 um pair, 30 fF on each output) and ran operating points and transients on it in ngspice. Nothing ran on the slicer's netlist or its extraction, so the reviewer's figures show each mechanism and its size and verify nothing. The fix column says what this change did, and the figures in it name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The current sources starve the off side's diode after the 100 mV step of the delay bench. The source then pulls that output to within 30 mV to 170 mV of ``vdd``, and it falls back only with the pair's current less the source's. On the stand-in at ss_hot with 8 uA and 1.14 V, A1's output crosses zero 3.16 ns after the step, against 1.22 ns with plain diodes.
+     - high
+     - Open; the split was not built. The sizing was extended for the split in a scratch copy and sized three ways, and each confirming transient of the sized schematic missed (ss_cold, 8 uA, 1.14 V, vcm = 0.5 V, against 4.97 ns for the present slicer at the same point): a gain of 6.5 with the diode at gm/ID 11 and the source at 8, 9.12 ns; a gain of 6.0 with 8 and 5, 7.76 ns; a gain of 4.5 with 8 and 5, 7.25 ns. In the second, the off side's output stood at 1.115 V before the step, and A1's outputs crossed 4.7 ns after it. A PMOS clamp between the outputs with its gate on the sources' bias took the second to 6.98 ns. Every current-source load starves at full switching, because the off side's pair current falls to zero while the source keeps its current. A faster recovery needs less capacitance on A1's outputs or a strong clamp, and neither was drawn.
+     - The sizing's confirming transients at ss_hot and ss_cold with 8 uA and 1.14 V, and the delay rows at the low range end.
+   * - 2
+     - The plan ties the sources' bias ``pb1`` to ``vdd`` in power-down, and one unit copy pulls it down after ``en`` rises. On the stand-in the sources reach 90% of their current 11.5 ns to 14.7 ns after ``en`` with 1 um long sources, and 44 ns to 55 ns with 2 um ones, against the wakeup row's 20 ns.
+     - high
+     - Open with finding 1. The reviewer's fix, a bias that stays on while ``ibias`` flows, is the one to draw with the split: A1 then settled in 1.6 ns to 1.9 ns on the stand-in, and the pd_current row, which turns the reference off, would not see the branch.
+     - The wakeup row and wakeup_glitch at every corner.
+   * - 3
+     - At vcm = 0.7 V and 1.14 V the pair runs out of drain room, at ss_hot, fs and ff_hot rather than at ss_cold, and the split does not raise A1's output: with the diode narrowed to keep its gm/ID, the output ends 11 mV to 20 mV lower. A1's gain on the stand-in falls to 1.05 to 1.52 at 12 uA.
+     - high
+     - Open. The present slicer has the same trouble: from the tables, the pair's drain stands 67 mV short of 2 / (gm/ID) above its tail at ss_hot with 12 uA, 1.14 V and vcm = 0.7 V, 56 mV short at ff_hot and 37 mV short at fs (scratch operating points of the sized slicer of commit beabb16). No binding row is held at vcm = 0.7 V and 12 uA; the stretch row offset_sigma_high_cm reads the offset there at 1.2 V and 10 uA.
+     - offset_sigma_high_cm, stretch; dc_gain_low_end and dc_gain_high_end at vcm = 0.7 V.
+   * - 4
+     - None of the listed tail holds reaches 1 mV on a 2 pF capacitor on ``inn``. Today's circuit steps it by 5.5 mV to 7.9 mV on the stand-in. A hold with switches in series with the loads and 1 pF on the tail gives 0.65 mV to 1.53 mV, and 4.7 mV after 20 us asleep at ff_hot, as the held tail drifts. With a 1.6 fF capacitor from ``en_b`` to ``inn`` added, 0.10 mV to 0.29 mV.
+     - high
+     - Open. The issue's 29 mV to 42 mV were read on the demodulator's C_inf, which the demodulator's design review gives as 0.5 pF, a quarter of the row's 2 pF; that would account for most of the gap, but no run here checked it. The pd_input_step row reads the step on the slicer, and its miss is listed in signoff/pending.
+     - pd_input_step at every corner, both edges.
+   * - 5
+     - The current budget needs about 18 uA cut at ff_hot with 12 uA and 1.26 V, not 12 uA, once the sources' bias branch adds its 6 uA, and the cut falls on the stages that carry the delay.
+     - medium
+     - Open with finding 1; the branch was not added. The 10% current aim still needs about 13 uA cut (148.3 uA in the sizing's confirming run against 135 uA).
+     - supply_current_high_end after extraction; the sizing's confirming current runs.
+   * - 6
+     - Raising A2's cross-coupling ratio towards 0.5 gives no hysteresis (0.04 mV at A2's input at 0.5, 0.96 mV only past 1), and it raises the gain of the loop from ``out`` to A2's outputs that makes the chatter.
+     - medium
+     - Taken: the chatter is to be mended in the layout, by distance and shields between the late nodes and A2's outputs, not by hysteresis.
+     - The chatter row at every corner after extraction.
+   * - 7
+     - The delay chain is slowest at ss_hot, not at ss_cold, and a three-input NOR puts a third PMOS in series in the output's pull-up (0.134 ns to 0.200 ns into 20 fF at ss_hot).
+     - medium
+     - Taken. The output enable ``en_b`` is NAND(``en``, ``ed2``), where ``ed2`` is ``en`` after two inverters of 3 um long devices, so the NOR keeps two inputs. ``en_b`` rises at once when ``en`` falls, and falls 3.4 ns after ``en`` rises at ff_cold with 8 uA and 1.26 V, the fastest case, and 7.1 ns after it at ss_hot. The highest ``out`` in the 20 ns after ``en`` rises, with the input 10 mV below the trip point, fell from 1.20 V to 9.3 mV at tt and from 1.26 V to 9.3 mV at ff_cold with 8 uA and 1.26 V, and read 9.1 mV to 9.8 mV at every corner; the wake-up time with the input above the trip point rose to 3.8 ns to 7.6 ns (scratch glitch deck and the wakeup bench on the extraction of the sized slicer, before and after the change).
+     - wakeup_glitch and the wakeup row at every corner.
+   * - 8
+     - The tail remedies are weak: at ss_cold a gm/ID of 30 needs a very wide pair and lowers VGS little, and a shorter pair of the same area gains only 12 mV on the stand-in while it costs A1's gain.
+     - medium
+     - Taken in part. In the kit's tables at ss_cold with 12 uA, 1.14 V and vcm = 0.5 V, a shorter pair of the same area moves the tail by less than 1 mV, and a longer one at the same width raises it (128 mV, then 133 mV at 1.3 times and 135 mV at 1.6 times the length). The remedies are therefore the longer pair first, then gm/ID raised by 3 and by 6 /V; a gm/ID past the tables' weak-inversion peak fails and names it.
+     - The sizing tests of the remedies: their order for two misses in both orders, the tail's rise on the tables, and the longest length.
+   * - 9
+     - An offset aim of 1.6 mV equals the done limit, and a 300-sample sigma has a standard error of about 4%, so a design at 1.6 mV reads over it about half the time. The narrowed diodes' own share was not in the plan's budget.
+     - medium
+     - Open with finding 1. The sizing's offset terms include the loads at their bias. Without the split, the later stages alone give about 1.56 mV, so the spec's offset aim stays at 1.83 mV.
+     - offset_sigma after extraction; the tool proof's 1000 samples.

@@ -137,6 +137,64 @@ def test_level_check_on_the_tables_has_a_case_just_past():
     assert next(level for level in levels if level.name == "A1 tail").met
 
 
+# Remedies of an A1 tail miss
+def test_remedy_order_is_the_same_for_two_misses_in_either_order():
+    tail = ctcomp.Level("A1 tail", "ss_cold, 1.14 V, 12 uA, vcm 0.5 V", 0.080, 0.1)
+    level = ctcomp.Level("x4 high against the inverter's switching level", "sf, 1.14 V, 12 uA, vcm 0.5 V", 0.040, 0.05)
+    other = ctcomp.Level("A1 tail", "ss_cold, 1.14 V, 8 uA, vcm 0.5 V", 0.095, 0.1)
+    print("two misses in both orders: the A1 tail with another level, and the A1 tail at two conditions")
+    for first, second in ((tail, level), (tail, other)):
+        assert ctcomp.next_remedy([first, second], 0) == ctcomp.next_remedy([second, first], 0) == 1
+        assert [found.name for found in ctcomp.worst_first([first, second])] == \
+            [found.name for found in ctcomp.worst_first([second, first])]
+        for order in ((first, second), (second, first)):
+            with pytest.raises(ctcomp.SizingError) as error:
+                ctcomp.check_levels(list(order))
+            assert str(error.value).startswith(f"2 level checks missed: A1 tail at {tail.condition}: 80 mV")
+
+    print("each remedy in turn, then none; a miss elsewhere has none")
+    assert [ctcomp.next_remedy([tail], tried) for tried in range(len(ctcomp.PAIR_REMEDIES))] == \
+        [*range(1, len(ctcomp.PAIR_REMEDIES)), None]
+    assert ctcomp.next_remedy([level], 0) is None
+    assert ctcomp.next_remedy([ctcomp.Level("A1 tail", "here", 0.1001, 0.1)], 0) is None
+
+
+def test_spent_remedies_are_named_only_for_a_tail_miss():
+    tail = ctcomp.Level("A1 tail", "here", 0.0999, 0.1)
+    level = ctcomp.Level("x4 low against the inverter's switching level", "here", 0.0499, 0.05)
+    with pytest.raises(ctcomp.SizingError, match="the A1 tail's remedies are spent, the last being the A1 pair at 1.6"):
+        ctcomp.check_levels([tail], "A1 pair at 1.6 times its length and gm/ID 31 /V")
+    with pytest.raises(ctcomp.SizingError) as error:
+        ctcomp.check_levels([level], "A1 pair at 1.6 times its length and gm/ID 31 /V")
+    assert "remedies" not in str(error.value)
+
+
+def test_pair_remedies_raise_the_tail_on_the_tables():
+    design = specs.read(SPEC, "ctcomp")
+    sizer = ctcomp.Sizer(design, tables(), specs.read_toml(LUT / "mismatch.toml", "fit"))
+    condition = ctcomp.Condition(design.corner("ss_cold"), 1.14, 12e-6, 0.5)
+    rooms = []
+    for step in (0, 1, 3):
+        sizer.remedy = step
+        sizes = sizer.derive(sizer.units())
+        found = ctcomp.Slicer(design, sizer.tables, sizes).balance(condition)
+        rooms.append(found.nodes["tail1"])
+        print(f"{sizer.remedy_text()}: pair {sizes['M1A'].w:g}/{sizes['M1A'].l:g} um, A1 tail {1e3 * rooms[-1]:.1f} mV "
+              f"at {condition.label}")
+    assert rooms[0] < rooms[1] < rooms[2]
+
+
+def test_pair_remedy_past_the_longest_model_fails():
+    design = specs.read(SPEC, "ctcomp")
+    sizer = ctcomp.Sizer(design, tables(), specs.read_toml(LUT / "mismatch.toml", "fit"))
+    sizer.remedy = 2
+    print(f"{sizer.remedy_text()} on a pair of 4000 um2, 6.7 um long before the remedy")
+    with pytest.raises(ctcomp.SizingError, match="past the models' longest 10 um"):
+        sizer.pair(4000.0, 25e-6, (0.3, 0.25), None)
+    sizer.remedy = 0
+    assert sizer.pair(4000.0, 25e-6, (0.3, 0.25), None)["M1A"].l < 10
+
+
 def run(corner: str, figures: dict[str, float]) -> confirm.Run:
     return confirm.Run(specs.Corner(corner, "ss", 1.2, 125), 1.14, 8e-6, 0.5, figures)
 

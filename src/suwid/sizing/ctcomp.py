@@ -22,6 +22,12 @@ PARTNERS = {"M1A": "M1B", "M1LA": "M1LB", "M2A": "M2B", "M2LA": "M2LB", "M2XA": 
 # Passes of the sizing and of its searches
 ITERATIONS = 60
 
+# Remedies of an A1 tail that misses its margin, tried in order: the pair's length as a multiple of the length
+# that its offset needs, at the same width, then a rise of its gm/ID in 1/V. In the kit's tables at ss and -40 C a
+# longer pair has the lower threshold (5 mV more tail for 1.3 times the length at 12 uA and 1.14 V), and a wider
+# pair at one current runs deeper in weak inversion; a shorter pair of the same area gains under 1 mV there.
+PAIR_REMEDIES = ((1.0, 0.0), (1.3, 0.0), (1.6, 0.0), (1.6, 3.0), (1.6, 6.0))
+
 
 class SizingError(RuntimeError):
     pass
@@ -513,6 +519,18 @@ class Sizer:
         vdd = spec.corner("tt").vdd
         self.nominal = Condition(spec.corner("tt"), vdd, 1e-6 * spec.number("bias", "reference_ua"), OFFSET_VCM)
         self.offset_target = spec.limit("offset_sigma", "max") * 1e-3 * (1 - spec.number("margins", "offset"))
+        self.remedy = 0
+
+    @property
+    def pair_gm_id(self) -> float:
+        return self.spec.number("a1", "pair_gm_id") + PAIR_REMEDIES[self.remedy][1]
+
+    @property
+    def length_share(self) -> float:
+        return PAIR_REMEDIES[self.remedy][0]
+
+    def remedy_text(self) -> str:
+        return f"A1 pair at {self.length_share:g} times its length and gm/ID {self.pair_gm_id:g} /V"
 
     def note(self, text: str) -> None:
         print(f"suwid size: {text}", flush=True)
@@ -639,7 +657,7 @@ class Sizer:
         # A1 loads from the gain target
         length = spec.number("a1", "load_length")
         if found is None:
-            load_gm = spec.number("a1", "pair_gm_id") * branch["a1"] / spec.number("a1", "gain")
+            load_gm = self.pair_gm_id * branch["a1"] / spec.number("a1", "gain")
         else:
             pair, load = found.devices["M1A"], found.devices["M1LA"]
             load_gm = pair.gm / spec.number("a1", "gain") - pair.gds - load.gds
@@ -696,7 +714,7 @@ class Sizer:
         state["settling"] = True
 
         # A pass on first guesses may miss the budget; only a settled one counts
-        area = sizes["M1A"].w * sizes["M1A"].l
+        area = sizes["M1A"].w * sizes["M1A"].l / self.length_share
         try:
             state["area"], state["missed"] = 0.5 * (area + min(self.pair_area(sizes, found), 4 * area)), None
         except SizingError as error:
@@ -710,10 +728,11 @@ class Sizer:
         finger = spec.number("a1", "pair_finger")
         if fingers:
             width = finger * fingers
-            length = max(slicer.LENGTH_RANGE[0], up(area / width) if snap else area / width)
+            length = self.length_share * area / width
+            length = max(slicer.LENGTH_RANGE[0], up(length) if snap else length)
             pair, dummy = Size(width, length, fingers), Size(round(2 * finger, 6), length, 2)
             return {"M1A": pair, "M1B": pair, "M1DA": dummy, "M1DB": dummy}
-        gm_id = spec.number("a1", "pair_gm_id")
+        gm_id = self.pair_gm_id
 
         # Width grows with length at a fixed gm/ID, so search the length whose area is the target
         low, high = slicer.LENGTH_RANGE
@@ -727,8 +746,13 @@ class Sizer:
                 high = middle
         width = self.width_at("nmos", gm_id, high, current, *voltages)
 
-        pair = Size(width, area / width, width / finger)
-        dummy = Size(2 * finger, area / width, 2)
+        # A remedy lengthens the pair at the same width
+        length = self.length_share * area / width
+        if length > slicer.LENGTH_RANGE[1]:
+            raise SizingError(f"the A1 pair at {self.length_share:g} times its length would be {length:.2f} um long, "
+                              f"past the models' longest {slicer.LENGTH_RANGE[1]:g} um")
+        pair = Size(width, length, width / finger)
+        dummy = Size(2 * finger, length, 2)
         return {"M1A": pair, "M1B": pair, "M1DA": dummy, "M1DB": dummy}
 
     def pair_area(self, sizes: dict[str, Size], found: Balance) -> float:
@@ -784,12 +808,28 @@ def check_keep_alive(sink: float, tail: float, ratio: float) -> None:
                           f"that keeps the off-side diode on at a cross-coupling ratio of {ratio:.2f}")
 
 
-def check_levels(levels: list[Level]) -> None:
-    missed = [level for level in levels if not level.met]
+def worst_first(levels: list[Level]) -> list[Level]:
+    """The missed levels, the one furthest under its margin first."""
+    return sorted((level for level in levels if not level.met),
+                  key=lambda level: (level.room - level.margin, level.name, level.condition))
+
+
+def check_levels(levels: list[Level], spent: str | None = None) -> None:
+    """Fail on any missed level, worst first; spent names the last pair remedy where the A1 tail still misses."""
+    missed = worst_first(levels)
     if missed:
+        bar = (f"; the A1 tail's remedies are spent, the last being the {spent}"
+               if spent and any(level.name == "A1 tail" for level in missed) else "")
         raise SizingError(f"{len(missed)} level checks missed: " + "; ".join(
             f"{level.name} at {level.condition}: {1e3 * level.room:.0f} mV against {1e3 * level.margin:.0f} mV"
-            for level in missed[:5]))
+            for level in missed[:5]) + bar)
+
+
+def next_remedy(levels: list[Level], tried: int) -> int | None:
+    """The next pair remedy for these levels: only an A1 tail miss has one, and each is tried once, in order."""
+    if not any(level.name == "A1 tail" for level in worst_first(levels)):
+        return None
+    return tried + 1 if tried + 1 < len(PAIR_REMEDIES) else None
 
 
 def check_gain(gain: tuple[float, str], bound: float) -> None:
@@ -856,9 +896,16 @@ def size(spec: Spec, lut_folder, coefficients: dict, folder, jobs: int, benches=
                                 for v in spec.rows[row].get("at", {}).get("vcm", [OFFSET_VCM])}))
     current_modes = tuple(sorted({float(v) for v in spec.rows["supply_current"].get("at", {}).get("vcm", [OFFSET_VCM])}))
 
-    for attempt in range(1, 9):
-        sizer.note(f"attempt {attempt}: A1 {units['a1']} unit fingers, cross-coupling ratio at most {cross_cap:.2f}")
-        sizes = sizer.derive(units, cross_cap)
+    for attempt in range(1, 13):
+        sizer.note(f"attempt {attempt}: A1 {units['a1']} unit fingers, cross-coupling ratio at most {cross_cap:.2f}, "
+                   f"{sizer.remedy_text()}")
+        try:
+            sizes = sizer.derive(units, cross_cap)
+        except SizingError as error:
+            if not sizer.remedy:
+                raise
+            raise SizingError(f"the A1 tail missed its margin, and the next remedy, the {sizer.remedy_text()}, is "
+                              f"barred: {error}") from None
         sized = Slicer(spec, tables, sizes)
         nominal = sized.balance(sizer.nominal)
         gains, terms = sized.gains(nominal), sized.offset_terms(nominal, coefficients)
@@ -874,7 +921,17 @@ def size(spec: Spec, lut_folder, coefficients: dict, folder, jobs: int, benches=
                                                  for condition in conditions]))
         levels = [level for rows, _, _ in checked for level in rows]
         gain = worst_gain([(decibels, where) for _, decibels, where in checked])
-        check_levels(levels)
+
+        # Remedies of an A1 tail miss: a shorter and wider pair, then a higher gm/ID, each sized again
+        step = next_remedy(levels, sizer.remedy)
+        if step is not None:
+            worst = next(level for level in worst_first(levels) if level.name == "A1 tail")
+            attempts.append(f"{sizer.remedy_text()}: A1 tail {1e3 * worst.room:.0f} mV against "
+                            f"{1e3 * worst.margin:.0f} mV at {worst.condition}")
+            sizer.note(attempts[-1])
+            sizer.remedy = step
+            continue
+        check_levels(levels, sizer.remedy_text() if sizer.remedy else None)
         check_gain(gain, gain_bound)
         sizer.note(f"levels met at {len(conditions)} conditions; least gain {gain[0]:.1f} dB at {gain[1]}")
 
@@ -894,7 +951,8 @@ def size(spec: Spec, lut_folder, coefficients: dict, folder, jobs: int, benches=
                                                  runs, jobs), current_bound, "supply current")
         delay = confirm.worst(confirm.delays(benches, slow, low_supply, low_reference, delay_modes,
                                              confirm.wired(netlist, wiring), runs, jobs), delay_bound, "delay")
-        attempts.append(f"A1 {units['a1']} unit fingers, cross ratio {sizer.ratio:.3f}: delay {delay.worst:.3f} ns at "
+        remedy = f"{sizer.remedy_text()}, " if sizer.remedy else ""
+        attempts.append(f"{remedy}A1 {units['a1']} unit fingers, cross ratio {sizer.ratio:.3f}: delay {delay.worst:.3f} ns at "
                         f"{delay.where}, current {current.worst:.2f} uA at {current.where}")
         sizer.note(attempts[-1])
         if not current.met:
