@@ -124,6 +124,15 @@ def test_offset_target_below_the_later_stages_fails(tmp_path):
         sizer.derive(sizer.units())
 
 
+def test_offset_target_that_rounding_misses_names_the_later_stages(tmp_path):
+    print("sizing for 1.7 mV: the pair is lengthened until its steps run out, and the message gives both shares")
+    path = spec_copy(tmp_path, SPEC.read_text().replace("offset = 0.085", "offset = 0.15"))
+    design = specs.read(path, "ctcomp")
+    sizer = ctcomp.Sizer(design, tables(), specs.read_toml(LUT / "mismatch.toml", "fit"))
+    with pytest.raises(ctcomp.SizingError, match=r"against the offset target of 1.700 mV; the later stages give 1\.\d+ mV"):
+        sizer.derive(sizer.units())
+
+
 def test_level_check_on_the_tables_has_a_case_just_past():
     design = specs.read(SPEC, "ctcomp")
     sized = hand_slicer(design)

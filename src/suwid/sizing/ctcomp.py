@@ -619,14 +619,18 @@ class Sizer:
         # Lengthen the pair until the rounded slicer meets the offset target
         for _ in range(ITERATIONS):
             sizer = Slicer(spec, self.tables, sizes)
-            sigma = total(sizer.offset_terms(sizer.balance(condition), self.coefficients))
-            if sigma <= self.offset_target:
+            terms = sizer.offset_terms(sizer.balance(condition), self.coefficients)
+            if total(terms) <= self.offset_target:
                 self.ratio = min(state["ratio"], cross_cap)
                 return sizes
             longer = replace(sizes["M1A"], l=round(sizes["M1A"].l + 0.01, 2))
             dummy = replace(sizes["M1DA"], l=longer.l)
             sizes.update(M1A=longer, M1B=longer, M1DA=dummy, M1DB=dummy)
-        raise SizingError("the rounded pair did not reach the offset target")
+        later = math.sqrt(sum(term.sigma ** 2 for term in terms[1:]))
+        raise SizingError(f"the rounded pair, lengthened to {sizes['M1A'].w:g}/{sizes['M1A'].l:g} um, gives "
+                          f"{1e3 * total(terms):.3f} mV against the offset target of {1e3 * self.offset_target:.3f} mV; "
+                          f"the later stages give {1e3 * later:.3f} mV of it after rounding, so more gain ahead of them "
+                          "is needed")
 
     def settled(self, units: dict[str, int], state: dict, cross_cap: float) -> dict[str, Size]:
         """Repeat the sizing rules off the grid until no size moves by more than 0.1%."""
