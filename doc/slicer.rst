@@ -153,6 +153,29 @@ Each pair's threshold and current-factor mismatch is referred to the input by th
 
 The root sum of squares is 1.83 mV, the offset target of the spec file (the 2.0 mV limit less 8.5%), and the sizing gave the A1 pair the length, 0.62 um, that leaves exactly that. The later stages give 1.57 mV of it, so the offset is not pair-dominated, for the reasons in the design review's range-end findings. With the kit's threshold coefficients alone (3.9 mV um and 2.2 mV um for one device) the same devices give 1.68 mV by hand, and 300 mismatch samples of the hand-sized schematic, which differs in three devices, read 1.90 mV. With the input pair's width and length halved the tables give 2.57 mV, so a 40-sample sigma of that faulted slicer reads 2.0 mV or less with a chance of 2.5% (the chi-square spread of 39 degrees of freedom).
 
+Why A1 keeps a gain of 3
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+An offset aim of 1.6 mV needs the later stages' 1.57 mV divided down, so A1 would need a gain of 6 or more. Loads that cost no headroom for that are a PMOS diode beside a PMOS current source on each output: the source takes part of the half current, so the diode's gm falls and the gain rises. The sizing was extended for such loads in a scratch copy (the sources biased by a PMOS diode on one unit copy of the reference, their share of the half current taken from the gain target at the diode's gm/ID), and three sizings were run. Each confirming transient missed, at ss_cold with 8 uA, 1.14 V and vcm = 0.5 V, where the present slicer reads 4.97 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - A1 gain target
+     - Diode, source gm/ID (1/V)
+     - Confirming delay
+   * - 6.5
+     - 11, 8
+     - 9.12 ns
+   * - 6.0
+     - 8, 5
+     - 7.76 ns
+   * - 4.5
+     - 8, 5
+     - 7.25 ns
+
+The cause is the recovery from the 100 mV step of the delay bench. The step turns the pair fully to one side, the off side's pair current falls to zero while its source keeps its current, and the source pulls that output up to 1.115 V (``vdd`` 1.14 V, the gain-6.0 case). When the input reverses, the node comes down only with the pair's current less the source's, so A1's outputs crossed 4.7 ns after the step, against 1.45 ns with plain diodes. Every current-source load starves in this way at full switching. A PMOS clamp between the outputs, with its gate on the sources' bias, took the gain-6.0 case to 6.98 ns. The sizing's operating points also show that the split does not give the pair more drain room at vcm = 0.7 V, because the narrowed diode keeps its VSG. The design review of the margins plan (findings 1, 2, 3 and 5) gives the reviewer's figures for the same mechanisms. A1 therefore keeps its plain diodes, the spec's offset aim stays at 1.83 mV, and the lowest offset aim that the tool sizes is that one: 1.80 mV and 1.75 mV miss the current aim by 0.06 uA and 0.10 uA (148.56 uA and 148.60 uA against 148.50 uA), 1.70 mV fails because the later stages give 1.67 mV after rounding, and 1.60 mV because they give 1.63 mV before it (scratch sizing runs of the spec with only the offset margin changed, at commits 88a865b and df4fef9, which size alike).
+
 Delay
 ~~~~~
 
