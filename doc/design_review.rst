@@ -288,3 +288,63 @@ The margins issue planned four changes: loads for A1 of a PMOS diode beside a PM
      - medium
      - Open with finding 1. The sizing's offset terms include the loads at their bias. Without the split, the later stages alone give about 1.56 mV, so the spec's offset aim stays at 1.83 mV.
      - offset_sigma after extraction; the tool proof's 1000 samples.
+
+A second plan for A1
+--------------------
+
+After the first review, A1 was designed again on the schematic: each load a diode beside a source that carries about 75% of the half current, the sources' bias on a quarter-unit stack that stays on while ``ibias`` flows, a clamp between A1's outputs whose gate comes from a replica half load one PMOS VSG below the balanced output, a PMOS switch on each source closed by a slow inverter a few ns after ``en`` rises, and A2 at 3 units with a 0.25 um pair. Its sized schematic read an A1 gain of 6.55 at tt, 5.84 ns at ss_hot with 8 uA and 1.14 V (with the spec's wiring), 147.3 uA at ff_hot with 12 uA and 1.26 V, and 1.621 mV over 1000 schematic offset samples at tt (95% interval 1.553 mV to 1.696 mV), against 1.815 mV for the present slicer; the power-down current read 105.5 nA at ff_hot. A second reviewer, with only the requirements and that plan, rebuilt A1 from its sizes with the kit's models (the plan gave no netlist; the model read a gain of 6.10 at tt) and ran it without the later stages, the layout or an extraction. The plan was not built: its own figures miss the offset and both aims, and a first layout of it failed DRC and LVS at its narrowest devices (0.15 um to 0.27 um wide). The findings stand for the next attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The 1000 samples read 1.621 mV, so a 300-sample run reads 1.6 mV or less only about 37% of the time. The sizing took A1's gain from the tables as 7.84, where the schematic gives 6.55, because the clamp's conductance at balance is not modelled.
+     - high
+     - Open. Model the clamp in the gain and aim at about 1.45 mV. On the reviewer's model, sources of twice the width and length cut A1's own share from 1.435 mV to 1.285 mV.
+     - The sizing's offset terms against the tool proof's 1000 samples; the 300-sample extracted run.
+   * - 2
+     - Neither 10% aim is met: 5.84 ns against 5.4 ns and 147.3 uA against 135 uA.
+     - high
+     - Open.
+     - The sizing's confirming runs; the delay and current rows at the range ends.
+   * - 3
+     - In power-down the load diodes lift A1's outputs by 0.38 V to 0.51 V, and with the tail floating the step on 2 pF on ``inn`` reads 5.1 mV to 8.0 mV on the model; a 2.5 uA trickle in the tail still leaves 2.8 mV to 4.0 mV.
+     - high
+     - Open; charge cancellation on the inputs was suggested and not simulated.
+     - pd_input_step (``make margins``).
+   * - 4
+     - The clamp is not off at balance: its VSG there runs from 0.19 V to 0.52 V, and it costs 1% to 33% of A1's gain (worst at ss_cold, 1.26 V, 12 uA, vcm = 0.5 V). The replica tracks the output level from +8 mV to -77 mV, with 15.6 mV of sigma under mismatch. In 150 paired samples the clamp and replica added 0.006 mV of offset, and after the 100 mV step the clamp held the off side 181 mV to 244 mV above balance, so A1 crossed zero in 0.71 ns to 1.68 ns against 1.45 ns to 3.91 ns without it.
+     - medium
+     - Open. Choose vc as a trade of gain against recovery, with the clamp in the sizing's model.
+     - The sizing's gain at every level condition against DC sweeps.
+   * - 5
+     - The source switches and the output's release use two unrelated delays: the sources close 1.4 ns to 3.6 ns after ``en``, A1's common mode dips by up to 186 mV and settles to 1 mV only after 12 ns to 36 ns, and a 2 ns low pulse on ``en`` lets ``out`` go live while A1 restarts.
+     - medium
+     - Open. Release the output from the sources' own delayed enable, and reset both chains at once when ``en`` falls.
+     - wakeup_glitch; a bench with a short pulse on ``en``.
+   * - 6
+     - With ``ibias`` on in power-down, the two bias branches draw 4.2 uA to 4.8 uA at 12 uA, enough to double the average current at 3% on-time; with ``ibias`` off, A1's common mode takes 42 ns to 51 ns to settle after wake-up. The power-down current misses the 100 nA stretch row.
+     - medium
+     - Open.
+     - pd_current; the wakeup row with ``ibias`` switched on with ``en``.
+   * - 7
+     - A1's gain spreads from 4.44 to 7.92 over corners, supplies, references and common modes (33 of 70 cases under 6), as the source share moves from 0.70 to 0.84; mismatch adds 3.9% of gain sigma.
+     - low
+     - Open. Derive the split at vcm = 0.7 V and the worst corner, and give M1PD at least 4 fingers.
+     - The sizing's gain over the level conditions.
+   * - 8
+     - The pair_shrunk fault should read about 2.72 mV (estimated); if the sign-off's fixed seeds read 20% low, as they do on the present slicer, about 2.18 mV.
+     - low
+     - None needed; run the fault as soon as the netlist exists.
+     - Fault pair_shrunk.
+   * - 9
+     - A1's output common mode sits at 0.506 V at ss_cold, 1.14 V, 12 uA and vcm = 0.7 V, and the model's A2 tail kept only 68% of its current.
+     - low
+     - Open. The sizing's level check of A2's tail holds this case.
+     - The A2 tail level at every level condition.
