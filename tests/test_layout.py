@@ -249,11 +249,42 @@ def test_unmatched_neighbours_get_no_source_bar():
     assert rows.source_pairs(rows.Row("pmos", placed)) == []
 
 
-def test_late_nets_weigh_more_in_the_shape_choice():
+def test_late_nets_weigh_more_in_the_placement():
     print("checking that routing on the slow nets counts more than the same length elsewhere")
-    late, early, port = (floorplan.weighted_wiring(Counter({net: 10.0})) for net in ("x4", "tail1", "vdd"))
-    print(f"  10 um on x4: {late}, on tail1: {early}, on vdd: {port}")
-    assert late == pytest.approx(60.0) and early == pytest.approx(3.0) and port == 0.0
+    late, early, output, port = (floorplan.weighted_wiring(Counter({net: 10.0})) for net in ("x4", "tail1", "out", "vdd"))
+    print(f"  10 um on x4: {late}, on tail1: {early}, on out: {output}, on vdd: {port}")
+    assert late == pytest.approx(69.0) and early == pytest.approx(0.5) and output == pytest.approx(5.0) and port == 0.0
     assert floorplan.weighted_wiring(Counter(x4=10.0, tail1=30.0)) > floorplan.weighted_wiring(Counter(x4=5.0, tail1=50.0))
-    assert floorplan.weighted_wiring(Counter(x4=5.0, tail1=50.0)) < floorplan.weighted_wiring(Counter(x4=10.0, tail1=30.0))
 
+
+def test_stages_in_their_bands():
+    print("checking that each stage has its own row above the pair, and the mirror tails sit beside the pair")
+    placed = floorplan.plan(db.Layout(), slicer.devices(SIZES))
+    found = {item.name: index for index, row in enumerate(placed.rows) for item in row.placed if item.name}
+    print(f"  rows: {found}")
+    assert found["M1T"] <= 1 and found["M2T"] <= 1 and found["M3T"] <= 1 and found["M2S"] <= 1
+    assert found["M1LA"] == found["M2A"] == found["M2LA"] == found["M2KA"] == 2
+    assert found["M3A"] == 3 and found["M3PA"] == found["M4P"] == found["M4N"] == 4 and found["MIN"] == found["MRP2"] == 5
+
+
+@pytest.fixture(scope="module")
+def channels() -> list[floorplan.Zone]:
+    return [zone for zones in floorplan.shortest(slicer.devices(SIZES)).plan.channels for zone in zones]
+
+
+def test_late_nets_keep_out_of_the_channels_of_A2s_outputs(channels):
+    print("checking that no late net has a track where A2's outputs have one")
+    for zone in (zone for zone in channels if {"o2p", "o2n"} & set(zone.nets)):
+        print(f"  channel at {zone.y:.2f} um: {', '.join(zone.nets)}")
+        assert not {"m3", "x3", "x4", "x5", "out"} & set(zone.nets)
+
+
+def test_signal_tracks_have_no_neighbour(channels):
+    print("checking that no track runs on a level beside a track of a weighted net where their spans overlap")
+    for zone in channels:
+        for net in (net for net in zone.nets if net in slicer.DELAY_WEIGHTS):
+            left, right = zone.extents[net]
+            for other in zone.nets:
+                start, end = zone.extents[other]
+                if other != net and abs(zone.levels[other] - zone.levels[net]) == 1:
+                    assert end + floorplan.METAL_GAP <= left or right + floorplan.METAL_GAP <= start, (net, other)

@@ -8,11 +8,12 @@ from pathlib import Path
 PORTS = ("inp", "inn", "out", "en", "ibias", "vdd", "vss")
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
-# Weight of a net's routing in the layout's choice of shape. Nets late in the chain charge with the least
-# current, so a femtofarad there costs the most delay: on the first cut's schematic at ss_hot with 8 uA and
-# 1.14 V, the wiring of x4 cost about 0.06 ns/fF, of x3 and m3 0.05, of A2's outputs 0.02 and of A1's 0.01.
-DELAY_WEIGHTS = {"x4": 6.0, "x3": 5.0, "m3": 5.0, "o2p": 2.0, "o2n": 2.0, "x5": 1.5, "out": 1.5, "o1n": 1.0, "o1p": 1.0}
-OTHER_WEIGHT = 0.3
+# Weight of a net's routing in the layout's placement, in units of 10 ps/fF: what 3 fF more on one net at a time
+# cost the extracted slicer of commit beabb16, its wiring lumped on each net, at ss_hot with 8 uA and 1.14 V, worst
+# over the delay bench's edges and common modes. The late nodes charge with the least current, so x3 and x4 cost
+# the most. m3 is the single-ended mirror's diode and costs little by itself, and the tails less still.
+DELAY_WEIGHTS = {"x3": 7.8, "x4": 6.9, "o2p": 2.2, "o2n": 2.2, "x5": 2.1, "o1n": 0.6, "o1p": 0.6, "out": 0.5, "m3": 0.1}
+OTHER_WEIGHT = 0.05
 
 # Kit limits of sg13_lv devices, in um
 LENGTH_RANGE = (0.13, 10.0)

@@ -1,6 +1,8 @@
 # Slicer floorplan
 
 import dataclasses
+import itertools
+import math
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -8,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import slicer
-from . import pair, rows, shapes
+from . import pair, pcells, rows, shapes
 from .rows import Placed, Row, Strap
 
 TOP = "slicer"
@@ -20,7 +22,6 @@ WELL_SPACE = 1.2
 WELL_ENCLOSURE = 0.35
 STRIP_WELL_SPACE = 1.0
 MINIMUM_STRIP = 2.0
-FINGER_OVERHEAD = 0.4
 
 # Vertical clearances, in um
 ZONE_SPACE = 0.25
@@ -38,13 +39,18 @@ RISER_REACH = 1000.0
 RISER_SPACE = 1.5
 CHANNEL_GUESS = 2.0
 FLIP_PASSES = 4
+EXHAUSTIVE = 3
+COUPLING_REACH = 1.0
 CLOSE = 0.52
 VIA_CLEAR = 0.45
 LABEL_LENGTH = 0.5
 
-# Shapes tried for the shortest routing: row widths in um, and PMOS row counts
-ROW_WIDTHS = tuple(range(14, 50, 2))
-PMOS_ROWS = (1, 2, 3)
+# Bands of rows above the pair's, by stage: A2 with A1's loads, the single-ended pair, the common-source stage,
+# then the logic. The single-ended mirror sits with the common-source stage, so that neither m3 nor x3 reaches
+# the channel of A2's outputs under the single-ended pair.
+BANDS = {"a1": 1, "a2": 1, "se": 2, "cs": 3, "logic": 4}
+MOVED = {"M3PA": 3, "M3PB": 3}
+ENABLE = "en"
 
 
 @dataclass
@@ -127,6 +133,7 @@ class Plan:
     blocks: list[Block]
     ties: list[tuple[db.DBox, int]] = field(default_factory=list)
     well_strips: list[db.DBox] = field(default_factory=list)
+    strip_levels: dict[int, float] = field(default_factory=dict)
     channels: list[list[Zone]] = field(default_factory=list)
     risers: list[Riser] = field(default_factory=list)
     cursor: float = 0.0
@@ -158,33 +165,63 @@ def net_order(devices: list[slicer.Device]) -> list[str]:
     return found
 
 
-def of_kind(devices: list[slicer.Device], kind: str) -> list[slicer.Device]:
-    """Devices of one kind in the topology's order, which follows the signal from stage to stage."""
-    return [device for device in devices if device.kind == kind]
+def band(device: slicer.Device, bias: set[str], ground: str, first_stage: str, gates: set[str]) -> int:
+    """The band of rows that holds a device: 0 beside the pair, else its stage's band.
+
+    Band 0 holds the bias diode, every mirror tail, every enable switch whose drain drives no gate, and the
+    first stage's other NMOS devices. Their nets are slow or quiet, and they keep the later channels clear.
+    """
+    tail = device.kind == "nmos" and device.gate in bias and device.source == ground
+    switch = device.kind == "nmos" and device.gate == ENABLE and device.drain not in gates
+    if device.group == "bias" or tail or switch or (device.kind == "nmos" and device.group == first_stage):
+        return 0
+    return MOVED.get(device.name, BANDS[device.group])
 
 
-def blocks(layout: db.Layout, devices: list[slicer.Device], pmos_rows: int) -> list[Block]:
-    """The pair's two rows in a substrate ring, then the PMOS rows in a well ring."""
+def bands(devices: list[slicer.Device]) -> dict[tuple[int, str], list[slicer.Device]]:
+    """The devices of each band and kind in the topology's order, without the pair and its dummies."""
     named = {device.name: device for device in devices}
-    found = [Block([[half] for half in pair.rows(layout, named, RING_SPACE)], 0, named[pair.PAIR[0]].bulk, well=False)]
-    pmos = of_kind(devices, "pmos")
-    if pmos:
-        footprints = [device.fingers * (device.length + FINGER_OVERHEAD) + DEVICE_SPACE for device in pmos]
-        budget = max(sum(footprints) / pmos_rows, max(footprints))
-        packed = rows.pack(layout, pmos, "pmos", [budget], DEVICE_SPACE)
-        found.append(Block([row.placed for row in packed], 2, pmos[0].bulk, well=True))
+    ground, first_stage = named[pair.PAIR[0]].bulk, named[pair.PAIR[0]].group
+    bias = {device.gate for device in devices if device.group == "bias"}
+    gates = {device.gate for device in devices}
+    found: dict[tuple[int, str], list[slicer.Device]] = {}
+    for device in (device for device in devices if device.name not in pair.PAIR + pair.DUMMIES):
+        found.setdefault((band(device, bias, ground, first_stage, gates), device.kind), []).append(device)
     return found
 
 
-def plan(layout: db.Layout, devices: list[slicer.Device], width: float, pmos_rows: int) -> Plan:
-    """NMOS rows on the left of width um, with the blocks closing them on the right."""
-    held = set(pair.PAIR + pair.DUMMIES)
-    found = blocks(layout, devices, pmos_rows)
-    budgets = [width - block.width - block.space - 2 * (RING_SPACE + shapes.TAP_WIDTH)
-               for block in found for _ in block.items]
-    nmos = [device for device in of_kind(devices, "nmos") if device.name not in held]
-    packed = rows.pack(layout, nmos, "nmos", budgets + [width], DEVICE_SPACE)
-    packed += [Row("nmos", []) for _ in range(len(budgets) - len(packed))]
+def balance(layout: db.Layout, devices: list[slicer.Device], count: int) -> list[Row]:
+    """NMOS devices in count rows of about equal width, the widest unit first into the narrowest row."""
+    units = rows.units(devices)
+    sizes = [sum(pcells.transistor(layout, device.name, device.kind, device.width, device.length, device.fingers).right
+                 for device in unit) + DEVICE_SPACE * (len(unit) - 1) for unit in units]
+    widths, chosen = [0.0] * count, [[] for _ in range(count)]
+    for size, unit in sorted(zip(sizes, units), key=lambda entry: -entry[0]):
+        target = min(range(count), key=widths.__getitem__)
+        widths[target] += size + (DEVICE_SPACE if chosen[target] else 0.0)
+        chosen[target] += unit
+    return [single_row(layout, [device for device in devices if device in held], "nmos") for held in chosen]
+
+
+def single_row(layout: db.Layout, devices: list[slicer.Device], kind: str) -> Row:
+    """Devices of one kind left to right in one row, in their given order."""
+    return rows.pack(layout, devices, kind, [math.inf], DEVICE_SPACE)[0] if devices else Row(kind, [])
+
+
+def plan(layout: db.Layout, devices: list[slicer.Device]) -> Plan:
+    """Band 0 beside the pair's rows, closed on the right by the pair's ring, then a row for each later band,
+    closed by one well ring round their PMOS devices."""
+    named = {device.name: device for device in devices}
+    grouped = bands(devices)
+    ring = Block([[half] for half in pair.rows(layout, named, RING_SPACE)], 0, named[pair.PAIR[0]].bulk, well=False)
+    packed = balance(layout, grouped.get((0, "nmos"), []), len(ring.items))
+    found = [ring]
+    later = sorted({index for index, _ in grouped if index})
+    packed += [single_row(layout, grouped.get((index, "nmos"), []), "nmos") for index in later]
+    upper = [single_row(layout, grouped.get((index, "pmos"), []), "pmos").placed for index in later]
+    if any(upper):
+        bulk = next(device.bulk for device in devices if device.kind == "pmos")
+        found.append(Block(upper, len(packed) - len(upper), bulk, well=True))
 
     # Close rows with their blocks, each row's own devices pushed against its block
     for block in found:
@@ -194,13 +231,21 @@ def plan(layout: db.Layout, devices: list[slicer.Device], width: float, pmos_row
             shift = shapes.snap(used - packed[index].width)
             packed[index].placed = [dataclasses.replace(item, x=item.x + shift) for item in packed[index].placed]
             packed[index].placed += [dataclasses.replace(item, x=block.x + item.x) for item in items]
+
+    # Align the well ring's right edge with the pair ring's, which puts A2 over A1's outputs
+    well = found[-1] if found[-1].well else None
+    offset = shapes.snap(ring.outer[1] - well.outer[1]) if well else 0.0
+    if offset > 0:
+        well.x += offset
+        for row in packed[well.first:well.last + 1]:
+            row.placed = [dataclasses.replace(item, x=item.x + offset) for item in row.placed]
     return Plan(packed, found)
 
 
-def own_units(row: Row) -> list[list[Placed]]:
-    """The devices of a row's own part, left to right, the A and B halves of a matched pair as one unit."""
+def own_units(row: Row, kind: str) -> list[list[Placed]]:
+    """The devices of one kind in a row, left to right, the A and B halves of a matched pair as one unit."""
     found: list[list[Placed]] = []
-    for item in (item for item in row.placed if item.joined and item.transistor.kind == row.kind):
+    for item in (item for item in row.placed if item.joined and item.transistor.kind == kind):
         last = found[-1][-1].name if found else ""
         if last[:-1] == item.name[:-1] and last[-1:] + item.name[-1:] == "AB":
             found[-1].append(item)
@@ -209,43 +254,21 @@ def own_units(row: Row) -> list[list[Placed]]:
     return found
 
 
-def repack(row: Row, units: list[list[Placed]]) -> None:
-    """Lay a row's own units out again in the given order, from where its own part starts."""
+def repack(row: Row, kind: str, units: list[list[Placed]]) -> None:
+    """Lay a row's units of one kind out again in the given order, from where the first of them starts."""
     x = min(item.x for unit in units for item in unit)
     placed = []
     for item in (item for unit in units for item in unit):
         placed.append(dataclasses.replace(item, x=x))
         x = shapes.snap(x + item.transistor.right + DEVICE_SPACE)
-    row.placed = placed + [item for item in row.placed if not (item.joined and item.transistor.kind == row.kind)]
+    row.placed = placed + [item for item in row.placed if not (item.joined and item.transistor.kind == kind)]
 
 
-def breadth(plan: Plan) -> float:
-    """The widths that the inner nets span from their leftmost pin to their rightmost, summed."""
-    reached: dict[str, list[float]] = {}
-    for item in (item for row in plan.rows for item in row.placed):
-        for net, x in zip(item.strips + item.gates, item.transistor.strips + item.transistor.gates):
-            if net not in slicer.PORTS:
-                reached.setdefault(net, []).append(item.x + x)
-    return round(sum(max(found) - min(found) for found in reached.values()), 4)
-
-
-def arrange(plan: Plan) -> None:
-    """Swap neighbouring units in each row's own part while that narrows the inner nets."""
-    for _ in range(FLIP_PASSES):
-        changed = False
-        for row in plan.rows:
-            units = own_units(row)
-            for index in range(len(units) - 1):
-                before = breadth(plan)
-                units[index], units[index + 1] = units[index + 1], units[index]
-                repack(row, units)
-                if breadth(plan) < before:
-                    changed = True
-                else:
-                    units[index], units[index + 1] = units[index + 1], units[index]
-                    repack(row, units)
-        if not changed:
-            return
+def weight(net: str) -> float:
+    """What a micron of a net's routing costs in the choice of shape, placement and orientation."""
+    if net in slicer.DELAY_WEIGHTS:
+        return slicer.DELAY_WEIGHTS[net]
+    return 0.0 if net in slicer.PORTS else slicer.OTHER_WEIGHT
 
 
 def channel_heights(plan: Plan) -> list[float]:
@@ -257,15 +280,102 @@ def channel_heights(plan: Plan) -> list[float]:
     return found
 
 
-def spread(plan: Plan, heights: list[float]) -> tuple[float, int]:
-    """The heights that the inner nets span from their lowest channel to their highest, summed, and the strap count."""
-    reached: dict[str, list[float]] = {}
-    straps = [(index, strap) for index, row in enumerate(plan.rows)
-              for item in row.placed for strap in rows.terminals(item)]
-    for index, strap in straps:
-        if strap.net not in slicer.PORTS:
-            reached.setdefault(strap.net, []).append(heights[index + strap.up])
-    return round(sum(max(found) - min(found) for found in reached.values()), 4), len(straps)
+def partners() -> set[frozenset[str]]:
+    """The drain nets of the A and B halves of each matched pair, which run side by side by design."""
+    drains = {name: drain for name, _, drain, *_ in slicer.TOPOLOGY}
+    return {frozenset((drains[name], drains[name[:-1] + "B"])) for name in drains
+            if name.endswith("A") and name[:-1] + "B" in drains and drains[name] != drains[name[:-1] + "B"]}
+
+
+PARTNERS = partners()
+
+
+def reach(plan: Plan, heights: list[float]) -> tuple[float, int]:
+    """The weighted routing that the straps ask for, and the strap count.
+
+    A net costs the height from its lowest channel to its highest, and its width across each channel that it
+    reaches, each times its weight, and more where it shares a channel with another weighted net.
+    """
+    found: dict[str, dict[int, list[float]]] = {}
+    count = 0
+    for index, row in enumerate(plan.rows):
+        for strap in (strap for item in row.placed for strap in rows.terminals(item)):
+            count += 1
+            if weight(strap.net):
+                found.setdefault(strap.net, {}).setdefault(index + strap.up, []).append(strap.x)
+    total = 0.0
+    for net, channels in found.items():
+        levels = [heights[index] for index in channels]
+        spans = sum(max(xs) - min(xs) for xs in channels.values())
+        total += weight(net) * (max(levels) - min(levels) + spans)
+    return round(total + shared(found), 4), count
+
+
+def shared(found: dict[str, dict[int, list[float]]]) -> float:
+    """Where two weighted nets overlap in a channel, by both weights, unless they are the outputs of one pair.
+
+    Their coupling slows both, and from a late stage into an early one it closes a regenerative loop.
+    """
+    signals = [net for net in found if net in slicer.DELAY_WEIGHTS]
+    total = 0.0
+    for first, second in itertools.combinations(signals, 2):
+        if frozenset((first, second)) in PARTNERS:
+            continue
+        for channel in set(found[first]) & set(found[second]):
+            one, other = found[first][channel], found[second][channel]
+            overlap = min(max(one), max(other)) - max(min(one), min(other)) + 2 * COUPLING_REACH
+            total += max(0.0, overlap) * (weight(first) + weight(second))
+    return total
+
+
+def lay(plan: Plan, index: int, kind: str, units: list[list[Placed]], flips: tuple[bool, ...], ground: str) -> None:
+    """Lay a row's units of one kind out in the given order, each upright or flipped, and ground those that can."""
+    row = plan.rows[index]
+    repack(row, kind, [[dataclasses.replace(item, flipped=flip) for item in unit] for unit, flip in zip(units, flips)])
+    row.placed = [dataclasses.replace(item, grounded=grounded(plan, index, item, ground)) for item in row.placed]
+
+
+def improve(plan: Plan, index: int, kind: str, ground: str, heights: list[float]) -> bool:
+    """Give one row's units of one kind the order and orientations with the shortest weighted routing.
+
+    Every order and orientation is tried for a few units; for more, each unit is moved to its best place
+    and then flipped where that helps.
+    """
+    units = own_units(plan.rows[index], kind)
+    if not units:
+        return False
+    flips = tuple(unit[0].flipped for unit in units)
+    before = best = (reach(plan, heights), units, flips)
+    if len(units) <= EXHAUSTIVE:
+        trials = ((list(order), states) for order in itertools.permutations(units)
+                  for states in itertools.product((False, True), repeat=len(units)))
+    else:
+        trials = [(units[:start] + units[start + 1:], flips) for start in range(len(units))]
+        trials = [(order[:place] + [units[start]] + order[place:], flips)
+                  for start, (order, _) in enumerate(trials) for place in range(len(units))]
+        trials += [(units, flips[:place] + (not flips[place],) + flips[place + 1:]) for place in range(len(units))]
+    for order, states in trials:
+        lay(plan, index, kind, order, states, ground)
+        cost = reach(plan, heights)
+        if cost < best[0]:
+            best = (cost, order, states)
+    lay(plan, index, kind, best[1], best[2], ground)
+    return best[0] < before[0]
+
+
+def arrange(plan: Plan, ground: str) -> None:
+    """Order and orient the units of each row, a row and a kind at a time, while the weighted routing shortens.
+
+    A device whose source is the net of the strip on the side where its strips rise is grounded: its source
+    strips reach that strip on Metal1, and their straps go.
+    """
+    heights = channel_heights(plan)
+    for _ in range(FLIP_PASSES):
+        changed = False
+        for index, kind in ((index, kind) for index in range(len(plan.rows)) for kind in ("nmos", "pmos")):
+            changed = improve(plan, index, kind, ground, heights) or changed
+        if not changed:
+            return
 
 
 def tie_under(plan: Plan, index: int, item: Placed, ground: str) -> str | None:
@@ -278,56 +388,57 @@ def tie_under(plan: Plan, index: int, item: Placed, ground: str) -> str | None:
     return None
 
 
-def halves(row: Row) -> list[list[int]]:
-    """Positions of the row's flippable items, the A and B halves of a matched pair together."""
-    found: dict[str, list[int]] = {}
-    for position, item in enumerate(row.placed):
-        if item.joined:
-            found.setdefault(item.name[:-1] if item.name[-1:] in ("A", "B") else item.name, []).append(position)
-    return list(found.values())
+def tie(plan: Plan, index: int, item: Placed, ground: str) -> tuple[str, str, int] | None:
+    """The strip or ring edge on the side where an item's strips rise that runs over its whole width, as its net,
+    "strip", "bottom" or "top", and the row of the strip or the block of the ring, if no ring edge of another net
+    lies between them."""
+    block = plan.block(index)
+    inside = block is not None and block.outer[0] <= item.x and item.x + item.transistor.right <= block.outer[1]
+    if item.flipped:
+        net = tie_under(plan, index, item, ground)
+        if net:
+            return net, "strip", index
+        return (block.tie, "bottom", plan.blocks.index(block)) if inside and index == block.first else None
+    if inside and index == block.last:
+        return block.tie, "top", plan.blocks.index(block)
+    net = tie_under(plan, index + 1, item, ground) if index + 1 < len(plan.rows) else None
+    left, right = item.x - RING_SPACE, item.x + item.transistor.right + RING_SPACE
+    for other in (other for other in plan.blocks if other.first == index + 1 or other.last == index):
+        if other.tie != net and left < other.outer[1] and other.outer[0] < right:
+            return None
+    return (net, "strip", index + 1) if net else None
 
 
-def orient(plan: Plan, ground: str) -> None:
-    """Flip devices, the halves of a matched pair together, upside down or back, while that brings the inner
-    nets into fewer channels.
-
-    A flipped device whose source is the net of the strip under it is grounded: its source strips reach
-    down to the strip on Metal1, and their straps go.
-    """
-    heights = channel_heights(plan)
-    for _ in range(FLIP_PASSES):
-        changed = False
-        for index, row in enumerate(plan.rows):
-            for positions in halves(row):
-                before, kept = spread(plan, heights), [row.placed[position] for position in positions]
-                for position, item in zip(positions, kept):
-                    flipped = not item.flipped
-                    grounded = flipped and tie_under(plan, index, item, ground) == item.strips[0]
-                    row.placed[position] = dataclasses.replace(item, flipped=flipped, grounded=grounded)
-                if spread(plan, heights) < before:
-                    changed = True
-                else:
-                    for position, item in zip(positions, kept):
-                        row.placed[position] = item
-        if not changed:
-            return
+def grounded(plan: Plan, index: int, item: Placed, ground: str) -> bool:
+    """Whether an item's source strips can reach the tie on the side where its strips rise, on Metal1."""
+    found = tie(plan, index, item, ground)
+    return bool(item.source) and found is not None and found[0] == item.source
 
 
-def draw_grounds(canvas: shapes.Canvas, plan: Plan) -> None:
-    """Metal1 from the source strips of each grounded device down into the strip under its row."""
+def tie_level(plan: Plan, kind: str, place: int) -> float:
+    """The centre line of a tie: a strip under row place, or the bottom or top edge of block place's ring."""
+    if kind == "strip":
+        return plan.strip_levels[place]
+    ring = plan.blocks[place].ring
+    return ring.bottom + shapes.TAP_WIDTH / 2 if kind == "bottom" else ring.top - shapes.TAP_WIDTH / 2
+
+
+def draw_grounds(canvas: shapes.Canvas, plan: Plan, ground: str) -> None:
+    """Metal1 from the source strips of each grounded device to its tie, under the Metal2 and Metal3 between."""
     half = shapes.TIE_WIDTH / 2
-    for row in plan.rows:
-        bottom = row.y + rows.BOTTOM - TIE_SPACE - shapes.TAP_WIDTH / 2
+    for index, row in enumerate(plan.rows):
         for item in (item for item in row.placed if item.grounded):
+            _, kind, place = tie(plan, index, item, ground)
+            level, edge = tie_level(plan, kind, place), row.y + item.level(item.transistor.finger_width)
             for net, strip in zip(item.strips, item.transistor.strips):
-                if net == item.strips[0]:
-                    canvas.box("metal1", item.x + strip - half, bottom, item.x + strip + half, row.y)
+                if net == item.source:
+                    canvas.box("metal1", item.x + strip - half, min(edge, level), item.x + strip + half, max(edge, level))
 
 
 def strip(plan: Plan, index: int) -> tuple[float, float] | None:
     """The x span of the substrate strip under a row's NMOS devices on the left, if it has room for one."""
     block = plan.block(index)
-    left = -RING_SPACE - shapes.TAP_WIDTH
+    left = min((item.x for item in plan.rows[index].placed), default=0.0) - RING_SPACE - shapes.TAP_WIDTH
     if block is None:
         right = plan.rows[index].width + RING_SPACE
     else:
@@ -449,6 +560,7 @@ def stack(plan: Plan, ground: str, order: list[str]) -> None:
                 plan.ties.append((db.DBox(span[0], low, span[1], low + shapes.TAP_WIDTH), index))
             if well:
                 plan.well_strips.append(db.DBox(well[0], low, well[1], low + shapes.TAP_WIDTH))
+            plan.strip_levels[index] = low + shapes.TAP_WIDTH / 2
             plan.cursor, plan.after_zone = low + shapes.TAP_WIDTH, False
         plan.lift(row, TIE_SPACE if span or well else METAL_SPACE)
 
@@ -457,24 +569,26 @@ def levels(zone: Zone) -> None:
     """Give each net of a zone, in the zone's order, the lowest level above the nets under it where its span
     meets no other.
 
-    Two inner nets do not run on neighbouring levels where their spans overlap, since they would couple.
+    Two inner nets do not run on neighbouring levels where their spans overlap, since they would couple, and a
+    net of DELAY_WEIGHTS has no track of any net on a neighbouring level beside it. A track 0.22 um from
+    another carries about three times the capacitance of a track on its own.
     """
-    taken: dict[int, list[tuple[float, float, bool]]] = {}
+    taken: dict[int, list[tuple[float, float, bool, bool]]] = {}
 
-    def clashes(level: int, left: float, right: float, inner: bool) -> bool:
-        near = [(start, end) for start, end, _ in taken.get(level, [])]
-        if inner:
-            near += [(start, end) for other in (level - 1, level + 1) for start, end, also in taken.get(other, []) if also]
+    def clashes(level: int, left: float, right: float, inner: bool, signal: bool) -> bool:
+        near = [(start, end) for start, end, _, _ in taken.get(level, [])]
+        near += [(start, end) for other in (level - 1, level + 1) for start, end, also, weighty in taken.get(other, [])
+                 if (inner and also) or signal or weighty]
         return any(left < end + METAL_GAP and start < right + METAL_GAP for start, end in near)
 
     for net in zone.nets:
         left, right = zone.extents[net] = zone.extent(net)
-        inner = net not in slicer.PORTS
+        inner, signal = net not in slicer.PORTS, net in slicer.DELAY_WEIGHTS
         level = max((zone.levels[lower] + 1 for lower in zone.under.get(net, ())), default=0)
-        while clashes(level, left, right, inner):
+        while clashes(level, left, right, inner, signal):
             level += 1
         zone.levels[net] = level
-        taken.setdefault(level, []).append((left, right, inner))
+        taken.setdefault(level, []).append((left, right, inner, signal))
 
 
 def risers(channels: list[list[Zone]], reaching: list[tuple[list[Strap], list[Strap]]],
@@ -691,8 +805,8 @@ class Drawn:
     wiring: Counter
 
 
-def build(devices: list[slicer.Device], width: float, pmos_rows: int) -> Drawn:
-    """The slicer's layout with rows width um wide and pmos_rows PMOS rows."""
+def build(devices: list[slicer.Device]) -> Drawn:
+    """The slicer's layout."""
     layout = db.Layout()
     layout.dbu = 0.001
     canvas = shapes.Canvas(layout, layout.create_cell(TOP))
@@ -700,9 +814,8 @@ def build(devices: list[slicer.Device], width: float, pmos_rows: int) -> Drawn:
     ground = next(device.bulk for device in devices if device.kind == "nmos")
 
     # Place, order and stack rows
-    placed = plan(layout, devices, width, pmos_rows)
-    arrange(placed)
-    orient(placed, ground)
+    placed = plan(layout, devices)
+    arrange(placed, ground)
     stack(placed, ground, order)
 
     # Draw devices and ties
@@ -711,7 +824,7 @@ def build(devices: list[slicer.Device], width: float, pmos_rows: int) -> Drawn:
         below, above = placed.channels[index][-1], placed.channels[index + 1][0]
         found += [(strap, above if strap.up else below) for strap in rows.draw(canvas, row)]
     found += draw_ties(canvas, placed, ground)
-    draw_grounds(canvas, placed)
+    draw_grounds(canvas, placed, ground)
 
     # Route and label
     settle(placed, found)
@@ -721,21 +834,14 @@ def build(devices: list[slicer.Device], width: float, pmos_rows: int) -> Drawn:
     return Drawn(layout, placed, wiring)
 
 
-def area(layout: db.Layout) -> float:
-    return layout.cell(TOP).dbbox().area()
-
-
 def weighted_wiring(wiring: Counter) -> float:
-    """The inner routing with each net weighted by what its capacitance costs in delay, in um."""
-    return sum(slicer.DELAY_WEIGHTS.get(net, slicer.OTHER_WEIGHT) * length
-               for net, length in wiring.items() if net not in slicer.PORTS)
+    """The routing with each net weighted by what its capacitance costs in delay, in um."""
+    return sum(weight(net) * length for net, length in wiring.items())
 
 
 def shortest(devices: list[slicer.Device]) -> Drawn:
-    """The layout with the least weighted inner routing over the row widths and PMOS row counts tried, then the
-    least area."""
-    built = (build(devices, width, count) for width in ROW_WIDTHS for count in PMOS_ROWS)
-    return min(built, key=lambda drawn: (round(weighted_wiring(drawn.wiring)), area(drawn.layout)))
+    """The layout whose rows are ordered and oriented for the shortest weighted routing."""
+    return build(devices)
 
 
 def write(folder: Path) -> Path:

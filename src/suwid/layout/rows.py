@@ -44,6 +44,7 @@ class Placed:
     grounded: bool = False
     ring_space: float = 0.0
     ring: str = ""
+    source: str = ""
 
     def level(self, y: float) -> float:
         """A height drawn under an upright device, mirrored over a flipped one, from the bottom of its diffusion."""
@@ -76,7 +77,7 @@ def device_placed(device: Device, transistor: pcells.Transistor, x: float, mirro
     if mirrored and device.fingers % 2:
         strips = strips[::-1]
     return Placed(transistor, x, strips, (device.gate,) * device.fingers, joined=True, name=device.name,
-                  tied=device.drain == device.gate)
+                  tied=device.drain == device.gate, source=device.source)
 
 
 def matched(first: Device, second: Device) -> bool:
@@ -126,7 +127,7 @@ def terminals(item: Placed) -> tuple[Strap, ...]:
     The drain strips of a tied device and the source strips of a grounded one have no strap of their own.
     """
     rising = [(net, strip) for net, strip in between_ends(item.strips, item.transistor.strips, item.ring)
-              if not (item.tied and net == item.gates[0]) and not (item.grounded and net == item.strips[0])]
+              if not (item.tied and net == item.gates[0]) and not (item.grounded and net == item.source)]
     found = [Strap(net, shapes.snap(item.x + strip), item.level(item.transistor.finger_width), not item.flipped)
              for net, strip in rising]
     centres = [shapes.snap(item.x + gate) for gate in item.transistor.gates]
