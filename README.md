@@ -37,6 +37,7 @@ The specifications are signoff/slicer.limits.toml and signoff/rf_gm.limits.toml,
 |---|---|
 | `suwid lut --device all --corners typ,slow,fast,sf,fs` | sweeps both devices at every process corner into gm/ID tables under build/lut, with a plot beside each tt table; the guide gm/ID tables and mismatch coefficients describes the format and the look-ups |
 | `suwid lut --mismatch` | fits the pair coefficients A_VT and A_beta and the length and width errors from the kit's Monte Carlo into build/lut/mismatch.toml |
+| `suwid lut --fit-check` | holds that fit against 2000 diode pairs at each of three geometries that it does not use, each at two currents, writes build/lut/fit_check.md, and fails when a run fails or a gap is over 3%; `make fit_check` runs it outside CI |
 | `suwid size ctcomp --spec specs/slicer.toml --out build/slicer` | sizes the slicer from its spec file and the limits table that it names, checks its levels and gain from the tables, confirms its delay and current in ngspice, and writes sizes.toml, slicer.spice, slicer_hdl21.py, prediction.toml and sizing.md; the guide Sizing the slicer describes the steps |
 | `suwid size gmin --spec specs/rf_gm.toml --out build/rf_gm` | sizes the transconductor: the cascode lengths from the output resistance, the stack current from the transconductance at the worst corner, both sides of the stack checked from the tables at ss, -40 C, 1.14 V and ff, 125 C, 1.26 V, then the gm, supply and headroom benches confirm it in ngspice at every corner and both supply ends; writes sizes.toml, rf_gm.spice, rf_gm_hdl21.py, prediction.toml and sizing.md |
 | `suwid proof build/slicer` (or build/rf_gm) | holds the block's prediction.toml against ngspice on the sized schematic: gm and current from one operating point each, the offset sigma from 1000 Monte Carlo samples, with the method checks, and writes proof.md; the guide Proving the sizing describes it |
@@ -47,7 +48,7 @@ The specifications are signoff/slicer.limits.toml and signoff/rf_gm.limits.toml,
 | `suwid layout --check build/slicer` | runs the guard-ring and dummy checks on the existing build/slicer/slicer.gds |
 | `suwid signoff build/slicer` | runs `signoff extract`, then `suwid verify` on build/extracted/slicer.spice at typ, slow and fast, then `signoff run signoff/slicer.toml`, whose verdict is its last line |
 
-To try a bench while you design, run the sign-off command on the schematic, for example `signoff sim signoff/slicer.toml delay --corner ss_hot --schematic --at vdd=1.14 --at iref=8e-6`. The ends of the specification's supply and reference ranges (8 uA with 1.14 V for the delay, levels and gain, 12 uA with 1.26 V for the current and gain) are rows of signoff/slicer.toml, so CI holds them. `make crossings` runs what CI does not: the offset bench at both ends, 40 samples at tt on the extracted netlist, and writes build/crossings.txt. `make trip_check` holds the benches' trip point, found by one operating point of a bounded loop, against the nested DC sweeps of the same sample, on the extracted netlist at every corner and over 20 samples at tt, and writes build/trip_check.txt. For the transconductor, `make rf_gm_crossings` runs the gm and supply benches with the passives set against the transistors (ss with bcs, ff with wcs) at both supply ends into build/rf_gm/crossings.txt, and `make rf_gm_loops` runs the replica loop's loop gain and its start-up from zero at every corner into build/rf_gm/loops.md.
+To try a bench while you design, run the sign-off command on the schematic, for example `signoff sim signoff/slicer.toml delay --corner ss_hot --schematic --at vdd=1.14 --at iref=8e-6`. The ends of the specification's supply and reference ranges (8 uA with 1.14 V for the delay, levels and gain, 12 uA with 1.26 V for the current and gain) are rows of signoff/slicer.toml, so CI holds them. `make crossings` runs what CI does not: the offset bench at both ends, 40 samples at tt on the extracted netlist, and writes build/crossings.txt. `make trip_check` holds the benches' trip point, found by one operating point of a bounded loop, against the nested DC sweeps of the same sample, on the extracted netlist at every corner and over 20 samples at tt, and writes build/trip_check.txt. `make margins` runs the two rows of signoff/slicer_margins.toml that the slicer does not meet yet, the input step on a 2 pF capacitor at each edge of `en` and the crossings on a slow ramp through the trip point, on the extracted netlist at every corner, and writes build/margins.txt. For the transconductor, `make rf_gm_crossings` runs the gm and supply benches with the passives set against the transistors (ss with bcs, ff with wcs) at both supply ends into build/rf_gm/crossings.txt, and `make rf_gm_loops` runs the replica loop's loop gain and its start-up from zero at every corner into build/rf_gm/loops.md.
 
 The slicer's design inputs live in specs/slicer.toml: the margins below each limit, the bias split in unit mirror fingers, the inversion level and length of each device and the wiring that the extraction shows. Every limit is read from signoff/slicer.limits.toml, which the spec file names. specs/rf_gm.toml does the same for the transconductor: its margins, the stack's gm/ID and planned drops, the branch currents and the coupling.
 
@@ -64,7 +65,7 @@ The slicer's design inputs live in specs/slicer.toml: the margins below each lim
 | src/suwid/kit.py | the kit's folder under `$PDK_ROOT`, its model files, corner words, devices and PCell library paths |
 | src/suwid/spice.py | ngspice batch runs in their own folders and the binary raw-file reader |
 | src/suwid/lut.py, src/suwid/plots.py | the gm/ID sweeps, the table format, the look-ups and the table plots |
-| src/suwid/mismatch.py | the pair Monte Carlo and the fit of the mismatch coefficients |
+| src/suwid/mismatch.py, src/suwid/fitcheck.py | the pair Monte Carlo and the fit of the mismatch coefficients, and the fit's check on diode pairs of other geometries |
 | benches/slicer/, benches/rf_gm/ | the ngspice testbenches that `signoff` runs, and the transconductor's headroom, loop-gain and start-up decks |
 | specs/slicer.toml, specs/rf_gm.toml | each block's design inputs |
 | signoff/ | the sign-off configuration, the specification and the pending list |

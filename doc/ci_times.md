@@ -1,37 +1,37 @@
 # CI times
 
-The times below were measured with `.ci/run` pinned to two cores (`taskset -c 6,7`, so `nproc` reads 2), on a clean clone of commit 95a7e2b beside a copy of shared/, with an empty HOME, while nothing else ran on the machine. `make test` prints no time for each step, so the steps are taken from the times at which each step's last file was written, the unit tests from pytest's own total, and the sign-off steps from the seconds that `signoff run` printed. The column for 2878f72 is the run that the previous version of this page recorded, on the same machine on another day.
+The times below were measured with `.ci/run` pinned to two cores (`taskset -c 6,7`, so `nproc` reads 2), on a clean clone beside a copy of shared/, with an empty HOME. `make test` prints no time for each step, so the steps are taken from the times at which each step's last file was written, the unit tests from pytest's own total, and the sign-off steps from the seconds that `signoff run` printed. The column for 2878f72 is the run that an earlier version of this page recorded, on the same machine on another day. The runs of 2878f72 and 95a7e2b had the machine to themselves. During the run of beabb16, other work ran on the machine's other six cores (two sizing helpers, layout runs and short ngspice runs, at most six processes), so that run is, if anything, slower than the machine allowed that day.
 
-| CI step | 2878f72 | 95a7e2b |
-|---|---|---|
-| virtual environments `.venv` and `.venv-hdl21` | 64 s | 102 s |
-| gm/ID tables of both devices at tt, ss, ff, sf and fs, and the mismatch fit (`make lut`) | 130 s | 200 s |
-| `suwid size ctcomp` with its level conditions and confirming runs, and `suwid layout` with its checks | 60 s | 68 s |
-| `suwid size gmin` with its confirming runs at 7 corners and both supply ends | 34 s | 49 s |
-| unit tests (313 tests, then 340) | 437 s | 523 s |
-| tool proof of both blocks, 1000 offset samples each and signoff's 40 (`make proof`) | 252 s | 444 s |
-| slicer sign-off: lock, DRC, LVS, extraction | 22 s | 35 s |
-| slicer sign-off: benches at 7 corners and at both range ends, 40 offset samples at tt, ss_cold, ff_hot and at vcm = 0.7 V | 1844 s | 999 s |
-| slicer sign-off: 7 faults, two of them sizing the slicer again | 420 s | 396 s |
-| transconductor sign-off on the schematic: benches at 7 corners and 3 supplies, 40 offset samples | 38 s | 41 s |
-| `make test` in all | 3282 s | 2827 s |
+| CI step | 2878f72 | 95a7e2b | beabb16 |
+|---|---|---|---|
+| virtual environments `.venv` and `.venv-hdl21` | 64 s | 102 s | 50 s |
+| gm/ID tables of both devices at tt, ss, ff, sf and fs, and the mismatch fit (`make lut`) | 130 s | 200 s | 119 s |
+| `suwid size ctcomp` with its level conditions and confirming runs, and `suwid layout` with its checks | 60 s | 68 s | 28 s |
+| `suwid size gmin` with its confirming runs at 7 corners and both supply ends | 34 s | 49 s | 28 s |
+| unit tests (313 tests, then 340, then 343) | 437 s | 523 s | 292 s |
+| tool proof of both blocks, 1000 offset samples each and signoff's 40 (`make proof`) | 252 s | 444 s | 264 s |
+| slicer sign-off: lock, DRC, LVS, extraction | 22 s | 35 s | 18 s |
+| slicer sign-off: benches at 7 corners and at both range ends, 40 offset samples at tt, ss_cold, ff_hot and at vcm = 0.7 V | 1844 s | 999 s | 576 s |
+| slicer sign-off: 7 faults, two of them sizing the slicer again | 420 s | 396 s | 231 s |
+| transconductor sign-off on the schematic: benches at 7 corners and 3 supplies, 40 offset samples | 38 s | 41 s | 26 s |
+| `make test` in all | 3282 s | 2827 s | 1617 s |
 
-The run of 95a7e2b took 47 minutes, against the 35 minutes that the benches' issue aimed for. The steps whose code did not change ran slower than in the run of 2878f72: the tables 1.54 times, the tool proof 1.76 times and the virtual environments 1.6 times. The machine itself was slower on that day, and its speed moves by tens of percent between days (the tables took 83 s in the run of 1ad4d0d). Scaled by the tables' ratio, the run of 95a7e2b would take about 31 minutes on the machine of the 2878f72 run, but that is an estimate, not a measurement. Commits after 95a7e2b halve `suwid layout` (the layout search caches each device's terminals) and take a quarter off `suwid size ctcomp` (a table look-up locates its point once for the three grids of a current), with the same sizes and layout. Their effect on the CI run is not in the table above.
+The run of beabb16 took 27 minutes, within the 35 minutes that the benches' issue asks for. The run of 95a7e2b took 47 minutes. The two runs differ by the machine as much as by the code: the tables, whose code did not change, took 200 s in the run of 95a7e2b and 119 s in that of beabb16, and the machine's speed moves by tens of percent between days (the tables took 83 s in the run of 1ad4d0d). Between 95a7e2b and beabb16, `suwid layout` caches each device's terminals and halves its time, and `suwid size ctcomp` locates each table point once for the three grids of a current and takes a quarter less, with the same sizes and layout; neither shows apart from the machine's speed in the table above.
 
 ## Slicer benches on the extracted netlist
 
-Core-seconds of each bench in the slicer's sign-off, summed over its runs from each run folder's file times. The two runs are on different days, so the paired times after the table compare the two versions of each deck on the same day.
+Core-seconds of each bench in the slicer's sign-off, summed over its runs from each run folder's file times (from the writing of run.sp to the last write of run.log). The runs are on different days, so the paired times after the table compare the two versions of each deck on the same day.
 
-| bench | runs | 2878f72 | 95a7e2b |
-|---|---|---|---|
-| cmr | 7 | 974 | 235 |
-| offset | 200 | 923 | 1001 |
-| delay | 42 | 798 | 325 |
-| gain | 63 | 584 | 245 |
-| supply | 35 | 379 for the three | 64 |
-| noise | 7 | | 31 |
-| wakeup | 7 | | 62 |
-| all | 361 | 3658 | 1963 |
+| bench | runs | 2878f72 | 95a7e2b | beabb16 |
+|---|---|---|---|---|
+| cmr | 7 | 974 | 235 | 133 |
+| offset | 200 | 923 | 1001 | 588 |
+| delay | 42 | 798 | 325 | 173 |
+| gain | 63 | 584 | 245 | 144 |
+| supply | 35 | 379 for the three | 64 | 35 |
+| noise | 7 | | 31 | 19 |
+| wakeup | 7 | | 62 | 36 |
+| all | 361 | 3658 | 1963 | 1128 |
 
 Each deck before and after the change, run one after the other on one core of the same extracted netlist (seconds of one run, tt and ss_hot):
 
@@ -48,6 +48,21 @@ Each deck before and after the change, run one after the other on one core of th
 The cmr bench ran 62 common-mode steps a corner, each with three nested sweeps, and now runs at most 17, each with one operating point of the bounded loop. The delay and wake-up transients take a largest step of 100 ps in place of 20 ps. Against a run with 5 ps steps, 100 ps moved the delays by 4 ps or less (at tt and ss_hot, and at ss_hot and ff_hot with 8 uA and 1.14 V), where 20 ps moved them by 0.3 ps or less and 200 ps by up to 23 ps. The supply bench runs one copy of the slicer in three operating points in place of three copies in one. With three copies, ss_cold at 12 uA and 1.26 V needed ngspice's transient fallback and took 57 s, and its power-down current read -0.24 nA; one copy converges directly and reads 0.02 nA.
 
 The offset bench did not get cheaper. Its closed-loop operating point takes about 870 Newton iterations through dynamic gmin stepping, against about 170 for an operating point with the loop open, and each iteration of the extracted netlist costs about 2 ms against 0.3 ms on the schematic. Of one sample's 3.5 s in ngspice, the parse takes 0.5 s, the loop's operating point 1.9 s and the two sweeps about the trip point 1.1 s. KLU (`.options klu`) halved the iterations of that operating point but made the sweeps and transients many times slower (a delay run took 515 s). `noopiter` saved 12% of the iterations, and `rshunt` and fixed gmin steps saved none. A tanh slope of 10 in place of 100 saved 30%, but it leaves the output up to 55 mV from mid-rail, outside the window that the tool proof checked, so the loop was kept as the proof has it.
+
+## Wake-up glitch, input step and chatter benches
+
+The rows wakeup_glitch, pd_input_step and chatter add two benches, chatter and pd_step, and a second transient to the wakeup bench. Their cost was measured on the extracted netlist of commit dbe0076 at the seven corners. Each run folder of `signoff sim signoff/slicer.toml wakeup pd_step chatter -j 1` was run again alone with ngspice, one after the other on two cores (`taskset -c 2,3`) while other work ran on the machine's other cores, and the user and system CPU seconds of the runs were summed. The wakeup deck of commit beabb16, before the glitch run, was run again the same way on the same day.
+
+| bench | runs | core-seconds | one run |
+|---|---|---|---|
+| chatter | 7 | 48.1 | 5.9 to 7.8 |
+| pd_step | 7 | 18.4 | 2.3 to 3.4 |
+| wakeup with the glitch run | 7 | 48.5 | 6.2 to 7.6 |
+| wakeup of beabb16 | 7 | 37.3 | 4.6 to 6.6 |
+
+An earlier measurement of the same kind, on decks that differed only in the chatter bench's end checks and one measure of pd_step, read 51.4, 21.5, 48.7 and 39.9 core-seconds. The three rows therefore cost about 78 core-seconds (48.1 + 18.4 + 11.2), about 40 s of a sign-off that keeps both cores busy. The table of the slicer benches above takes file times, which include waiting, and its CI run read 62 s for the wakeup bench where this measurement reads 37.3 s. Scaled by that ratio, the three rows would add about 130 core-seconds to its 1963, or about 65 s on two cores. That is an estimate, not a measurement. At 95a7e2b the slicer's sign-off took 1034 s up to its faults (35 s and 999 s in the first table), against the 12 minutes that the section Build and CI of the suwid architecture gives it. On the day of the measurement above, `signoff run signoff/slicer.toml --only spec` at commit e62c5a2, every row with the three new ones, took 623 s on two cores (`taskset -c 2,3`, with other work on the other cores). With lock to extraction at the 35 s of 95a7e2b (not timed that day), that is about 660 s, inside the budget, while on a day like that of 95a7e2b the new rows add to an overrun. Since commit b3d827e the pd_step and chatter benches stand in signoff/slicer_margins.toml, which `make margins` runs outside CI, so CI carries only the wake-up bench's glitch run, about 11 core-seconds.
+
+The chatter bench is the dearest of the three, because its 1 us ramp runs with a largest step of 1 ns. A ramp of 0.25 mV either side of the trip point in place of 0.5 mV saved a quarter of a run (4.6 s against 6.1 s at tt, one run each, the same 10 crossings). The extracted slicer toggles within about 45 uV of the trip point at tt, and the wider ramp keeps the end checks ten times that far away, so it was kept. The falling run of pd_step takes a largest step of 10 ns over its 1 us. In a scratch copy on the schematic at tt, that read within 0.02 mV of a run with 100 ps steps at six times from 10 ns to 3 us after the edge.
 
 ## The extracted netlist's slow-down
 
