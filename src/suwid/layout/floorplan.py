@@ -48,7 +48,8 @@ LABEL_LENGTH = 0.5
 # Bands of rows above the pair's, by stage: A2 with A1's loads, the single-ended pair, the common-source stage,
 # then the logic. The single-ended mirror sits with the common-source stage, so that neither m3 nor x3 reaches
 # the channel of A2's outputs under the single-ended pair.
-BANDS = {"a1": 1, "a2": 1, "se": 2, "cs": 3, "logic": 4}
+# PMOS bias diodes join A1's band, beside the loads whose gates they bias; NMOS bias devices go beside the pair.
+BANDS = {"bias": 1, "a1": 1, "a2": 1, "se": 2, "cs": 3, "logic": 4}
 MOVED = {"M3PA": 3, "M3PB": 3}
 ENABLE = "en"
 
@@ -168,12 +169,12 @@ def net_order(devices: list[slicer.Device]) -> list[str]:
 def band(device: slicer.Device, bias: set[str], ground: str, first_stage: str, gates: set[str]) -> int:
     """The band of rows that holds a device: 0 beside the pair, else its stage's band.
 
-    Band 0 holds the bias diode, every mirror tail, every enable switch whose drain drives no gate, and the
+    Band 0 holds the NMOS bias devices, every mirror tail, every enable switch whose drain drives no gate, and the
     first stage's other NMOS devices. Their nets are slow or quiet, and they keep the later channels clear.
     """
     tail = device.kind == "nmos" and device.gate in bias and device.source == ground
     switch = device.kind == "nmos" and device.gate == ENABLE and device.drain not in gates
-    if device.group == "bias" or tail or switch or (device.kind == "nmos" and device.group == first_stage):
+    if device.kind == "nmos" and (device.group == "bias" or tail or switch or device.group == first_stage):
         return 0
     return MOVED.get(device.name, BANDS[device.group])
 
@@ -213,6 +214,9 @@ def plan(layout: db.Layout, devices: list[slicer.Device]) -> Plan:
     closed by one well ring round their PMOS devices."""
     named = {device.name: device for device in devices}
     grouped = bands(devices)
+    if (0, "pmos") in grouped:
+        raise ValueError("the floorplan has no PMOS row beside the pair for "
+                         + ", ".join(device.name for device in grouped[0, "pmos"]))
     ring = Block([[half] for half in pair.rows(layout, named, RING_SPACE)], 0, named[pair.PAIR[0]].bulk, well=False)
     packed = balance(layout, grouped.get((0, "nmos"), []), len(ring.items))
     found = [ring]
