@@ -8,11 +8,12 @@ from pathlib import Path
 PORTS = ("inp", "inn", "out", "en", "ibias", "vdd", "vss")
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
-# Weight of a net's routing in the layout's choice of shape. Nets late in the chain charge with the least
-# current, so a femtofarad there costs the most delay: on the first cut's schematic at ss_hot with 8 uA and
-# 1.14 V, the wiring of x4 cost about 0.06 ns/fF, of x3 and m3 0.05, of A2's outputs 0.02 and of A1's 0.01.
-DELAY_WEIGHTS = {"x4": 6.0, "x3": 5.0, "m3": 5.0, "o2p": 2.0, "o2n": 2.0, "x5": 1.5, "out": 1.5, "o1n": 1.0, "o1p": 1.0}
-OTHER_WEIGHT = 0.3
+# Weight of a net's routing in the layout's placement, in units of 10 ps/fF: what 3 fF more on one net at a time
+# cost the extracted slicer of commit beabb16, its wiring lumped on each net, at ss_hot with 8 uA and 1.14 V, worst
+# over the delay bench's edges and common modes. The late nodes charge with the least current, so x3 and x4 cost
+# the most. m3 is the single-ended mirror's diode and costs little by itself, and the tails less still.
+DELAY_WEIGHTS = {"x3": 7.8, "x4": 6.9, "o2p": 2.2, "o2n": 2.2, "x5": 2.1, "o1n": 0.6, "o1p": 0.6, "out": 0.5, "m3": 0.1}
+OTHER_WEIGHT = 0.05
 
 # Kit limits of sg13_lv devices, in um
 LENGTH_RANGE = (0.13, 10.0)
@@ -57,9 +58,17 @@ TOPOLOGY = (
     ("M4N", "nmos", "x4", "ibias", "t4", "vss", "cs"),
     ("M4S", "nmos", "t4", "en", "vss", "vss", "cs"),
     ("M4D", "nmos", "x4", "en_b", "vss", "vss", "cs"),
-    # enable inverter, inverter and NOR(x5, en_b)
+    # output enable: en_b = NAND(en, ed2), where ed2 is en delayed by two long-channel inverters, so en_b
+    # rises at once when en falls and falls only once the stages before the logic have settled
+    ("MDP1", "pmos", "ed1", "en", "vdd", "vdd", "logic"),
+    ("MDN1", "nmos", "ed1", "en", "vss", "vss", "logic"),
+    ("MDP2", "pmos", "ed2", "ed1", "vdd", "vdd", "logic"),
+    ("MDN2", "nmos", "ed2", "ed1", "vss", "vss", "logic"),
     ("MENP", "pmos", "en_b", "en", "vdd", "vdd", "logic"),
-    ("MENN", "nmos", "en_b", "en", "vss", "vss", "logic"),
+    ("MENP2", "pmos", "en_b", "ed2", "vdd", "vdd", "logic"),
+    ("MENN", "nmos", "en_b", "en", "enn", "vss", "logic"),
+    ("MENN2", "nmos", "enn", "ed2", "vss", "vss", "logic"),
+    # inverter and NOR(x5, en_b)
     ("MIP", "pmos", "x5", "x4", "vdd", "vdd", "logic"),
     ("MIN", "nmos", "x5", "x4", "vss", "vss", "logic"),
     ("MRP1", "pmos", "nr", "en_b", "vdd", "vdd", "logic"),
