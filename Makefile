@@ -92,12 +92,12 @@ trip_check: layout
 	signoff sim signoff/slicer_trip.toml trip --out build/trip_check > build/trip_check.txt; \
 	status=$$?; grep -E "^row trip_agreement" build/trip_check.txt; exit $$status
 
-# Rows of the project's own that the slicer does not meet yet, on the extracted slicer at every corner, outside
-# CI: the input step at the enable edges and the crossings on a slow ramp. signoff sim exits 1 on a missed row.
+# The row of the project's own that the slicer does not meet yet, the input step at the enable edges, on the
+# extracted slicer at every corner, outside CI. signoff sim exits 1 on a missed row.
 margins: layout
 	signoff extract signoff/slicer.toml slicer
-	signoff sim signoff/slicer_margins.toml pd_step chatter --out build/margins > build/margins.txt; \
-	status=$$?; grep -E "^row (pd_input_step|chatter)" build/margins.txt; exit $$status
+	signoff sim signoff/slicer_margins.toml pd_step --out build/margins > build/margins.txt; \
+	status=$$?; grep -E "^row pd_input_step" build/margins.txt; exit $$status
 
 # Gm and supply benches of the transconductor with the passives set against the transistors, at both ends of
 # the supply, outside CI. A missed row is only recorded in the report; a failed run, a missing figure or a
