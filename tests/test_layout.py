@@ -9,12 +9,14 @@ import klayout.db as db
 import pytest
 
 from suwid import slicer
-from suwid.layout import checks, floorplan, pair, pcells, rows
+from suwid.layout import checks, floorplan, pair, pcells, rows, shapes
 
 SIZES = Path(__file__).resolve().parent / "cases" / "slicer_sizes.toml"
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30}
 LABEL = 25
 ACTIV, POLY = (1, 0), (5, 0)
+METAL1 = (8, 0)
+METAL1_SPACE, METAL1_AREA, POLY_SPACE = 180, 90000, 180  # nm and nm2, as M1.b, M1.d and Gat.b
 AREA_LIMIT = 5000.0
 SIGNAL_NETS = ("o1n", "o1p", "o2p", "o2n", "m3", "x3", "x4", "x5")
 DIFFERENTIAL = (("o1n", "o1p"), ("o2p", "o2n"))
@@ -201,6 +203,46 @@ def test_tied_device_drops_drain_straps():
     straps = rows.terminals(rows.device_placed(unit, transistor, 0.0))
     assert [strap.net for strap in straps if strap.net == "d"] == ["d"]
     assert all(strap.gate for strap in straps if strap.net == "d")
+
+
+def flat(layout: db.Layout, cell: db.Cell, layer: tuple[int, int]) -> db.Region:
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+@pytest.mark.parametrize("width", [0.15, 0.19, 0.27])
+@pytest.mark.parametrize("flipped", [False, True])
+def test_narrow_devices_join_and_keep_their_spaces(width, flipped):
+    print(f"checking a {width} um diode-connected PMOS and a 0.15 x 4 um NMOS, flipped = {flipped}")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("narrow")
+    canvas = shapes.Canvas(layout, cell)
+    diode = slicer.Device("MD", "pmos", "d", "d", "vdd", "vdd", "test", width, 0.5, 1)
+    switch = slicer.Device("MS", "nmos", "x", "en", "vss", "vss", "test", 0.15, 4.0, 1)
+
+    # Draw each device in a row of its own
+    placed = []
+    for index, unit in enumerate((diode, switch)):
+        row = rows.Row(unit.kind, [dataclasses.replace(item, flipped=flipped) for item in
+                                   rows.pack(layout, [unit], unit.kind, [50.0], floorplan.DEVICE_SPACE)[0].placed])
+        row.y = 5.0 * index
+        rows.draw(canvas, row)
+        placed.append((row.placed[0], row.y))
+
+    # Check Metal1 space and area, and poly space
+    metal, poly = flat(layout, cell, METAL1), flat(layout, cell, POLY)
+    print(f"  {metal.count()} Metal1 and {poly.count()} poly shapes")
+    assert metal.space_check(METAL1_SPACE).is_empty()
+    assert metal.with_area(0, METAL1_AREA, False).is_empty()
+    assert poly.space_check(POLY_SPACE).is_empty()
+
+    # Check that each head joins its finger, and the diode's drain its gate
+    assert poly.count() == 2
+    item, y = placed[0]
+    gate = next(strap for strap in rows.terminals(item) if strap.gate)
+    drain = db.DPoint(item.x + item.transistor.strips[1], y + item.transistor.height / 2)
+    joined = [polygon for polygon in metal.each() if polygon.inside(drain.to_itype(layout.dbu))]
+    assert joined and joined[0].inside(db.DPoint(gate.x, y + gate.y).to_itype(layout.dbu))
 
 
 def test_levels_shared_and_spaced():

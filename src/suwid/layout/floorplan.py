@@ -279,7 +279,7 @@ def channel_heights(plan: Plan) -> list[float]:
     """A guess at the height of each channel before routing, from the rows under it."""
     found = [0.0]
     for row in plan.rows:
-        tallest = max((item.transistor.finger_width for item in row.placed), default=0.0)
+        tallest = max((item.transistor.height for item in row.placed), default=0.0)
         found.append(found[-1] + tallest + CHANNEL_GUESS)
     return found
 
@@ -433,7 +433,7 @@ def draw_grounds(canvas: shapes.Canvas, plan: Plan, ground: str) -> None:
     for index, row in enumerate(plan.rows):
         for item in (item for item in row.placed if item.grounded):
             _, kind, place = tie(plan, index, item, ground)
-            level, edge = tie_level(plan, kind, place), row.y + item.level(item.transistor.finger_width)
+            level, edge = tie_level(plan, kind, place), row.y + item.level(item.transistor.strip_top)
             for net, strip in zip(item.strips, item.transistor.strips):
                 if net == item.source:
                     canvas.box("metal1", item.x + strip - half, min(edge, level), item.x + strip + half, max(edge, level))

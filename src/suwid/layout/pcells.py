@@ -21,7 +21,12 @@ NARROW_FINGER = 0.3
 
 @dataclass(frozen=True)
 class Transistor:
-    """A PCell variant and where its S/D strips and gate fingers lie, in its own um."""
+    """A PCell variant and where its S/D strips and gate fingers lie, in its own um.
+
+    A finger narrower than a contact gets 0.3 um diffusion pads at its strips. Its diffusion then reaches up
+    to height rather than to the finger width, and the strips' Metal1 runs from strip_bottom to strip_top
+    inside the pads. The kit draws every variant symmetric about half its height.
+    """
 
     cell: int
     kind: str
@@ -30,6 +35,10 @@ class Transistor:
     length: float
     finger_width: float
     right: float
+    height: float
+    strip_bottom: float
+    strip_top: float
+    poly_bottom: float
 
 
 @functools.cache
@@ -87,10 +96,15 @@ def transistor(layout: db.Layout, name: str, kind: str, width: float, length: fl
         raise kit.KitError(f"the kit's {CELLS[kind]} PCell gave no cell for {parameters}")
 
     # Read strips, fingers and diffusion
-    strips = tuple(round(box.center().x, 4) for box in boxes(layout, cell, 8))
-    gates = tuple(round(box.center().x, 4) for box in boxes(layout, cell, 5))
-    diffusion = max(boxes(layout, cell, 1), key=lambda box: box.area())
+    activ, poly, metal = (boxes(layout, cell, layer) for layer in (1, 5, 8))
+    strips = tuple(round(box.center().x, 4) for box in metal)
+    gates = tuple(round(box.center().x, 4) for box in poly)
+    diffusion = max(activ, key=lambda box: box.area())
     if len(strips) != fingers + 1 or len(gates) != fingers:
         raise kit.KitError(f"the kit's {kind} PCell for {name} drew {len(strips)} strips and {len(gates)} fingers "
                            f"for ng = {fingers}")
-    return Transistor(cell.cell_index(), kind, strips, gates, length, diffusion.height(), diffusion.right)
+    return Transistor(cell.cell_index(), kind, strips, gates, length, diffusion.height(), diffusion.right,
+                      height=round(max(box.top for box in activ), 4),
+                      strip_bottom=round(min(box.bottom for box in metal), 4),
+                      strip_top=round(max(box.top for box in metal), 4),
+                      poly_bottom=round(min(box.bottom for box in poly), 4))

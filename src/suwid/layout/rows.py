@@ -14,6 +14,7 @@ GATE_Y = -0.4
 
 # Poly heads overlap the PCell's fingers, which end 0.18 um under the diffusion
 HEAD_TOP = -0.12
+HEAD_OVERLAP = 0.03
 BOTTOM = GATE_Y - shapes.PAD_HEIGHT / 2
 TOP_MARGIN = 0.18
 
@@ -48,7 +49,16 @@ class Placed:
 
     def level(self, y: float) -> float:
         """A height drawn under an upright device, mirrored over a flipped one, from the bottom of its diffusion."""
-        return self.transistor.finger_width - y if self.flipped else y
+        return self.transistor.height - y if self.flipped else y
+
+    @property
+    def head(self) -> float:
+        """Where the poly heads under the fingers end, from the bottom of the diffusion.
+
+        A finger narrower than a contact ends less than 0.18 um under its diffusion pads, so its head reaches
+        higher to overlap it, and still keeps the 0.07 um GatPoly space to the pads (Gat.d).
+        """
+        return max(HEAD_TOP, self.transistor.poly_bottom + HEAD_OVERLAP)
 
 
 @dataclass
@@ -64,7 +74,7 @@ class Row:
     @property
     def top(self) -> float:
         margins = (-BOTTOM if item.flipped else TOP_MARGIN for item in self.placed)
-        return self.y + max(item.transistor.finger_width + margin for item, margin in zip(self.placed, margins))
+        return self.y + max(item.transistor.height + margin for item, margin in zip(self.placed, margins))
 
 
 def device_placed(device: Device, transistor: pcells.Transistor, x: float, mirrored: bool = False) -> Placed:
@@ -128,7 +138,7 @@ def terminals(item: Placed) -> tuple[Strap, ...]:
     """
     rising = [(net, strip) for net, strip in between_ends(item.strips, item.transistor.strips, item.ring)
               if not (item.tied and net == item.gates[0]) and not (item.grounded and net == item.source)]
-    found = [Strap(net, shapes.snap(item.x + strip), item.level(item.transistor.finger_width), not item.flipped)
+    found = [Strap(net, shapes.snap(item.x + strip), item.level(item.transistor.height), not item.flipped)
              for net, strip in rising]
     centres = [shapes.snap(item.x + gate) for gate in item.transistor.gates]
     gates = list(between_ends(item.gates, centres, item.ring))
@@ -154,14 +164,14 @@ def draw_ring_ties(canvas: shapes.Canvas, item: Placed, y: float) -> None:
     half = shapes.TIE_WIDTH / 2
     left, right = item.x - item.ring_space, item.x + transistor.right + item.ring_space
     if item.strips[0] == item.ring:
-        middle = y + transistor.finger_width / 2
+        middle = y + transistor.height / 2
         bottom, top = middle - shapes.PAD_HEIGHT / 2, middle + shapes.PAD_HEIGHT / 2
         canvas.box("metal1", left, bottom, item.x + transistor.strips[0] + half, top)
         canvas.box("metal1", item.x + transistor.strips[-1] - half, bottom, right, top)
     low, high = y + GATE_Y - shapes.PAD_HEIGHT / 2, y + GATE_Y + shapes.PAD_HEIGHT / 2
     for gate, end in ((transistor.gates[0], left), (transistor.gates[-1], right)):
         x = shapes.snap(item.x + gate)
-        shapes.gate_contact(canvas, x, y + GATE_Y, y + HEAD_TOP, transistor.length, via=False)
+        shapes.gate_contact(canvas, x, y + GATE_Y, y + item.head, transistor.length, via=False)
         canvas.box("metal1", min(end, x), low, max(end, x), high)
 
 
@@ -169,19 +179,23 @@ def draw_bar(canvas: shapes.Canvas, item: Placed, y: float) -> None:
     """Join the fingers of one gate on a poly bar beside the diffusion."""
     half = item.transistor.length / 2
     outer = y + item.level(GATE_Y - shapes.CONTACT / 2 - shapes.ACTIV_ENCLOSURE)
-    inner = y + item.level(HEAD_TOP)
+    inner = y + item.level(item.head)
     left, right = item.x + item.transistor.gates[0] - half, item.x + item.transistor.gates[-1] + half
     canvas.box("poly", left, min(outer, inner), right, max(outer, inner))
 
 
 def draw_tie(canvas: shapes.Canvas, item: Placed, y: float) -> None:
-    """Join a diode-connected device's drain strips to its gate contact on Metal1 beside the diffusion."""
+    """Join a diode-connected device's drain strips to its gate contact on Metal1 beside the diffusion.
+
+    The drain columns reach the strips' own Metal1, which on a finger narrower than a contact starts above
+    the diffusion's edge.
+    """
     drains = [item.x + strip for net, strip in zip(item.strips, item.transistor.strips) if net == item.gates[0]]
     gate = item.x + item.transistor.gates[len(item.transistor.gates) // 2]
     half = shapes.TIE_WIDTH / 2
     low, high = sorted(y + item.level(GATE_Y + side * shapes.PAD_HEIGHT / 2) for side in (-1, 1))
     canvas.box("metal1", min(drains + [gate]) - half, low, max(drains + [gate]) + half, high)
-    edge = y + item.level(0.0)
+    edge = y + item.level(item.transistor.strip_bottom)
     for x in drains:
         canvas.box("metal1", x - half, min(low, edge), x + half, max(high, edge))
 
@@ -193,7 +207,7 @@ def draw_source_bar(canvas: shapes.Canvas, first: Placed, second: Placed, y: flo
     them, and at ff_hot that drop fed the output state back into the first stages as a small hysteresis.
     """
     half = shapes.PAD_HEIGHT / 2
-    level = y + first.level(first.transistor.finger_width)
+    level = y + first.level(first.transistor.height)
     left, right = first.x + first.transistor.strips[-1], second.x + second.transistor.strips[0]
     canvas.box("metal1", left - shapes.TIE_WIDTH / 2, level - half, right + shapes.TIE_WIDTH / 2, level + half)
 
@@ -225,7 +239,7 @@ def draw(canvas: shapes.Canvas, row: Row) -> list[Strap]:
         for strap in terminals(item):
             y = row.y + strap.y
             if strap.gate:
-                shapes.gate_contact(canvas, strap.x, y, row.y + item.level(HEAD_TOP), item.transistor.length)
+                shapes.gate_contact(canvas, strap.x, y, row.y + item.level(item.head), item.transistor.length)
             else:
                 shapes.via1(canvas, strap.x, y)
             found.append(dataclasses.replace(strap, y=y))
