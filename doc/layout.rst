@@ -14,9 +14,209 @@ Laying out and signing off the slicer
 The layout
 ----------
 
-The input pair A1 sits in two rows, ABBA over BAAB, inside a closed ring of p+ substrate ties. Each row is one PCell whose two outer fingers are the dummies M1DA and M1DB, with their gates on ``vss`` through the ring and their outer diffusion on the tail. The other NMOS devices fill rows to the left of the ring, and the PMOS devices sit in rows inside an n-tap ring that also draws their well. Each row's terminals rise on Metal2 to Metal3 tracks in the channels between the rows, and every port has a pin and a label on Metal3 in the top cell ``slicer``.
+The input pair A1 sits in two rows, ABBA over BAAB, inside a closed ring of p+ substrate ties. Each row is one PCell whose two outer fingers are the dummies M1DA and M1DB, with their gates on ``vss`` through the ring and their outer diffusion on the tail. To the left of the ring, in the pair's two rows, are the bias diode, the mirror tails and the enable switches in series with them, balanced between the two rows. Every later stage has one row above the pair, from the bottom up:
 
-The writer tries row widths from 14 um to 48 um and one to three PMOS rows, and keeps the shape whose routing costs the least delay when each net's length is weighted by what a femtofarad on it costs, then the least area. The datasheet explains the weights.
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - NMOS devices
+     - PMOS devices
+   * - A2
+     - M2A, M2B, the keep-alive sinks M2KA, M2KB
+     - A1's loads M1LA, M1LB, A2's diodes and cross-coupled pair
+   * - single-ended
+     - M3A, M3B
+     - the pull-ups M3UA, M3UB
+   * - common-source
+     - M4N, M4D
+     - M4P, the single-ended mirror M3PA, M3PB
+   * - logic
+     - MIN, MRN1, MRN2, MENN
+     - MIP, MRP1, MRP2, MENP
+
+Each row has its NMOS devices on the left and its PMOS devices on the right, and one n-tap ring round the PMOS devices of all four rows also draws their well. The well ring's right edge lines up with the pair ring's, so A2's row lies over A1's outputs. Each row's terminals rise on Metal2 to Metal3 tracks in the channels between the rows, and every port has a pin and a label on Metal3 in the top cell ``slicer``.
+
+The rows follow the signal, so each stage's outputs run in the channel under the next stage's row. A2's outputs ``o2p`` and ``o2n`` share their channels with no later net (``m3``, ``x3``, ``x4``, ``x5``, ``out``). The single-ended mirror sits in the common-source row for that reason: its gate and drain strips face opposite channels, and in the single-ended row one of ``m3`` and ``x3`` would reach the channel of A2's outputs.
+
+The writer orders and orients the devices of each row, one row and one kind at a time, and keeps what costs the least weighted routing. Every order and orientation of up to three units is tried (the halves of a matched pair are one unit and flip together), and with more units each is moved to its best place and then flipped. A net costs its span across each channel that it reaches and the height between its lowest and highest channel, times its weight, and two weighted nets cost more where they share a channel. The weights (``DELAY_WEIGHTS`` in src/suwid/slicer.py) are what a femtofarad more on a net cost the extracted slicer of commit beabb16, in units of 10 ps, at ss_hot with 8 uA and 1.14 V and worst over the delay bench's edges and common modes. They come from scratch runs of the delay deck on that netlist with its wiring lumped on each net and 3 fF added to one net at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - ``x3``
+     - ``x4``
+     - ``o2p``, ``o2n``
+     - ``x5``
+     - ``o1n``, ``o1p``
+     - ``out``
+     - ``m3``
+     - other inner nets
+   * - Weight
+     - 7.8
+     - 6.9
+     - 2.2
+     - 2.1
+     - 0.6
+     - 0.5
+     - 0.1
+     - 0.05
+
+Two rules of the router keep the weighted nets' capacitance down. No track runs on a level beside a track of a weighted net where their spans overlap: in the kit's extraction a Metal3 track 0.22 um from another couples about 0.21 fF/um to it, three times what a track on its own carries. And a device whose source is the net of the strip or ring edge on the side where its strips rise joins it on Metal1 (a PMOS source reaches the n-tap strip under or over its row, or the well ring's edge), so no supply strap runs beside its drain's strap.
+
+Measured on the layout
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below compare the layout before the rows followed the stages (commit beabb16) with this one (commit b7167ac, whose layout is that of commit 77ed9ad). The delay is the worst of the rise and fall over vcm = 0.5, 0.6 and 0.7 V of ``signoff sim signoff/slicer.toml delay --corner ss_hot --at vdd=1.14 --at iref=8e-6``, on the extracted netlist of ``signoff extract signoff/slicer.toml slicer`` and with ``--schematic`` on build/slicer/slicer.spice, whose sizes are the same at both commits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - beabb16
+     - b7167ac
+   * - delay on the schematic (ns)
+     - 4.096
+     - 4.096
+   * - delay extracted (ns)
+     - 5.891
+     - 5.073
+   * - layout's share of the delay
+     - 44%
+     - 24%
+
+The layout's share is above the 20% aimed for. Scratch runs of the same deck on copies of the extracted netlist of b7167ac (not committed) show where the rest lies. With every wiring capacitor and resistor taken out, the slicer reads 3.89 ns, less than the schematic's 4.10 ns because the drawn diffusions are smaller than the models' estimate for the schematic, so the wiring adds 1.18 ns. Taking out the capacitors that touch one group of nets at a time saves 0.35 ns on A2's outputs, 0.26 ns on A1's, 0.26 ns on ``m3`` and ``x3``, 0.16 ns on ``x4``, 0.13 ns on ``x5`` and ``out``, 0.09 ns on ``tail1`` and 0.10 ns on the other two tails. A1's outputs couple 5.2 fF and 5.7 fF to ``tail1``, most of it between the 10 um drain and tail strips of the pair's PCell.
+
+The wiring of each net is the sum of the capacitors that touch it in build/extracted/slicer.spice (coupling counted to ground), read by a scratch script that is not part of suwid. The same sums, rounded, are the ``[wiring]`` table of specs/slicer.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (fF)
+     - ``o1n``
+     - ``o1p``
+     - ``o2p``
+     - ``o2n``
+     - ``m3``
+     - ``x3``
+     - ``x4``
+     - ``x5``
+     - ``out``
+     - ``tail1``
+     - ``tail2``
+     - ``tail3``
+   * - beabb16
+     - 15.3
+     - 15.5
+     - 14.7
+     - 12.2
+     - 6.8
+     - 6.9
+     - 7.7
+     - 5.7
+     - 6.6
+     - 24.0
+     - 5.8
+     - 5.9
+   * - b7167ac
+     - 18.8
+     - 14.7
+     - 8.8
+     - 9.3
+     - 3.6
+     - 3.0
+     - 3.3
+     - 5.3
+     - 4.6
+     - 24.3
+     - 15.4
+     - 13.1
+
+A1's outputs and the tails of A2 and the single-ended stage carry more than before, and they cost the least for each femtofarad. ``o1n`` carries 4 fF more than ``o1p``: its riser past the pair's upper row runs beside the straps of M3T's drain ``t3``, which couple 4.5 fF to it. A riser that keeps 1 um from other nets' straps past the pair's rows balances the two (15.4 fF and 14.5 fF in a scratch layout), but the extracted delay then read 5.10 ns, so it is not in the writer.
+
+The late nets now couple to A2's outputs through the devices alone. In the earlier layout those couplings closed a regenerative loop: an input that ramped slowly through the trip point made ``out`` toggle several times at each crossing. The coupling capacitances in fF, from the same netlists (none of these nets couples to ``o1n`` or ``o1p`` at either commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling (fF)
+     - beabb16
+     - b7167ac
+   * - ``out`` to ``o2p``, ``o2n``
+     - 0.913, 0.181
+     - 0, 0
+   * - ``x4`` to ``o2p``, ``o2n``
+     - 0.643, 0.339
+     - 0, 0
+   * - ``x5`` to ``o2p``, ``o2n``
+     - 0.047, 0.421
+     - 0, 0
+   * - ``m3`` to ``o2p``, ``o2n``
+     - 0.064, 0.918
+     - 0.004, 0.060
+   * - ``x3`` to ``o2p``, ``o2n``
+     - 0.386, 0.065
+     - 0.059, 0.014
+   * - ``out`` to ``x4``
+     - 1.673
+     - 0.411
+   * - ``x5`` to ``x3``
+     - 0.283
+     - 0.004
+
+What is left to ``o2p`` and ``o2n`` lies inside M3A and M3B, between each gate and its drain. A scratch AC run at the trip point (tt, 10 uA, 1.2 V, vcm = 0.6 V, the loop opened) reads A2's differential gain, from ``o1n`` and ``o1p`` to ``o2p`` and ``o2n``, as 2.33 at 1 kHz and 0.42 at 10 MHz on the extraction of beabb16, and as 2.35 at both frequencies on that of b7167ac, as on the schematic (2.35 and 2.34).
+
+A scratch copy of the offset bench (not committed) checked the loop: the trip point from the bench's bounded loop, then ``vid`` ramped from 0.5 mV below it to 0.5 mV above and back at 2 mV/us, with out's crossings of vdd/2 counted (10 uA, 1.2 V, vcm = 0.6 V). At beabb16 the extracted slicer crossed 10 times at tt, 14 at ss_hot, 6 at ss_cold, 16 at ff_hot, 10 at ff_cold, 10 at sf and 10 at fs, against 2 on the schematic at tt and ss_hot. At b7167ac it crossed twice at each of the seven corners, and twice as well at ss_hot and ff_hot with vcm = 0.5 V and 0.7 V and with 8 uA and 1.14 V. In copies of the earlier netlist with couplings moved to ground, those from the late nets into A1's and A2's outputs alone, or from ``x5`` into ``x3`` alone, left 6 crossings at tt. Both together left 2 at tt and 6 at ff_hot, and with ``out`` to ``x4`` as well, 2 at ff_hot.
+
+Sign-off of this layout
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/slicer.toml`` at commit b7167ac, on cores 4 and 5 of a shared machine, ended with ``SIGNOFF PASS slicer`` after about 9 minutes of checks: DRC, LVS, the extraction, the specification (19 of 19 items) and the 7 planted faults passed. Against the run of commit 95a7e2b in the slicer datasheet, the worst figures over the corners read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - 95a7e2b
+     - b7167ac
+   * - delay_rise, delay_fall (ns)
+     - 6 or less
+     - 5.15, 5.16
+     - 4.46, 4.44
+   * - delay_rise_low_end, delay_fall_low_end (ns)
+     - 6 or less
+     - 5.88, 5.89
+     - 5.07, 5.05
+   * - supply_current (uA)
+     - 150 or less
+     - 123.3
+     - 124.5
+   * - supply_current_high_end (uA)
+     - 150 or less
+     - 146.7
+     - 148.3
+   * - offset_sigma at tt (mV), 40 samples
+     - 2.0 or less
+     - 1.45
+     - 1.79
+   * - offset_sigma_extremes (mV), stretch
+     - 2.0 or less
+     - 1.64 at ff_hot
+     - 2.12 at ff_hot (missed)
+   * - offset_sigma_high_cm (mV), stretch
+     - 2.0 or less
+     - 1.98 at ss_hot
+     - 2.63 at ss_hot (missed)
+   * - area (um2)
+     - 5000 or less
+     - 1828
+     - 2013
+
+The current at the high end now equals the schematic's (148.27 uA in the sizing's confirming run). In the earlier layout the resistance of the supply and tail routing degenerated the mirrors: its extracted netlist read 146.7 uA in a scratch run of the supply bench at ff_hot with 12 uA and 1.26 V, and 148.3 uA with its wiring lumped and its resistors shorted. The margin at that end is now 1.2%.
+
+The 40-sample offset rows draw their mismatch on the instances of each extraction anew, and the two stretch rows that the earlier layout met are missed here. 300 samples at tt of this extraction (``signoff sim signoff/slicer.toml offset --corner tt --samples 300 --at vcm=0.6``) read 1.71 mV, against 1.78 mV for the extraction of commit 095e6d3 in the datasheet, so the layout did not move the offset. The nominal trip point at tt stayed at 0.19 mV. The weakness at vcm = 0.7 V that the datasheet describes stands.
 
 The layout checks
 -----------------

@@ -158,9 +158,9 @@ Delay
 
 A 100 mV step leaves every stage saturated, so the delay is the sum of each stage's recovery. Scratch transients of the hand-sized schematic (tests/cases/slicer_sizes.toml) at ss_hot with 8 uA and 1.14 V, with the first cut's extracted wiring added on each node, split the rising delay of 5.5 ns at vcm = 0.5 V as follows. A1's outputs cross after 2.0 ns (1.1 ns at vcm = 0.7 V, where the pair runs near triode and saturates less), A2's after 1.3 ns more, and the single-ended output ``x3`` then slews about 0.6 V with the small current that A2's output leaves it, which takes 1.4 ns. The common-source stage and the logic take the last 0.9 ns. Without the wiring the same deck reads 4.1 ns, and the extracted layout reads 5.9 ns.
 
-The sizing confirms the delay with the same kind of transient on the sized schematic, with the wiring of the hand-sized layout's extraction on each net (from the spec file): 5.88 ns at ss_hot with 8 uA, 1.14 V and vcm = 0.5 V, against the limit less its 1% margin, 5.94 ns. Its own estimate from the tables, which adds the stages' recoveries end to end, reads 6.97 ns.
+The sizing confirms the delay with the same kind of transient on the sized schematic, with the wiring of the layout's extraction on each net (the spec file's ``[wiring]``, from the layout of commit 77ed9ad): 5.17 ns at ss_hot with 8 uA, 1.14 V and vcm = 0.5 V (``make views`` at commit b7167ac), against the limit less its 1% margin, 5.94 ns. Its own estimate from the tables, which adds the stages' recoveries end to end, reads 6.03 ns. With the wiring of the hand-sized layout's extraction they read 5.88 ns and 6.97 ns.
 
-The late nodes charge with the least current, so a femtofarad there costs the most. In the same scratch deck on the first cut, the wiring of ``x4`` cost about 0.06 ns/fF, of ``x3`` and ``m3`` about 0.05 ns/fF, and of A1's outputs about 0.01 ns/fF. The single-ended mirror and M4P are therefore short (L = 0.15 um) and small, and the layout takes, among the shapes that it tries, the one whose routing weighs least when each net is weighted by that cost (``DELAY_WEIGHTS`` in src/suwid/slicer.py).
+The late nodes charge with the least current, so a femtofarad there costs the most. In the same scratch deck on the first cut, the wiring of ``x4`` cost about 0.06 ns/fF, of ``x3`` and ``m3`` about 0.05 ns/fF, and of A1's outputs about 0.01 ns/fF. The single-ended mirror and M4P are therefore short (L = 0.15 um) and small. On the extraction of commit beabb16, a femtofarad more cost 0.078 ns on ``x3``, 0.069 ns on ``x4``, about 0.02 ns on A2's outputs and ``x5`` and 0.006 ns on A1's outputs, and the layout places the devices of each row for the least routing weighted by that cost (``DELAY_WEIGHTS`` in src/suwid/slicer.py; the guide Laying out and signing off the slicer).
 
 Headroom and levels
 ~~~~~~~~~~~~~~~~~~~
@@ -432,7 +432,7 @@ These runs looked for the aims of 5.4 ns and 135 uA. Unless a line says otherwis
 - A clamp from ``x3`` to ``m3`` to limit the single-ended stage's swing. It loaded the mirror, and the delay read 6.15 ns to 6.39 ns against 6.16 ns without it.
 - Less offset for delay. With 100 fixed-seed samples on the schematic (1.83 mV for the design), longer A1 loads (3.7/0.7) read 1.65 mV but 6.4 ns at vcm = 0.7 V, wider and longer A1 loads (5.2/0.7) 1.76 mV and +0.16 ns, a single-ended pair of 6/0.35 1.72 mV and +0.41 ns, an A2 pair of 16/0.5 1.74 mV and +0.23 ns, and a single-ended mirror of 1.7/0.35 1.76 mV and +0.53 ns. None fits the 1% margin at the low end.
 - Smaller late stages. Moving the single-ended mirror and M4P from L = 0.35 um to L = 0.15 um saved about 0.4 ns in the scratch deck, and 0.09 ns after extraction for the last step from L = 0.18 um. It is in the design.
-- Wiring. In the router, every inner net was kept a level away from the tracks of port nets as well, and inner risers kept their wider spacing from port risers. On the first cut's sizes that cut the wiring on ``x4`` from 7.7 fF to 5.5 fF, and on this design it took the extracted delay at ss_hot with 8 uA and 1.14 V from 5.94 ns to 5.80 ns. It is not in the design, because the taller channels lengthened A2's outputs past the layout tests' 60 um bound on each signal net (``o2n`` reached 62 um).
-- The choice of shape. Weighting each net's routing by its delay cost, over row widths in 2 um steps, took the extracted delay from 6.34 ns (the shape with the least plain routing) to 6.03 ns, with the single-ended mirror still at L = 0.18 um. It is in the design.
+- Wiring. In the router, every inner net was kept a level away from the tracks of port nets as well, and inner risers kept their wider spacing from port risers. On the first cut's sizes that cut the wiring on ``x4`` from 7.7 fF to 5.5 fF, and on this design it took the extracted delay at ss_hot with 8 uA and 1.14 V from 5.94 ns to 5.80 ns. It was not taken then, because the taller channels lengthened A2's outputs past the layout tests' 60 um bound on each signal net (``o2n`` reached 62 um). The floorplan with a row for each stage keeps every track off the levels beside a weighted net's track within that bound.
+- The choice of shape. Weighting each net's routing by its delay cost, over row widths in 2 um steps, took the extracted delay from 6.34 ns (the shape with the least plain routing) to 6.03 ns, with the single-ended mirror still at L = 0.18 um. The floorplan with a row for each stage replaced it.
 
-The extracted slicer reads 5.9 ns at ss_hot with 8 uA and 1.14 V, and its schematic 4.1 ns, so the layout's wiring is now the largest lever left. It adds 7 fF to 16 fF to each stage output, because every net runs through the routing channels between the rows. A floorplan that places each stage's devices beside the next stage's would cut that, and it is not built yet.
+The extracted slicer read 5.9 ns at ss_hot with 8 uA and 1.14 V, and its schematic 4.1 ns, because every stage output ran 7 fF to 16 fF of wiring through the routing channels between the rows. The layout now gives each stage a row of its own above the pair and keeps every track off the levels beside a weighted net, which takes the extracted delay to 5.07 ns, 24% over the schematic (commit b7167ac; the guide Laying out and signing off the slicer gives the runs). The 20% aimed for is not reached.

@@ -43,7 +43,7 @@ The specifications are signoff/slicer.limits.toml and signoff/rf_gm.limits.toml,
 | `suwid size --audit build/slicer` | recomputes the offset sigma from the A1 pair drawn in build/slicer/slicer.spice and fails when it is over the limit |
 | `suwid verify build/slicer --corners typ,slow,fast --mc 40 --seed 11` | runs every bench row of signoff/slicer.toml at the chosen corners with seeded mismatch samples, on build/slicer/slicer.spice or on another netlist given with `--netlist`, measures the delay and offset runs again with the crossing finder, and writes build/slicer/verify/table.md, values.csv and two plots; the guide Verifying the slicer describes it |
 | `suwid netlist SIZES --out FOLDER` | writes FOLDER/slicer.spice (subcircuit `slicer`, flat `sg13_lv_nmos` and `sg13_lv_pmos` devices, dummies included) from a sizes file |
-| `suwid layout build/slicer` | writes build/slicer/slicer.gds with klayout.db and the kit's SG13_dev PCells, in the shape whose routing costs the least delay, then checks the written file for a closed guard ring round the input pair and a dummy finger at each end of its rows, and fails when either is wrong |
+| `suwid layout build/slicer` | writes build/slicer/slicer.gds with klayout.db and the kit's SG13_dev PCells, with a row for each stage and the devices of each row placed for the least delay-weighted routing, then checks the written file for a closed guard ring round the input pair and a dummy finger at each end of its rows, and fails when either is wrong |
 | `suwid layout --check build/slicer` | runs the guard-ring and dummy checks on the existing build/slicer/slicer.gds |
 | `suwid signoff build/slicer` | runs `signoff extract`, then `suwid verify` on build/extracted/slicer.spice at typ, slow and fast, then `signoff run signoff/slicer.toml`, whose verdict is its last line |
 
