@@ -69,7 +69,7 @@ def test_generator_header_and_one_line_per_device(tmp_path):
     titles = [line.strip() for line in module if line.startswith("    # ")]
     assert titles == ["# ports", "# bias mirror", "# A1 input stage", "# A2 with cross-coupled load and keep-alive sinks",
                       "# differential to single-ended stage", "# common-source stage",
-                      "# delayed output enable, inverter and NOR(x5, en_b)"]
+                      "# enable inverter, inverter and NOR(x5, en_b)"]
     compile(text, "slicer_hdl21.py", "exec")
 
 

@@ -42,7 +42,7 @@ def test_every_device_is_written_once_with_its_kit_model():
     text = slicer.netlist(SIZES)
     cards = [line.split() for line in text.splitlines() if line.startswith("X")]
     print(f"{len(cards)} device cards")
-    assert len(cards) == len(slicer.TOPOLOGY) == 46
+    assert len(cards) == len(slicer.TOPOLOGY) == 40
     assert len({card[0] for card in cards}) == len(cards)
     assert {card[5] for card in cards} == {"sg13_lv_nmos", "sg13_lv_pmos"}
     for card in cards:

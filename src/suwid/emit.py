@@ -23,7 +23,7 @@ SLICER = Block("slicer", "Slicer", slicer.PORTS, {
     "a2": "A2 with cross-coupled load and keep-alive sinks",
     "se": "differential to single-ended stage",
     "cs": "common-source stage",
-    "logic": "delayed output enable, inverter and NOR(x5, en_b)",
+    "logic": "enable inverter, inverter and NOR(x5, en_b)",
 })
 RF_GM = Block("rf_gm", "RF transconductor", rf_gm.PORTS, {
     "logic": "enable inverter",

@@ -58,17 +58,9 @@ TOPOLOGY = (
     ("M4N", "nmos", "x4", "ibias", "t4", "vss", "cs"),
     ("M4S", "nmos", "t4", "en", "vss", "vss", "cs"),
     ("M4D", "nmos", "x4", "en_b", "vss", "vss", "cs"),
-    # output enable: en_b = NAND(en, ed2), where ed2 is en delayed by two long-channel inverters, so en_b
-    # rises at once when en falls and falls only once the stages before the logic have settled
-    ("MDP1", "pmos", "ed1", "en", "vdd", "vdd", "logic"),
-    ("MDN1", "nmos", "ed1", "en", "vss", "vss", "logic"),
-    ("MDP2", "pmos", "ed2", "ed1", "vdd", "vdd", "logic"),
-    ("MDN2", "nmos", "ed2", "ed1", "vss", "vss", "logic"),
+    # enable inverter, inverter and NOR(x5, en_b)
     ("MENP", "pmos", "en_b", "en", "vdd", "vdd", "logic"),
-    ("MENP2", "pmos", "en_b", "ed2", "vdd", "vdd", "logic"),
-    ("MENN", "nmos", "en_b", "en", "enn", "vss", "logic"),
-    ("MENN2", "nmos", "enn", "ed2", "vss", "vss", "logic"),
-    # inverter and NOR(x5, en_b)
+    ("MENN", "nmos", "en_b", "en", "vss", "vss", "logic"),
     ("MIP", "pmos", "x5", "x4", "vdd", "vdd", "logic"),
     ("MIN", "nmos", "x5", "x4", "vss", "vss", "logic"),
     ("MRP1", "pmos", "nr", "en_b", "vdd", "vdd", "logic"),

@@ -146,37 +146,13 @@ l = 0.13
 w = 0.5
 l = 0.13
 
-# output enable (NAND of en and en delayed by two long-channel inverters), inverter and NOR
-[device.MDP1]
-w = 0.6
-l = 3
-
-[device.MDN1]
-w = 0.3
-l = 3
-
-[device.MDP2]
-w = 0.6
-l = 3
-
-[device.MDN2]
-w = 0.3
-l = 3
-
+# enable inverter, inverter and NOR
 [device.MENP]
 w = 1
 l = 0.13
 
-[device.MENP2]
-w = 1
-l = 0.13
-
 [device.MENN]
-w = 1
-l = 0.13
-
-[device.MENN2]
-w = 1
+w = 0.5
 l = 0.13
 
 [device.MIP]

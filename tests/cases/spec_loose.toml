@@ -69,14 +69,8 @@ grid = 0.5
 M3UA = [0.5, 0.13]
 M3UB = [0.5, 0.13]
 M4D = [0.5, 0.13]
-MDP1 = [0.6, 3.0]
-MDN1 = [0.3, 3.0]
-MDP2 = [0.6, 3.0]
-MDN2 = [0.3, 3.0]
 MENP = [1.0, 0.13]
-MENP2 = [1.0, 0.13]
-MENN = [1.0, 0.13]
-MENN2 = [1.0, 0.13]
+MENN = [0.5, 0.13]
 MIP = [1.0, 0.13]
 MIN = [0.5, 0.13]
 MRP1 = [2.0, 0.13]
