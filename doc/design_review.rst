@@ -19,7 +19,7 @@ First review
      - With ``en`` low, a NAND(x, en) drives ``out`` high and a NOR(x, en) passes NOT x, so the power-down output is not low for both input polarities. The mirror output floats with the tails off.
      - high
      - The last gate is NOR(x5, en_b), with en_b from a local inverter. In power-down, PMOS switches tie the mirror gate and the single-ended output to ``vdd``, and an NMOS switch ties the common-source output to ``vss``.
-     - The supply bench measures power-down current with the reference off (pd_current), and the wake-up bench holds ``out`` in power-down at both input polarities with the reference on (pd_out_low, at every corner after extraction). On the extracted netlist the wake-up itself shows a glitch: with the input 10 mV below the trip point, ``out`` pulses high for 1.1 ns to 1.7 ns after ``en`` rises. The row wakeup_glitch holds it and stands in signoff/pending. In power-down ``o2n`` sits about 5 mV above ``o2p``, the right sign for that input. The edge of ``en`` then lifts ``o2p`` by about 106 mV and ``o2n`` by about 29 mV, through 3.5 fF of wiring between ``en`` and ``o2p`` against 0.6 fF to ``o2n``, so ``x3`` falls below ``m3`` and the later stages act on the wrong sign. With those capacitors moved to ``vss`` in a scratch copy of the extracted netlist, the glitch reads 9 mV at tt, ss_cold and ff_hot.
+     - The supply bench measures power-down current with the reference off (pd_current), and the wake-up bench holds ``out`` in power-down at both input polarities with the reference on (pd_out_low, at every corner after extraction). On the extracted netlist the wake-up itself shows a glitch: with the input 10 mV below the trip point, ``out`` pulses high for 1.1 ns to 1.7 ns after ``en`` rises. The row wakeup_glitch holds it. It stood in signoff/pending until the layout of the margins change, whose rows follow the stages, cut the wiring from ``en`` to ``o2p`` to 0.56 fF and to ``o2n`` to 0.30 fF. In power-down ``o2n`` sits about 5 mV above ``o2p``, the right sign for that input. The edge of ``en`` then lifts ``o2p`` by about 106 mV and ``o2n`` by about 29 mV, through 3.5 fF of wiring between ``en`` and ``o2p`` against 0.6 fF to ``o2n``, so ``x3`` falls below ``m3`` and the later stages act on the wrong sign. With those capacitors moved to ``vss`` in a scratch copy of the extracted netlist, the glitch reads 9 mV at tt, ss_cold and ff_hot.
    * - 2
      - A five-transistor stage cannot pull the logic input low. Its output stays above its tail node, about 0.35 V to 0.75 V over the corners, against an inverter threshold near 0.6 V.
      - high
@@ -276,8 +276,8 @@ The margins issue planned four changes: loads for A1 of a PMOS diode beside a PM
    * - 7
      - The delay chain is slowest at ss_hot, not at ss_cold, and a three-input NOR puts a third PMOS in series in the output's pull-up (0.134 ns to 0.200 ns into 20 fF at ss_hot).
      - medium
-     - Taken. The output enable ``en_b`` is NAND(``en``, ``ed2``), where ``ed2`` is ``en`` after two inverters of 3 um long devices, so the NOR keeps two inputs. ``en_b`` rises at once when ``en`` falls, and falls 3.4 ns after ``en`` rises at ff_cold with 8 uA and 1.26 V, the fastest case, and 7.1 ns after it at ss_hot. The highest ``out`` in the 20 ns after ``en`` rises, with the input 10 mV below the trip point, fell from 1.20 V to 9.3 mV at tt and from 1.26 V to 9.3 mV at ff_cold with 8 uA and 1.26 V, and read 9.1 mV to 9.8 mV at every corner; the wake-up time with the input above the trip point rose to 3.8 ns to 7.6 ns (scratch glitch deck and the wakeup bench on the extraction of the sized slicer, before and after the change).
-     - wakeup_glitch and the wakeup row at every corner.
+     - Tried and not kept. An output enable NAND(``en``, ``en`` after two inverters of 3 um long devices) kept the NOR at two inputs and released ``out`` 3.4 ns (ff_cold, 8 uA, 1.26 V) to 7.1 ns (ss_hot) after ``en``; with it the glitch read 9.1 mV to 9.8 mV on the earlier layout and 28 mV at most on the banded one, and the wake-up time rose to 4.1 ns to 8.2 ns. The glitch's cause was the layout: ``en`` coupled 3.5 fF to ``o2p`` and 0.6 fF to ``o2n``, and the edge of ``en`` turned A2. The banded layout cuts those to 0.56 fF and 0.30 fF, and without the delayed enable the glitch reads 7.6 mV to 9.8 mV at every corner, and at most 9.9 mV at ss_hot, ss_cold, ff_hot and ff_cold at both range ends, with wake-up in 2.1 ns to 4.0 ns (``signoff sim signoff/slicer.toml wakeup`` on the extraction of the banded layout, commit b7167ac with the wake-up bench of the rows' change). The slicer keeps one inverter on ``en``.
+     - wakeup_glitch at every corner, in CI; the wakeup row.
    * - 8
      - The tail remedies are weak: at ss_cold a gm/ID of 30 needs a very wide pair and lowers VGS little, and a shorter pair of the same area gains only 12 mV on the stand-in while it costs A1's gain.
      - medium
