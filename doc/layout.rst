@@ -218,6 +218,11 @@ The current at the high end now equals the schematic's (148.27 uA in the sizing'
 
 The 40-sample offset rows draw their mismatch on the instances of each extraction anew, and the two stretch rows that the earlier layout met are missed here. 300 samples at tt of this extraction (``signoff sim signoff/slicer.toml offset --corner tt --samples 300 --at vcm=0.6``) read 1.71 mV, against 1.78 mV for the extraction of commit 095e6d3 in the datasheet, so the layout did not move the offset. The nominal trip point at tt stayed at 0.19 mV. The weakness at vcm = 0.7 V that the datasheet describes stands.
 
+Narrow fingers
+~~~~~~~~~~~~~~
+
+A finger under 0.3 um wide gets 0.3 um by 0.3 um diffusion pads at its strips from the kit's PCell, with the channel centred on them, so its diffusion is taller than the finger, the strips' Metal1 starts a little above the diffusion's lower edge, and the poly ends less than 0.18 um below the pads. The writer takes those extents from the PCell itself: rows are mirrored about the diffusion's real height, a diode's drain tie reaches its strips' Metal1, a grounded source starts at the top of that Metal1, and a narrow finger's gate head reaches up to its finger while it keeps 0.07 um from the pads. For fingers of 0.3 um and wider every number is what it was, and the present slicer's GDS is the same shape for shape (an empty KLayout XOR on every layer, the layout of the same sizes before and after the change). The slicer has no finger under 0.3 um today; a trial of current-source loads for A1, with diodes 0.19 um and 0.27 um wide and an inverter of 0.15 um by 4 um, failed DRC (Metal1 area and space, poly space) and LVS (split diode nets, a gate off ``en``) before the change and passed both after it, as did scratch layouts with devices of 0.15 um by 0.13 um, 0.15 um by 4 um and 0.16 um by 10 um. The layout test ``test_narrow_devices_join_and_keep_their_spaces`` draws a narrow diode-connected PMOS (0.15 um, 0.19 um and 0.27 um) and a 0.15 um by 4 um NMOS, upright and flipped, and checks with KLayout regions alone the Metal1 space and area, the poly space, each gate head joined to its finger and the diode's drain joined to its gate; the writer before the change fails it for the upright devices.
+
 The layout checks
 -----------------
 
