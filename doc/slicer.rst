@@ -181,7 +181,7 @@ Delay
 
 A 100 mV step leaves every stage saturated, so the delay is the sum of each stage's recovery. Scratch transients of the hand-sized schematic (tests/cases/slicer_sizes.toml) at ss_hot with 8 uA and 1.14 V, with the first cut's extracted wiring added on each node, split the rising delay of 5.5 ns at vcm = 0.5 V as follows. A1's outputs cross after 2.0 ns (1.1 ns at vcm = 0.7 V, where the pair runs near triode and saturates less), A2's after 1.3 ns more, and the single-ended output ``x3`` then slews about 0.6 V with the small current that A2's output leaves it, which takes 1.4 ns. The common-source stage and the logic take the last 0.9 ns. Without the wiring the same deck reads 4.1 ns, and the extracted layout reads 5.9 ns.
 
-The sizing confirms the delay with the same kind of transient on the sized schematic, with the wiring of the layout's extraction on each net (the spec file's ``[wiring]``, from the layout of commit 77ed9ad): 5.17 ns at ss_hot with 8 uA, 1.14 V and vcm = 0.5 V (``make views`` at commit b7167ac), against the limit less its 1% margin, 5.94 ns. Its own estimate from the tables, which adds the stages' recoveries end to end, reads 6.03 ns. With the wiring of the hand-sized layout's extraction they read 5.88 ns and 6.97 ns.
+The sizing confirms the delay with the same kind of transient on the sized schematic, with the wiring of the layout's extraction on each net (the spec file's ``[wiring]``, from the layout of commit 77ed9ad): 5.17 ns at ss_hot with 8 uA, 1.14 V and vcm = 0.5 V (``make views`` at commit b7167ac), against the limit less the spec's margin. The spec file now aims 10% under the delay limit, 5.4 ns, which that run meets; it still aims only 1% under the current limit, because the current at 12 uA and 1.26 V reads 148.3 uA, and 135 uA would need about 13 uA less, which every unit taken from a stage costs 0.5 ns to 0.9 ns of delay in scratch sizings (one unit less in A2 or the single-ended stage: 142.4 uA with 6.3 ns and 6.8 ns on the earlier wiring). Its own estimate from the tables, which adds the stages' recoveries end to end, reads 6.03 ns. With the wiring of the hand-sized layout's extraction they read 5.88 ns and 6.97 ns.
 
 The late nodes charge with the least current, so a femtofarad there costs the most. In the same scratch deck on the first cut, the wiring of ``x4`` cost about 0.06 ns/fF, of ``x3`` and ``m3`` about 0.05 ns/fF, and of A1's outputs about 0.01 ns/fF. The single-ended mirror and M4P are therefore short (L = 0.15 um) and small. On the extraction of commit beabb16, a femtofarad more cost 0.078 ns on ``x3``, 0.069 ns on ``x4``, about 0.02 ns on A2's outputs and ``x5`` and 0.006 ns on A1's outputs, and the layout places the devices of each row for the least routing weighted by that cost (``DELAY_WEIGHTS`` in src/suwid/slicer.py; the guide Laying out and signing off the slicer).
 
