@@ -223,7 +223,7 @@ The tails of A2 and the single-ended stage keep only about 60 mV at ss_cold with
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout, in the CI run of commit 95a7e2b on two cores (the run's report.json and spec/values.csv), which ended with SIGNOFF PASS. Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset row is the sigma of 40 mismatch samples with the fixed seeds that the sign-off command draws.
+The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout, in the CI run of commit 8defbbb on two cores (the run's spec/values.csv), whose slicer sign-off passed every row (21 of 21 items) and caught the 7 faults. Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset rows are the sigma of 40 mismatch samples with the fixed seeds that the sign-off command draws.
 
 .. list-table::
    :header-rows: 1
@@ -239,22 +239,40 @@ The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extrac
      - fs
    * - delay_rise (ns)
      - 6 or less
-     - 4.22
-     - 5.15
-     - 4.06
-     - 4.56
-     - 3.56
-     - 4.23
-     - 4.20
+     - 3.68
+     - 4.46
+     - 3.55
+     - 4.00
+     - 3.14
+     - 3.70
+     - 3.66
    * - delay_fall (ns)
      - 6 or less
+     - 3.75
+     - 4.44
+     - 3.63
+     - 4.06
+     - 3.29
+     - 3.80
+     - 3.71
+   * - delay_rise_low_end (ns), 8 uA, 1.14 V
+     - 6 or less
+     - 4.22
+     - 5.07
+     - 4.15
+     - 4.53
+     - 3.61
+     - 4.24
+     - 4.20
+   * - delay_fall_low_end (ns), 8 uA, 1.14 V
+     - 6 or less
+     - 4.30
+     - 5.05
+     - 4.22
+     - 4.59
+     - 3.76
      - 4.36
-     - 5.16
-     - 4.26
-     - 4.69
-     - 3.82
-     - 4.41
-     - 4.32
+     - 4.24
    * - out_high (V)
      - 1.08 or more
      - 1.198
@@ -269,28 +287,73 @@ The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extrac
      - 0.002
      - 0.002
      - 0.002
-     - 0.003
+     - 0.002
      - 0.002
      - 0.002
      - 0.002
    * - supply_current (uA)
      - 150 or less
-     - 114.4
-     - 112.3
-     - 100.1
-     - 123.3
-     - 118.0
+     - 115.5
      - 113.1
-     - 115.7
+     - 100.9
+     - 124.5
+     - 119.7
+     - 114.2
+     - 116.9
+   * - supply_current_high_end (uA), 12 uA, 1.26 V
+     - 150 or less
+     - 138.7
+     - 134.9
+     - 123.6
+     - 148.3
+     - 143.5
+     - 137.2
+     - 140.1
    * - dc_gain (dB)
      - 60 or more
-     - 108.9
-     - 101.4
-     - 115.6
-     - 98.7
-     - 112.2
-     - 109.5
+     - 109.0
+     - 101.3
+     - 115.7
+     - 98.6
+     - 112.4
+     - 109.6
      - 107.8
+   * - dc_gain_low_end (dB), 8 uA, 1.14 V
+     - 60 or more
+     - 107.6
+     - 97.6
+     - 115.0
+     - 95.4
+     - 111.6
+     - 108.7
+     - 104.0
+   * - wakeup_glitch (mV)
+     - 120 or less
+     - 8.4
+     - 9.8
+     - 8.9
+     - 8.3
+     - 7.6
+     - 8.7
+     - 8.2
+   * - chatter (crossings)
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - wakeup (ns), stretch
+     - 20 or less
+     - 2.86
+     - 3.43
+     - 2.85
+     - 2.81
+     - 2.30
+     - 2.88
+     - 2.79
    * - pd_current (nA), stretch
      - 100 or less
      - 0.44
@@ -311,37 +374,36 @@ The other rows read as follows.
      - Measured
    * - offset_sigma (mV), tt
      - 2.0 or less
-     - 1.45
+     - 1.79
    * - offset_sigma_extremes (mV), stretch
      - 2.0 or less
-     - 1.36 at ss_cold, 1.64 at ff_hot
+     - 1.62 at ss_cold, 2.12 at ff_hot (missed)
    * - offset_sigma_high_cm (mV), stretch, vcm = 0.7 V
      - 2.0 or less
-     - 1.46 at tt, 1.98 at ss_hot
+     - 1.81 at tt, 2.63 at ss_hot (missed)
    * - area (um2)
      - 5000 or less
-     - 1828
+     - 2013
    * - icm_low (V)
      - 0.5 or less
      - 0 at every corner, the rail, which every step down to it passed
    * - icm_high (V)
      - 0.7 or more
-     - 1.125 at tt, 1.069 at ss_hot, 1.073 at ss_cold, 1.045 at ff_hot, 1.158 at ff_cold, 1.186 at sf, 1.073 at fs
+     - 1.111 at tt, 1.045 at ss_hot, 1.055 at ss_cold, 1.045 at ff_hot, 1.158 at ff_cold, 1.167 at sf, 1.064 at fs
    * - pd_out_low (V)
      - 0.12 or less
-     - 0.00015 at ff_hot
+     - 0.00017 at ff_hot
    * - noise (uV), stretch
      - 300 or less
-     - 47.6 at ff_hot
-   * - wakeup (ns), stretch
-     - 20 or less
-     - 1.48 at ss_hot
+     - 78.9 at ff_hot
+
+Against the CI run of commit 95a7e2b, whose layout came before the rows followed the stages, the delay at the slow range end fell from 5.89 ns to 5.07 ns (15% under the limit), the wake-up glitch from 1.2 V to under 10 mV, and the chatter from up to 16 crossings to 2, while the current at the high range end rose from 146.7 uA to 148.3 uA, the schematic's figure, since the new routing no longer degenerates the mirrors (the layout guide gives the figures). The offset rows draw their mismatch anew on each extraction: 300 samples at tt of this layout read 1.71 mV (the layout guide), so the 40-sample 1.79 mV here and 1.45 mV at 95a7e2b are both draws about the same sigma, and the two stretch rows at ff_hot and at vcm = 0.7 V are missed on this draw. pd_input_step, a row of the project's own outside CI (``make margins``), reads 12.6 mV to 15.5 mV against 1 mV at every corner (the run of the banded layout with the delayed enable, whose A1 is the same).
 
 The common-mode edges are searched by the cmr bench down to 0 V and up to vdd (the verify guide gives the method). The pass test asks only for the DC gain and the output levels, and the slicer meets it with its inputs at 0 V at every corner: there the input pair and its diode loads run in deep weak inversion, which should leave A1 a gain near one, the ratio of two transconductances at one current (A1's own gain there was not measured), and the later stages carry the chain (89.0 dB at tt and 90.1 dB at ff_hot at 0 V, from the bench's step lines in the same run). Its speed there was not measured. Towards vdd the pair's drain nears its tail, and the gain falls until it crosses 60 dB, at 1.125 V to 1.130 V at tt and 1.045 V to 1.050 V at ff_hot, the lowest upper edge. The trip point moves with the common mode as well, to 41 mV at 1.125 V at tt.
 
-The wake-up row holds the case that the specification defines, with the input 10 mV above the trip point. With the input 10 mV below it, the extracted slicer's ``out`` pulses high for about 1.2 ns after ``en`` rises (21.2 ns to 22.5 ns at tt, and alike at ss_hot and ff_hot, in scratch copies of the wake-up deck), because in power-down ``o2n`` sits about 5 mV above ``o2p`` and the slicer wakes leaning high. The schematic does not show it. No row of the specification holds that case.
+The wake-up row holds the case that the specification defines, with the input 10 mV above the trip point, and wakeup_glitch the case below it. In the earlier layout ``en``'s wiring coupled 3.5 fF onto ``o2p`` and 0.6 fF onto ``o2n``, so the edge of ``en`` lifted ``o2p`` by about 106 mV, A2 woke on the wrong side and ``out`` pulsed high for 1.1 ns to 1.7 ns. The banded layout has 0.56 fF and 0.30 fF there, and the glitch reads under 10 mV. A delayed output enable was tried as well and not kept (the design review's section on the margins plan, finding 7).
 
-The 40-sample figures of this extraction read lower than those of the hand-sized layout (1.67 mV at tt, 2.03 mV at ff_hot and 2.60 mV at ss_hot with vcm = 0.7 V, in the CI run of commit bd5f4ba), and the two stretch rows that the hand-sized layout missed are met, the second with 1% to spare. The sizes differ in three devices only (a 0.62 um pair against 0.6 um, 3.6 um A2 diodes against 3.5 um, a 2.5 um single-ended switch against 3 um), and the sizing's own figure is 1.83 mV against 1.82 mV for the hand-sized devices, so most of the difference lies in the draws: the sign-off command's fixed seeds fall on the instances of each extraction anew. The weakness behind the two rows stands. A1's output sits close to its tail when the tail is high, so the input pair runs near triode, A1's gain falls and the later stages weigh more, at ff_hot with vcm = 0.6 V and at ss_hot with vcm = 0.7 V. The design review gives the schematic figures of the second case at the ends of the ranges.
+The 40-sample figures move between extractions, because the sign-off command's fixed seeds fall on the instances of each extraction anew: the hand-sized layout read 1.67 mV at tt, 2.03 mV at ff_hot and 2.60 mV at ss_hot with vcm = 0.7 V (CI run of commit bd5f4ba), the layout of commit 95a7e2b 1.45 mV, 1.64 mV and 1.98 mV with nearly the same sizes, and the banded layout 1.79 mV, 2.12 mV and 2.63 mV with the same sizes. The weakness behind the two rows stands. A1's output sits close to its tail when the tail is high, so the input pair runs near triode, A1's gain falls and the later stages weigh more, at ff_hot with vcm = 0.6 V and at ss_hot with vcm = 0.7 V. The design review gives the schematic figures of the second case at the ends of the ranges.
 
 Range ends
 ----------
@@ -362,69 +424,69 @@ The specification's ranges (supply 1.14 V to 1.26 V, reference 8 uA to 12 uA) ar
      - fs
    * - delay_rise_low_end (ns)
      - 6 or less
-     - 4.84
-     - 5.88
-     - 4.77
-     - 5.18
-     - 4.09
-     - 4.85
-     - 4.82
+     - 4.22
+     - 5.07
+     - 4.15
+     - 4.53
+     - 3.61
+     - 4.24
+     - 4.20
    * - delay_fall_low_end (ns)
      - 6 or less
-     - 5.01
-     - 5.89
-     - 4.98
-     - 5.32
-     - 4.38
-     - 5.07
-     - 4.95
+     - 4.30
+     - 5.05
+     - 4.22
+     - 4.59
+     - 3.76
+     - 4.36
+     - 4.24
    * - out_high_low_end (V)
      - 1.08 or more
      - 1.138
      - 1.138
-     - 1.138
+     - 1.139
      - 1.138
      - 1.138
      - 1.138
      - 1.138
    * - out_low_low_end (V)
      - 0.12 or less
+     - 0.001
+     - 0.001
+     - 0.001
      - 0.002
-     - 0.002
-     - 0.002
-     - 0.002
-     - 0.002
-     - 0.002
-     - 0.002
+     - 0.001
+     - 0.001
+     - 0.001
    * - dc_gain_low_end (dB)
      - 60 or more
-     - 107.5
-     - 97.7
+     - 107.6
+     - 97.6
      - 115.0
-     - 95.5
-     - 111.4
+     - 95.4
+     - 111.6
      - 108.7
-     - 104.1
+     - 104.0
    * - supply_current_high_end (uA)
      - 150 or less
-     - 137.1
-     - 133.9
-     - 122.4
-     - 146.7
-     - 141.2
-     - 135.7
-     - 138.5
+     - 138.7
+     - 134.9
+     - 123.6
+     - 148.3
+     - 143.5
+     - 137.2
+     - 140.1
    * - dc_gain_high_end (dB)
      - 60 or more
-     - 109.8
-     - 104.0
-     - 116.1
-     - 100.7
-     - 112.8
-     - 110.2
-     - 109.5
+     - 109.9
+     - 103.9
+     - 116.4
+     - 100.6
+     - 113.0
+     - 110.3
+     - 109.6
 
-The rows are met with thin margins: 2% on the delay and 2% on the current. The design inputs aimed for 10% at both ends (5.4 ns and 135 uA), and those aims are not met. The attempts toward them are listed under Attempts.
+The delay at the low end keeps 15% to spare (5.07 ns at ss_hot), and the spec file aims 10% under it. The current at the high end keeps 1.2% (148.3 uA at ff_hot), and the aim of 10% (135 uA) is not met; the attempts toward it are listed under Attempts and in the section Why A1 keeps a gain of 3.
 
 At vcm = 0.6 V the offset moves little with the bias, so it runs at the two ends outside CI, in ``make crossings`` (40 samples at tt on the extracted netlist). At vcm = 0.7 V A1's pair runs near triode, and the offset grows as the supply falls and the current rises (the design review gives the schematic figures), so the same target also runs 1.14 V with 12 uA at vcm = 0.7 V. On the sized slicer (commit 095e6d3) it read 1.51 mV with 8 uA and 1.14 V, 1.41 mV with 12 uA and 1.26 V, and 1.86 mV at vcm = 0.7 V with 12 uA and 1.14 V, against the 2.0 mV limit; the hand-sized slicer read 1.80 mV, 1.58 mV and 2.36 mV (commit bd5f4ba). 300 samples of the extracted netlist at tt and 10 uA (``signoff sim signoff/slicer.toml offset --corner tt --samples 300``, commit 095e6d3) read 1.78 mV at vcm = 0.6 V and 1.80 mV at vcm = 0.7 V, against 1.68 mV and 1.70 mV for the hand-sized slicer's extraction. The draws depend on how the netlist splits into instances, so two extractions differ by more than the 4% that 300 samples promise. On the schematic, where both designs draw alike, 300 samples read 1.90 mV for both, against the sizing's 1.83 mV. The slicer has no resistor or capacitor of the kit, so the crossings of passives against transistors do not apply.
 

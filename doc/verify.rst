@@ -258,7 +258,7 @@ The table below gives each row's worst figure at each corner, on the schematic a
 
 The figures without mismatch on the extracted netlist equal those of the CI's sign-off run of commit 95a7e2b to the four digits that verify writes (215 figures compared). The offset rows differ from it, because verify draws its own seeds (1.53 mV at tt against 1.45 mV in the sign-off run). Every common mode down to 0 V passes at every corner, so icm_low is the rail, a bound and not a measured edge, and the cmr bench says so in a note line. The extracted noise is about half the schematic's, with equal noise densities, because the extracted slicer's bandwidth at the trip point is much lower (0.4 MHz against 28 MHz at tt, from scratch AC runs at commit 1ad4d0d); the cause was not found.
 
-The rows wakeup_glitch, pd_input_step and chatter came later than the table above. The table below gives their worst figure at each corner (schematic / extracted), from ``signoff sim signoff/slicer.toml wakeup pd_step chatter`` and the same with ``--schematic`` (the last two benches now stand in signoff/slicer_margins.toml), on the views that ``make views`` draws at commit dbe0076 and their extraction by ``signoff extract``, one run at a time. Their wake-up times (twake_ns) equal the ones above. Only chatter and wakeup_glitch on the schematic are met. wakeup_glitch is a row of signoff/slicer.toml, and its miss stands in signoff/pending under the locked list's wake-up rows. The locked pending list has no row under which pd_input_step or chatter could stand, so a miss of either in signoff/slicer.toml would fail CI. Both rows are therefore held in signoff/slicer_margins.toml, with their benches, and ``make margins`` runs them on the extracted slicer at every corner, outside CI. They move into signoff/slicer.toml once the slicer meets them.
+The rows wakeup_glitch, pd_input_step and chatter came later than the table above. The table below gives their worst figure at each corner (schematic / extracted), from ``signoff sim signoff/slicer.toml wakeup pd_step chatter`` and the same with ``--schematic`` (the pd_step bench now stands in signoff/slicer_margins.toml), on the views that ``make views`` draws at commit dbe0076 and their extraction by ``signoff extract``, one run at a time. Their wake-up times (twake_ns) equal the ones above. Only chatter and wakeup_glitch on the schematic were met on that layout. The locked pending list has no row under which pd_input_step or chatter could stand, so a miss of either in signoff/slicer.toml would fail CI; while they missed, both rows were held in signoff/slicer_margins.toml, and ``make margins`` runs what is left there on the extracted slicer at every corner, outside CI. The banded layout meets chatter and wakeup_glitch (below), so both are rows of signoff/slicer.toml, and pd_input_step alone stays in signoff/slicer_margins.toml.
 
 .. list-table::
    :header-rows: 1
@@ -319,4 +319,6 @@ The rows wakeup_glitch, pd_input_step and chatter came later than the table abov
      - 2 / 10
 
 On the schematic the glitch reads between 0.06 mV and 0.13 mV, the low level of ``out``. On the extracted netlist ``out`` goes fully high, for 1.1 ns to 1.7 ns at tt, ss_cold and ff_hot (scratch copies of the deck that write the waveforms). The input steps by 13 mV to 16 mV after extraction, not by the 29 mV to 42 mV that the margins issue gives for ``en`` falling. That figure's arrangement is not recorded, so the difference was not traced.
+
+The table above is of the layout before its rows followed the stages. On the banded layout, in the CI run of commit 8defbbb, wakeup_glitch reads 7.6 mV to 9.8 mV and chatter 2 at every corner, and both rows are part of the slicer's sign-off in CI; pd_input_step read 12.6 mV to 15.5 mV on that layout with the delayed enable that was tried (whose A1 and tail are the same), and it stays in signoff/slicer_margins.toml.
 

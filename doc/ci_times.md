@@ -18,6 +18,12 @@ The times below were measured with `.ci/run` pinned to two cores (`taskset -c 6,
 
 The run of beabb16 took 27 minutes, within the 35 minutes that the benches' issue asks for. The run of 95a7e2b took 47 minutes. The two runs differ by the machine as much as by the code: the tables, whose code did not change, took 200 s in the run of 95a7e2b and 119 s in that of beabb16, and the machine's speed moves by tens of percent between days (the tables took 83 s in the run of 1ad4d0d). Between 95a7e2b and beabb16, `suwid layout` caches each device's terminals and halves its time, and `suwid size ctcomp` locates each table point once for the three grids of a current and takes a quarter less, with the same sizes and layout; neither shows apart from the machine's speed in the table above.
 
+## The run of 8defbbb
+
+The margins change added the wake-up bench's glitch run and the chatter bench to the slicer's sign-off and gave the slicer its banded layout. `.ci/run` on a clean clone of 8defbbb, pinned to `taskset -c 6,7` with an empty HOME, took 1804 s for `make test`, with SIGNOFF PASS for the slicer (21 of 21 rows, 7 of 7 faults). Short runs of other work shared the machine's other cores during the first ten minutes. The steps, timed as in the first table: virtual environments 63 s, tables 135 s, `suwid size ctcomp` and `suwid layout` 28 s, `suwid size gmin` 31 s, unit tests (406) 289 s, tool proof 290 s, slicer lock to extraction 26 s, slicer benches 750 s, slicer faults 187 s, transconductor 28 s. The tables took 135 s against 119 s in the run of beabb16, so the machine was about as fast as that day.
+
+Core-seconds of the slicer's benches in that run, from the run folders' file times: cmr 165, offset 660, delay 275, gain 160, supply 57, noise 22, wakeup 69, chatter 59, in all 1468 over 368 runs. The slicer's sign-off took 963 s on two cores, against the 12 minutes that the architecture's CI budget gives it with the next release; the whole of `make test` took 30 minutes against the 60-minute limit.
+
 ## Slicer benches on the extracted netlist
 
 Core-seconds of each bench in the slicer's sign-off, summed over its runs from each run folder's file times (from the writing of run.sp to the last write of run.log). The runs are on different days, so the paired times after the table compare the two versions of each deck on the same day.
