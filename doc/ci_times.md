@@ -22,7 +22,7 @@ The run of beabb16 took 27 minutes, within the 35 minutes that the benches' issu
 
 The margins change added the wake-up bench's glitch run and the chatter bench to the slicer's sign-off and gave the slicer its banded layout. `.ci/run` on a clean clone of 8defbbb, pinned to `taskset -c 6,7` with an empty HOME, took 1804 s for `make test`, with SIGNOFF PASS for the slicer (21 of 21 rows, 7 of 7 faults). Short runs of other work shared the machine's other cores during the first ten minutes. The steps, timed as in the first table: virtual environments 63 s, tables 135 s, `suwid size ctcomp` and `suwid layout` 28 s, `suwid size gmin` 31 s, unit tests (406) 289 s, tool proof 290 s, slicer lock to extraction 26 s, slicer benches 750 s, slicer faults 187 s, transconductor 28 s. The tables took 135 s against 119 s in the run of beabb16, so the machine was about as fast as that day.
 
-Core-seconds of the slicer's benches in that run, from the run folders' file times: cmr 165, offset 660, delay 275, gain 160, supply 57, noise 22, wakeup 69, chatter 59, in all 1468 over 368 runs. The slicer's sign-off took 963 s on two cores, against the 12 minutes that the architecture's CI budget gives it with the next release; the whole of `make test` took 30 minutes against the 60-minute limit.
+Core-seconds of the slicer's benches in that run, from the run folders' file times: cmr 165, offset 660, delay 275, gain 160, supply 57, noise 22, wakeup 69, chatter 59, in all 1468 over 368 runs. The slicer's checks and benches took 776 s on two cores, 56 s over the 12 minutes that the architecture's CI budget gives them with the next release, and its faults 187 s against their 6 minutes; the whole of `make test` took 30 minutes against the 60-minute limit.
 
 ## Slicer benches on the extracted netlist
 
