@@ -66,7 +66,7 @@ The sizing works in the order below. Steps 1 to 3 repeat on the operating point 
 5. Delay estimate. From the saturated state that a 100 mV step leaves, A1 and A2 recover toward their small-signal outputs with the time constants of their output nodes, the single-ended and common-source stages slew their nodes with the current that the stage before leaves them, and the logic slews its nodes with its devices' currents. Each node's capacitance is the tables' gate, drain and gate-drain capacitance with overlap and junction terms, the last with its Miller factor, plus the spec's wiring.
 6. Confirming runs. The sign-off delay bench (benches/slicer/delay.sp) runs on the sized schematic, with the spec's wiring added to each net as a capacitor, at the ss corners with 8 uA and 1.14 V and at each common mode of the delay rows. The sign-off supply bench runs on it at tt and the ff corners with 12 uA and 1.26 V, at each common mode of the supply row. The sizing runs each deck alone in ngspice, with the kit's models, the corner's temperature and the parameters that the sign-off command would set, each in its own folder with one thread. Each figure must be at or below its limit less its margin, and a figure that ngspice does not print fails the sizing.
 
-When A1's tail misses its margin at any condition, the sizing does not stop at once. It tries, in order, the pair at 1.3 and then 1.6 times the length that its offset needs at the same width, then the longer pair with its gm/ID raised by 3 and then by 6 /V, sizing the whole slicer again each time. A longer pair has the lower threshold in the kit's tables, and a wider pair at one current runs deeper in weak inversion; both lower the pair's VGS and so raise its tail. At ss_cold with 12 uA, 1.14 V and vcm = 0.5 V the design's tail rises from 128 mV to 133 mV, 135 mV and 138 mV over the first three remedies, while a shorter pair of the same area moves it by less than 1 mV (scratch sizing runs of the design with the tail margin raised to 140 mV). Each remedy is tried once. When the list is spent, the sizing fails with the missed levels, worst first, and names the last remedy. When a remedy cannot be drawn, it fails and names the limit that bars it: a gm/ID past the tables' weak-inversion peak (30.1 /V for sg13_lv_nmos at tt at the pair's length in that run), or a length past the models' 10 um. Only an A1 tail miss has remedies; any other missed level fails at once.
+When A1's tail misses its margin at any condition, the sizing does not stop at once. It tries, in order, the pair at 1.3 and then 1.6 times the length that its offset needs at the same width, then the longer pair with its gm/ID raised by 3 and then by 6 /V, sizing the whole slicer again each time. A longer pair has the lower threshold in the kit's tables, and a wider pair at one current runs deeper in weak inversion; both lower the pair's VGS and so raise its tail. At ss_cold with 12 uA, 1.14 V and vcm = 0.5 V the design's tail rises from 128 mV to 133 mV, 135 mV and 138 mV over the first three remedies, while a shorter pair of the same area moves it by less than 1 mV (scratch sizing runs of the design at commit 88a865b with the tail margin raised to 140 mV). Each remedy is tried once. When the list is spent, the sizing fails with the missed levels, worst first, and names the last remedy. When a remedy cannot be drawn, it fails and names the limit that bars it: a gm/ID past the tables' weak-inversion peak (30.1 /V for sg13_lv_nmos at tt at the pair's length in that run), or a length past the models' 10 um. Only an A1 tail miss has remedies; any other missed level fails at once.
 
 When the confirming transient misses, the sizing adds a unit finger to A1's tail while the confirmed current leaves room for it, and then lowers the cross-coupling ratio in steps of 0.05, and sizes again. It never lowers the offset target. A missed current fails, because less current would cost offset or delay.
 
