@@ -18,11 +18,25 @@ The times below were measured with `.ci/run` pinned to two cores (`taskset -c 6,
 
 The run of beabb16 took 27 minutes, within the 35 minutes that the benches' issue asks for. The run of 95a7e2b took 47 minutes. The two runs differ by the machine as much as by the code: the tables, whose code did not change, took 200 s in the run of 95a7e2b and 119 s in that of beabb16, and the machine's speed moves by tens of percent between days (the tables took 83 s in the run of 1ad4d0d). Between 95a7e2b and beabb16, `suwid layout` caches each device's terminals and halves its time, and `suwid size ctcomp` locates each table point once for the three grids of a current and takes a quarter less, with the same sizes and layout; neither shows apart from the machine's speed in the table above.
 
-## The run of 8defbbb
+## The runs of 8defbbb and 23c9a40
 
-The margins change added the wake-up bench's glitch run and the chatter bench to the slicer's sign-off and gave the slicer its banded layout. `.ci/run` on a clean clone of 8defbbb, pinned to `taskset -c 6,7` with an empty HOME, took 1804 s for `make test`, with SIGNOFF PASS for the slicer (21 of 21 rows, 7 of 7 faults). Short runs of other work shared the machine's other cores during the first ten minutes. The steps, timed as in the first table: virtual environments 63 s, tables 135 s, `suwid size ctcomp` and `suwid layout` 28 s, `suwid size gmin` 31 s, unit tests (406) 289 s, tool proof 290 s, slicer lock to extraction 26 s, slicer benches 750 s, slicer faults 187 s, transconductor 28 s. The tables took 135 s against 119 s in the run of beabb16, so the machine was about as fast as that day.
+The margins change added the wake-up bench's glitch run and the chatter bench to the slicer's sign-off and gave the slicer its banded layout. `.ci/run` ran on clean clones of two commits with the same code (23c9a40 adds only documents), pinned to `taskset -c 6,7` with an empty HOME; both ended with SIGNOFF PASS for the slicer (21 of 21 rows, 7 of 7 faults). During the run of 8defbbb, short runs of other work shared the machine's other cores for its first ten minutes; during that of 23c9a40, a second CI run shared the machine for its last ten minutes.
 
-Core-seconds of the slicer's benches in that run, from the run folders' file times: cmr 165, offset 660, delay 275, gain 160, supply 57, noise 22, wakeup 69, chatter 59, in all 1468 over 368 runs. The slicer's checks and benches took 776 s on two cores, 56 s over the 12 minutes that the architecture's CI budget gives them with the next release, and its faults 187 s against their 6 minutes; the whole of `make test` took 30 minutes against the 60-minute limit.
+| CI step | 8defbbb | 23c9a40 |
+|---|---|---|
+| virtual environments | 63 s | 63 s |
+| tables and mismatch fit | 135 s | 136 s |
+| `suwid size ctcomp` and `suwid layout` | 28 s | 26 s |
+| `suwid size gmin` | 31 s | 29 s |
+| unit tests (406) | 289 s | 291 s |
+| tool proof | 290 s | 245 s |
+| slicer: lock, DRC, LVS, extraction | 26 s | 15 s |
+| slicer: benches | 750 s | 496 s |
+| slicer: 7 faults | 187 s | 113 s |
+| transconductor | 28 s | 17 s |
+| `make test` | 1804 s | 1416 s |
+
+Core-seconds of the slicer's benches, from the run folders' file times, 8defbbb then 23c9a40: cmr 165 and 101, offset 660 and 450, delay 275 and 177, gain 160 and 108, supply 57 and 37, noise 22 and 14, wakeup 69 and 46, chatter 59 and 36, in all 1468 and 967 over 368 runs. The slicer's checks and benches took 776 s and 511 s against the 12 minutes that the architecture's CI budget gives them with the next release, and its faults 187 s and 113 s against their 6 minutes. The two runs of the same code differ by half on the sign-off steps while the tables took the same time, so the first run's sign-off was slowed by the other work: the slicer's benches met their budget in the second run and missed it by 56 s in the first.
 
 ## Slicer benches on the extracted netlist
 
