@@ -246,7 +246,7 @@ The margins issue planned four changes: loads for A1 of a PMOS diode beside a PM
    * - 1
      - The current sources starve the off side's diode after the 100 mV step of the delay bench. The source then pulls that output to within 30 mV to 170 mV of ``vdd``, and it falls back only with the pair's current less the source's. On the stand-in at ss_hot with 8 uA and 1.14 V, A1's output crosses zero 3.16 ns after the step, against 1.22 ns with plain diodes.
      - high
-     - Open; the split was not built. The sizing was extended for the split in a scratch copy and sized three ways, and each confirming transient of the sized schematic missed (ss_cold, 8 uA, 1.14 V, vcm = 0.5 V, against 4.97 ns for the present slicer at the same point): a gain of 6.5 with the diode at gm/ID 11 and the source at 8, 9.12 ns; a gain of 6.0 with 8 and 5, 7.76 ns; a gain of 4.5 with 8 and 5, 7.25 ns. In the second, the off side's output stood at 1.115 V before the step, and A1's outputs crossed 4.7 ns after it. A PMOS clamp between the outputs with its gate on the sources' bias took the second to 6.98 ns. Every current-source load starves at full switching, because the off side's pair current falls to zero while the source keeps its current. A faster recovery needs less capacitance on A1's outputs or a strong clamp, and neither was drawn.
+     - Open; the split was not built. The sizing was extended for the split in a scratch copy of commit beabb16 and sized three ways, and each confirming transient of the sized schematic missed (ss_cold, 8 uA, 1.14 V, vcm = 0.5 V, against 4.97 ns for the present slicer at the same point): a gain of 6.5 with the diode at gm/ID 11 and the source at 8, 9.12 ns; a gain of 6.0 with 8 and 5, 7.76 ns; a gain of 4.5 with 8 and 5, 7.25 ns. In the second, the off side's output stood at 1.115 V before the step, and A1's outputs crossed 4.7 ns after it. A PMOS clamp between the outputs with its gate on the sources' bias took the second to 6.98 ns. Every current-source load starves at full switching, because the off side's pair current falls to zero while the source keeps its current. A faster recovery needs less capacitance on A1's outputs or a strong clamp, and neither was drawn.
      - The sizing's confirming transients at ss_hot and ss_cold with 8 uA and 1.14 V, and the delay rows at the low range end.
    * - 2
      - The plan ties the sources' bias ``pb1`` to ``vdd`` in power-down, and one unit copy pulls it down after ``en`` rises. On the stand-in the sources reach 90% of their current 11.5 ns to 14.7 ns after ``en`` with 1 um long sources, and 44 ns to 55 ns with 2 um ones, against the wakeup row's 20 ns.
@@ -292,7 +292,7 @@ The margins issue planned four changes: loads for A1 of a PMOS diode beside a PM
 A second plan for A1
 --------------------
 
-After the first review, A1 was designed again on the schematic: each load a diode beside a source that carries about 75% of the half current, the sources' bias on a quarter-unit stack that stays on while ``ibias`` flows, a clamp between A1's outputs whose gate comes from a replica half load one PMOS VSG below the balanced output, a PMOS switch on each source closed by a slow inverter a few ns after ``en`` rises, and A2 at 3 units with a 0.25 um pair. Its sized schematic read an A1 gain of 6.55 at tt, 5.84 ns at ss_hot with 8 uA and 1.14 V (with the spec's wiring), 147.3 uA at ff_hot with 12 uA and 1.26 V, and 1.621 mV over 1000 schematic offset samples at tt (95% interval 1.553 mV to 1.696 mV), against 1.815 mV for the present slicer; the power-down current read 105.5 nA at ff_hot. A second reviewer, with only the requirements and that plan, rebuilt A1 from its sizes with the kit's models (the plan gave no netlist; the model read a gain of 6.10 at tt) and ran it without the later stages, the layout or an extraction. The plan was not built: its own figures miss the offset and both aims, and a first layout of it failed DRC and LVS at its narrowest devices (0.15 um to 0.27 um wide). The findings stand for the next attempt.
+After the first review, A1 was designed again on the schematic: each load a diode beside a source that carries about 75% of the half current, the sources' bias on a quarter-unit stack that stays on while ``ibias`` flows, a clamp between A1's outputs whose gate comes from a replica half load one PMOS VSG below the balanced output, a PMOS switch on each source closed by a slow inverter a few ns after ``en`` rises, and A2 at 3 units with a 0.25 um pair. Its sized schematic (its sizing and ngspice runs at commit f1c0d65, on a branch that was not merged) read an A1 gain of 6.55 at tt, 5.84 ns at ss_hot with 8 uA and 1.14 V (with the spec's wiring), 147.3 uA at ff_hot with 12 uA and 1.26 V, and 1.621 mV over 1000 schematic offset samples at tt (95% interval 1.553 mV to 1.696 mV), against 1.815 mV for the present slicer; the power-down current read 105.5 nA at ff_hot. A second reviewer, with only the requirements and that plan, rebuilt A1 from its sizes with the kit's models (the plan gave no netlist; the model read a gain of 6.10 at tt) and ran it without the later stages, the layout or an extraction. The plan was not built: its own figures miss the offset and both aims, and a first layout of it failed DRC and LVS at its narrowest devices (0.15 um to 0.27 um wide). The findings stand for the next attempt.
 
 .. list-table::
    :header-rows: 1

@@ -156,7 +156,7 @@ The root sum of squares is 1.83 mV, the offset target of the spec file (the 2.0 
 Why A1 keeps a gain of 3
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-An offset aim of 1.6 mV needs the later stages' 1.57 mV divided down, so A1 would need a gain of 6 or more. Loads that cost no headroom for that are a PMOS diode beside a PMOS current source on each output: the source takes part of the half current, so the diode's gm falls and the gain rises. The sizing was extended for such loads in a scratch copy (the sources biased by a PMOS diode on one unit copy of the reference, their share of the half current taken from the gain target at the diode's gm/ID), and three sizings were run. Each confirming transient missed, at ss_cold with 8 uA, 1.14 V and vcm = 0.5 V, where the present slicer reads 4.97 ns:
+An offset aim of 1.6 mV needs the later stages' 1.57 mV divided down, so A1 would need a gain of 6 or more. Loads that cost no headroom for that are a PMOS diode beside a PMOS current source on each output: the source takes part of the half current, so the diode's gm falls and the gain rises. The sizing was extended for such loads in a scratch copy of commit beabb16 (the sources biased by a PMOS diode on one unit copy of the reference, their share of the half current taken from the gain target at the diode's gm/ID), and three sizings were run. Each confirming transient missed, at ss_cold with 8 uA, 1.14 V and vcm = 0.5 V, where the present slicer reads 4.97 ns:
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ An offset aim of 1.6 mV needs the later stages' 1.57 mV divided down, so A1 woul
      - 8, 5
      - 7.25 ns
 
-The cause is the recovery from the 100 mV step of the delay bench. The step turns the pair fully to one side, the off side's pair current falls to zero while its source keeps its current, and the source pulls that output up to 1.115 V (``vdd`` 1.14 V, the gain-6.0 case). When the input reverses, the node comes down only with the pair's current less the source's, so A1's outputs crossed 4.7 ns after the step, against 1.45 ns with plain diodes. Every current-source load starves in this way at full switching. A PMOS clamp between the outputs, with its gate on the sources' bias, took the gain-6.0 case to 6.98 ns. The sizing's operating points also show that the split does not give the pair more drain room at vcm = 0.7 V, because the narrowed diode keeps its VSG. The design review of the margins plan (findings 1, 2, 3 and 5) gives the reviewer's figures for the same mechanisms. A second design answers the recovery: the sources carry about 75% of the half current, a clamp between A1's outputs, whose gate a replica half load holds one PMOS VSG below the balanced output, keeps the off side within about 0.2 V of balance, each source has a PMOS switch that a slow inverter closes a few ns after ``en`` rises, the sources' bias stays on while ``ibias`` flows, and A2 drops to 3 units with a 0.25 um pair. Its sized schematic read an A1 gain of 6.55 at tt (5.43 to 7.81 over the corners), 5.84 ns at ss_hot with 8 uA and 1.14 V, 147.3 uA at ff_hot with 12 uA and 1.26 V, and 1.621 mV over 1000 schematic offset samples at tt, against 1.815 mV for the present slicer (scratch sizing and ngspice runs of that design, not on main). It was not built: its own figures miss the 1.6 mV aim and both 10% aims, its power-down current read 105.5 nA against the 100 nA stretch row, its narrowest devices (0.15 um to 0.27 um) failed the first layout's DRC and LVS, and the second review of it (the design review's section A second plan for A1) found the clamp costs up to a third of A1's gain at some corners. A1 therefore keeps its plain diodes, the spec's offset aim stays at 1.83 mV, and the lowest offset aim that the tool sizes is that one: 1.80 mV and 1.75 mV miss the current aim by 0.06 uA and 0.10 uA (148.56 uA and 148.60 uA against 148.50 uA), 1.70 mV fails because the later stages give 1.67 mV after rounding, and 1.60 mV because they give 1.63 mV before it (scratch sizing runs of the spec with only the offset margin changed, at commits 88a865b and df4fef9, which size alike).
+The cause is the recovery from the 100 mV step of the delay bench. The step turns the pair fully to one side, the off side's pair current falls to zero while its source keeps its current, and the source pulls that output up to 1.115 V (``vdd`` 1.14 V, the gain-6.0 case). When the input reverses, the node comes down only with the pair's current less the source's, so A1's outputs crossed 4.7 ns after the step, against 1.45 ns with plain diodes. Every current-source load starves in this way at full switching. A PMOS clamp between the outputs, with its gate on the sources' bias, took the gain-6.0 case to 6.98 ns. The sizing's operating points also show that the split does not give the pair more drain room at vcm = 0.7 V, because the narrowed diode keeps its VSG. The design review of the margins plan (findings 1, 2, 3 and 5) gives the reviewer's figures for the same mechanisms. A second design answers the recovery: the sources carry about 75% of the half current, a clamp between A1's outputs, whose gate a replica half load holds one PMOS VSG below the balanced output, keeps the off side within about 0.2 V of balance, each source has a PMOS switch that a slow inverter closes a few ns after ``en`` rises, the sources' bias stays on while ``ibias`` flows, and A2 drops to 3 units with a 0.25 um pair. Its sized schematic read an A1 gain of 6.55 at tt (5.43 to 7.81 over the corners), 5.84 ns at ss_hot with 8 uA and 1.14 V, 147.3 uA at ff_hot with 12 uA and 1.26 V, and 1.621 mV over 1000 schematic offset samples at tt, against 1.815 mV for the present slicer (its sizing and ngspice runs at commit f1c0d65, on a branch that was not merged). It was not built: its own figures miss the 1.6 mV aim and both 10% aims, its power-down current read 105.5 nA against the 100 nA stretch row, its narrowest devices (0.15 um to 0.27 um) failed the first layout's DRC and LVS, and the second review of it (the design review's section A second plan for A1) found the clamp costs up to a third of A1's gain at some corners. A1 therefore keeps its plain diodes, the spec's offset aim stays at 1.83 mV, and the lowest offset aim that the tool sizes is that one: 1.80 mV and 1.75 mV miss the current aim by 0.06 uA and 0.10 uA (148.56 uA and 148.60 uA against 148.50 uA), 1.70 mV fails because the later stages give 1.67 mV after rounding, and 1.60 mV because they give 1.63 mV before it (scratch sizing runs of the spec with only the offset margin changed, at commits 88a865b and df4fef9, which size alike).
 
 Delay
 ~~~~~
