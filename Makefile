@@ -92,12 +92,16 @@ trip_check: layout
 	signoff sim signoff/slicer_trip.toml trip --out build/trip_check > build/trip_check.txt; \
 	status=$$?; grep -E "^row trip_agreement" build/trip_check.txt; exit $$status
 
-# The row of the project's own that the slicer does not meet yet, the input step at the enable edges, on the
-# extracted slicer at every corner, outside CI. signoff sim exits 1 on a missed row.
+# The rows of the project's own that the slicer does not meet yet, on the extracted slicer, outside CI: the input
+# step at the enable edges at every corner, and the offset at vcm = 0.7 V over 200 samples at ff_hot and ss_hot,
+# at the nominal supply and reference and at their low ends. signoff sim exits 1 on a missed row.
 margins: layout
 	signoff extract signoff/slicer.toml slicer
-	signoff sim signoff/slicer_margins.toml pd_step --out build/margins > build/margins.txt; \
-	status=$$?; grep -E "^row pd_input_step" build/margins.txt; exit $$status
+	status=0; \
+	signoff sim signoff/slicer_margins.toml pd_step --out build/margins > build/margins.txt || status=1; \
+	signoff sim signoff/slicer_margins.toml offset --corner ff_hot,ss_hot --out build/margins_offset \
+	  >> build/margins.txt || status=1; \
+	grep -E "^row (pd_input_step|offset_sigma_hot)" build/margins.txt; exit $$status
 
 # Gm and supply benches of the transconductor with the passives set against the transistors, at both ends of
 # the supply, outside CI. A missed row is only recorded in the report; a failed run, a missing figure or a

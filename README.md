@@ -48,7 +48,7 @@ The specifications are signoff/slicer.limits.toml and signoff/rf_gm.limits.toml,
 | `suwid layout --check build/slicer` | runs the guard-ring and dummy checks on the existing build/slicer/slicer.gds |
 | `suwid signoff build/slicer` | runs `signoff extract`, then `suwid verify` on build/extracted/slicer.spice at typ, slow and fast, then `signoff run signoff/slicer.toml`, whose verdict is its last line |
 
-To try a bench while you design, run the sign-off command on the schematic, for example `signoff sim signoff/slicer.toml delay --corner ss_hot --schematic --at vdd=1.14 --at iref=8e-6`. The ends of the specification's supply and reference ranges (8 uA with 1.14 V for the delay, levels and gain, 12 uA with 1.26 V for the current and gain) are rows of signoff/slicer.toml, so CI holds them. `make crossings` runs what CI does not: the offset bench at both ends, 40 samples at tt on the extracted netlist, and writes build/crossings.txt. `make trip_check` holds the benches' trip point, found by one operating point of a bounded loop, against the nested DC sweeps of the same sample, on the extracted netlist at every corner and over 20 samples at tt, and writes build/trip_check.txt. `make margins` runs the row of signoff/slicer_margins.toml that the slicer does not meet yet, the input step on a 2 pF capacitor at each edge of `en`, on the extracted netlist at every corner, and writes build/margins.txt. For the transconductor, `make rf_gm_crossings` runs the gm and supply benches with the passives set against the transistors (ss with bcs, ff with wcs) at both supply ends into build/rf_gm/crossings.txt, and `make rf_gm_loops` runs the replica loop's loop gain and its start-up from zero at every corner into build/rf_gm/loops.md.
+To try a bench while you design, run the sign-off command on the schematic, for example `signoff sim signoff/slicer.toml delay --corner ss_hot --schematic --at vdd=1.14 --at iref=8e-6`. The ends of the specification's supply and reference ranges (8 uA with 1.14 V for the delay, levels and gain, 12 uA with 1.26 V for the current and gain) are rows of signoff/slicer.toml, so CI holds them. `make crossings` runs what CI does not: the offset bench at both ends, 40 samples at tt on the extracted netlist, and writes build/crossings.txt. `make trip_check` holds the benches' trip point, found by one operating point of a bounded loop, against the nested DC sweeps of the same sample, on the extracted netlist at every corner and over 20 samples at tt, and writes build/trip_check.txt. `make margins` runs the rows of signoff/slicer_margins.toml that the slicer does not meet yet on the extracted netlist, and writes build/margins.txt: the input step on a 2 pF capacitor at each edge of `en` at every corner, and the offset at vcm = 0.7 V over 200 samples at ff_hot and ss_hot, at 1.2 V with 10 uA and at 1.14 V with 8 uA. For the transconductor, `make rf_gm_crossings` runs the gm and supply benches with the passives set against the transistors (ss with bcs, ff with wcs) at both supply ends into build/rf_gm/crossings.txt, and `make rf_gm_loops` runs the replica loop's loop gain and its start-up from zero at every corner into build/rf_gm/loops.md.
 
 The slicer's design inputs live in specs/slicer.toml: the margins below each limit, the bias split in unit mirror fingers, the inversion level and length of each device and the wiring that the extraction shows. Every limit is read from signoff/slicer.limits.toml, which the spec file names. specs/rf_gm.toml does the same for the transconductor: its margins, the stack's gm/ID and planned drops, the branch currents and the coupling.
 
