@@ -3,6 +3,11 @@
 .param vcm=0.6
 .param iref=10u
 
+* go straight to gmin stepping for the operating point: the direct Newton iteration fails on the closed loop,
+* and after it some samples (seed 177 at ff_hot, vcm = 0.7 V) fell through gmin and source stepping into a
+* transient operating point that did not end
+.option noopiter
+
 * input: vcm +- vid/2, with vid = loop drive + vtrip. For the operating point a bounded loop drives vid by
 * 0.1 V times tanh of the output's distance from mid-rail, so vid settles at the trip point; the loop is then
 * opened and vtrip sweeps about it.
