@@ -39,7 +39,7 @@ First review
      - The pair_shrunk fault is missed too often. A 40-sample sigma reads 2.0 mV or less in 10 to 14% of the seeds when the shrunk pair gives only 2.3 mV.
      - medium
      - A1's gain is held near 3 by the headroom of its diode loads, so the later stages add 1.57 mV in quadrature, and the sizing gives the pair the area that leaves 1.83 mV in all. With the pair's width and length halved the tables give 2.57 mV, and a 40-sample sigma of that slicer reads 2.0 mV or less with a chance of 2.5% (build/slicer/sizing.md). The second fault entry runs the sizing audit, which recomputes the offset from the drawn pair and does not depend on the draw.
-     - Faults pair_shrunk (spec:offset_sigma) and pair_shrunk_audit (``suwid size --audit``) of signoff/slicer.toml, both run on every sign-off; the audit's tests just under and just over the limit.
+     - Faults pair_shrunk (its own test: the offset row at tt and vcm = 0.6 V on the faulted extraction) and pair_shrunk_audit (``suwid size --audit``) of signoff/slicer.toml, both run on every sign-off; the audit's tests just under and just over the limit.
    * - 6
      - The tool proof's 15% tolerance is eaten by Monte Carlo noise, and an area-only fit is biased low at short channels by the kit's absolute length error.
      - medium
@@ -207,15 +207,15 @@ To hold the ends of the supply and reference ranges, the slicer changed in five 
      - Fix
      - Covered by
    * - 1
-     - At vcm = 0.7 V, A1's output sits so close to its tail that the input pair runs in triode (VDS 0.09 V against 0.15 V of saturation voltage at ss_hot and 1.2 V). A1's gain falls to 2.0, or 0.6 at 1.14 V and 12 uA, so the later stages weigh more. The 40-sample offset sigma on the schematic is 2.51 mV at ss_hot, 1.2 V and 10 uA, 3.48 mV at 1.14 V and 8 uA, and 7.40 mV at 1.14 V and 12 uA. The first cut has the same loads and the same headroom. No binding row sees it, because the offset row is held at vcm = 0.6 V.
+     - At vcm = 0.7 V, A1's output sits so close to its tail that the input pair runs in triode (VDS 0.09 V against 0.15 V of saturation voltage at ss_hot and 1.2 V). A1's gain falls to 2.0, or 0.6 at 1.14 V and 12 uA, so the later stages weigh more. The 40-sample offset sigma on the schematic is 2.51 mV at ss_hot, 1.2 V and 10 uA, 3.48 mV at 1.14 V and 8 uA, and 7.40 mV at 1.14 V and 12 uA. The first cut has the same loads and the same headroom.
      - high
-     - Open. A1's output level is set by the diode loads' VSG, and a lower VSG costs A1's gain. Doubling the loads' width moved the pair's VDS only to 0.12 V. Loads that are not diodes, with common-mode feedback, would need a change of topology. The case is written as the stretch row offset_sigma_high_cm, which the sized slicer's extraction meets with 1% to spare (1.98 mV at ss_hot in the CI run of commit 70a6dc2), on draws that favour it: 300 samples of the same extraction at tt read 1.80 mV at vcm = 0.7 V.
-     - The stretch row offset_sigma_high_cm of signoff/slicer.toml (40 samples at tt and ss_hot, vcm = 0.7 V, after extraction), printed by every sign-off run.
+     - Open. A1's output level is set by the diode loads' VSG, and a lower VSG costs A1's gain. Doubling the loads' width moved the pair's VDS only to 0.12 V. Loads that are not diodes, with common-mode feedback, would need a change of topology. The binding offset row now holds every corner at vcm = 0.5, 0.6 and 0.7 V, misses at ss_hot and ff_hot, and stands in signoff/pending (finding 5).
+     - offset_sigma after extraction at every corner and common mode; the rows offset_sigma_hot_high_cm and offset_sigma_hot_high_cm_low_end of signoff/slicer_margins.toml (``make margins``).
    * - 2
      - The stages after A1 add 1.39 mV in quadrature at tt, against the plan's 0.85 mV. The single-ended pair gives 0.75 mV, A2's pair 0.73 mV, A1's loads 0.61 mV and the single-ended mirror 0.51 mV. The sigma is 2.08 mV at ff_hot, where offset_sigma_extremes misses.
      - high
      - Partly open. Each larger device costs delay that the thin margin at the low end cannot give (the slicer datasheet lists the trades). ``suwid size`` now gives the later stages' share from the tables, 1.57 mV of the 1.83 mV, and sizes the pair for what is left. The binding row holds, and the 300-sample figures are printed in the datasheet beside the hand-sized slicer's.
-     - offset_sigma after extraction; the 300-sample run in the datasheet; offset_sigma_extremes, stretch.
+     - offset_sigma after extraction at every corner and common mode; the 300-sample run in the datasheet.
    * - 3
      - At ff_hot with 12 uA and 1.26 V the schematic draws 148.2 uA, 1.2% under the limit. A one-sigma threshold shift of the bias diode MB (2.8 mV) moves every mirror at once and gives 150.7 uA.
      - medium
@@ -226,6 +226,11 @@ To hold the ends of the supply and reference ranges, the slicer changed in five 
      - low
      - None needed for the rows. The slicer datasheet gives the tail levels.
      - delay_rise_low_end, delay_fall_low_end and dc_gain_low_end at ss_cold.
+   * - 5
+     - The offset binds at every corner: 2.05 mV to 2.63 mV at ss_hot and ff_hot after extraction.
+     - high
+     - Open; the commit message that added this row records three mends that missed.
+     - offset_sigma; ``make margins``.
 
 The review found these parts sound: the dummies on the tail add nothing to the offset, and power-down reads 87 nA at ff_hot and 1.26 V. Over 112 power-down cases (every corner, 1.2 V and 1.26 V, the reference on and off, vcm = 0.5 V and 0.7 V, both input polarities) ``out`` stays at 0 V, no node floats and no crowbar current flows. Wake-up gives a valid output within 2.0 ns at every corner at both range ends. The narrowed switches drop 12 mV at tt.
 
@@ -256,8 +261,8 @@ The margins issue planned four changes: loads for A1 of a PMOS diode beside a PM
    * - 3
      - At vcm = 0.7 V and 1.14 V the pair runs out of drain room, at ss_hot, fs and ff_hot rather than at ss_cold, and the split does not raise A1's output: with the diode narrowed to keep its gm/ID, the output ends 11 mV to 20 mV lower. A1's gain on the stand-in falls to 1.05 to 1.52 at 12 uA.
      - high
-     - Open. The present slicer has the same trouble: from the tables, the pair's drain stands 67 mV short of 2 / (gm/ID) above its tail at ss_hot with 12 uA, 1.14 V and vcm = 0.7 V, 56 mV short at ff_hot and 37 mV short at fs (scratch operating points of the sized slicer of commit beabb16). No binding row is held at vcm = 0.7 V and 12 uA; the stretch row offset_sigma_high_cm reads the offset there at 1.2 V and 10 uA.
-     - offset_sigma_high_cm, stretch; dc_gain_low_end and dc_gain_high_end at vcm = 0.7 V.
+     - Open. The present slicer has the same trouble: from the tables, the pair's drain stands 67 mV short of 2 / (gm/ID) above its tail at ss_hot with 12 uA, 1.14 V and vcm = 0.7 V, 56 mV short at ff_hot and 37 mV short at fs (scratch operating points of the sized slicer of commit beabb16). The binding offset row reads vcm = 0.7 V at every corner with 1.2 V and 10 uA; no row reads it with 12 uA and 1.14 V.
+     - offset_sigma; offset_sigma_hot_high_cm_low_end (``make margins``); dc_gain_low_end and dc_gain_high_end at vcm = 0.7 V.
    * - 4
      - None of the listed tail holds reaches 1 mV on a 2 pF capacitor on ``inn``. Today's circuit steps it by 5.5 mV to 7.9 mV on the stand-in. A hold with switches in series with the loads and 1 pF on the tail gives 0.65 mV to 1.53 mV, and 4.7 mV after 20 us asleep at ff_hot, as the held tail drifts. With a 1.6 fF capacitor from ``en_b`` to ``inn`` added, 0.10 mV to 0.29 mV.
      - high

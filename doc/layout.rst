@@ -201,14 +201,14 @@ Sign-off of this layout
      - 2.0 or less
      - 1.45
      - 1.79
-   * - offset_sigma_extremes (mV), stretch
+   * - offset_sigma at ff_hot, vcm = 0.6 V (mV), 40 samples
      - 2.0 or less
-     - 1.64 at ff_hot
-     - 2.12 at ff_hot (missed)
-   * - offset_sigma_high_cm (mV), stretch
+     - 1.64
+     - 2.12 (missed)
+   * - offset_sigma at ss_hot, vcm = 0.7 V (mV), 40 samples
      - 2.0 or less
-     - 1.98 at ss_hot
-     - 2.63 at ss_hot (missed)
+     - 1.98
+     - 2.63 (missed)
    * - area (um2)
      - 5000 or less
      - 1828
@@ -216,7 +216,7 @@ Sign-off of this layout
 
 The current at the high end now equals the schematic's (148.27 uA in the sizing's confirming run). In the earlier layout the resistance of the supply and tail routing degenerated the mirrors: its extracted netlist read 146.7 uA in a scratch run of the supply bench at ff_hot with 12 uA and 1.26 V, and 148.3 uA with its wiring lumped and its resistors shorted. The margin at that end is now 1.2%.
 
-The 40-sample offset rows draw their mismatch on the instances of each extraction anew, and the two stretch rows that the earlier layout met are missed here. 300 samples at tt of this extraction (``signoff sim signoff/slicer.toml offset --corner tt --samples 300 --at vcm=0.6``) read 1.71 mV, against 1.78 mV for the extraction of commit 095e6d3 in the datasheet, so the layout did not move the offset. The nominal trip point at tt stayed at 0.19 mV. The weakness at vcm = 0.7 V that the datasheet describes stands.
+The 40-sample offset rows draw their mismatch on the instances of each extraction anew, and the two hot cases that the earlier layout met are missed here (both runs held them as stretch rows; the binding offset row now holds every corner and stands in signoff/pending). 300 samples at tt of this extraction (``signoff sim signoff/slicer.toml offset --corner tt --samples 300 --at vcm=0.6``) read 1.71 mV, against 1.78 mV for the extraction of commit 095e6d3 in the datasheet, so the layout did not move the offset. The nominal trip point at tt stayed at 0.19 mV. The weakness at vcm = 0.7 V that the datasheet describes stands.
 
 Narrow fingers
 ~~~~~~~~~~~~~~

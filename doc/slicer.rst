@@ -151,7 +151,7 @@ Each pair's threshold and current-factor mismatch is referred to the input by th
      - 0.10
      - 0.13
 
-The root sum of squares is 1.83 mV, the offset target of the spec file (the 2.0 mV limit less 8.5%), and the sizing gave the A1 pair the length, 0.62 um, that leaves exactly that. The later stages give 1.57 mV of it, so the offset is not pair-dominated, for the reasons in the design review's range-end findings. With the kit's threshold coefficients alone (3.9 mV um and 2.2 mV um for one device) the same devices give 1.68 mV by hand, and 300 mismatch samples of the hand-sized schematic, which differs in three devices, read 1.90 mV. With the input pair's width and length halved the tables give 2.57 mV, so a 40-sample sigma of that faulted slicer reads 2.0 mV or less with a chance of 2.5% (the chi-square spread of 39 degrees of freedom).
+The root sum of squares is 1.83 mV, the offset target of the spec file (the 2.0 mV limit less 8.5%), and the sizing gave the A1 pair the length, 0.62 um, that leaves exactly that. The sizing budgets the offset at tt and vcm = 0.6 V only; the same terms give 2.33 mV at ff_hot and 2.39 mV at ss_hot with vcm = 0.7 V (the sizing's offset terms at those conditions, a scratch run on these sizes), and the offset row misses there (Measured figures). The later stages give 1.57 mV of it, so the offset is not pair-dominated, for the reasons in the design review's range-end findings. With the kit's threshold coefficients alone (3.9 mV um and 2.2 mV um for one device) the same devices give 1.68 mV by hand, and 300 mismatch samples of the hand-sized schematic, which differs in three devices, read 1.90 mV. With the input pair's width and length halved the tables give 2.57 mV, so a 40-sample sigma of that faulted slicer reads 2.0 mV or less with a chance of 2.5% (the chi-square spread of 39 degrees of freedom).
 
 Why A1 keeps a gain of 3
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -223,7 +223,7 @@ The tails of A2 and the single-ended stage keep only about 60 mV at ss_cold with
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout, in the CI run of commit 8defbbb on two cores (the run's spec/values.csv), whose slicer sign-off passed every row (21 of 21 items) and caught the 7 faults. Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset rows are the sigma of 40 mismatch samples with the fixed seeds that the sign-off command draws.
+The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout (the run's spec/values.csv). The offset row's come from the run of commit c35b0ed (``--only spec``), the others from the CI run of commit 8defbbb on two cores; both have the same sizes, layout and extraction, and a full run of commit c9a7c54 read the same figures for the other rows. The slicer's sign-off is open: every row but offset_sigma holds (20 of 21 items), offset_sigma stands in signoff/pending, and the 7 faults are caught. Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset row gives the sigma of 40 mismatch samples, with the fixed seeds that the sign-off command draws, at vcm = 0.5, 0.6 and 0.7 V in that order.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +237,15 @@ The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extrac
      - ff_cold
      - sf
      - fs
+   * - offset_sigma (mV)
+     - 2.0 or less
+     - 1.78, 1.79, 1.81
+     - 2.05, 2.08, 2.63 (missed)
+     - 1.61, 1.62, 1.62
+     - 2.10, 2.12, 2.51 (missed)
+     - 1.60, 1.61, 1.62
+     - 1.79, 1.80, 1.80
+     - 1.76, 1.77, 1.92
    * - delay_rise (ns)
      - 6 or less
      - 3.68
@@ -372,15 +381,6 @@ The other rows read as follows.
    * - Row
      - Limit
      - Measured
-   * - offset_sigma (mV), tt
-     - 2.0 or less
-     - 1.79
-   * - offset_sigma_extremes (mV), stretch
-     - 2.0 or less
-     - 1.62 at ss_cold, 2.12 at ff_hot (missed)
-   * - offset_sigma_high_cm (mV), stretch, vcm = 0.7 V
-     - 2.0 or less
-     - 1.81 at tt, 2.63 at ss_hot (missed)
    * - area (um2)
      - 5000 or less
      - 2013
@@ -397,7 +397,11 @@ The other rows read as follows.
      - 300 or less
      - 78.9 at ff_hot
 
-Against the CI run of commit 95a7e2b, whose layout came before the rows followed the stages, the delay at the slow range end fell from 5.89 ns to 5.07 ns (15% under the limit), the wake-up glitch from 1.2 V to under 10 mV, and the chatter from up to 16 crossings to 2, while the current at the high range end rose from 146.7 uA to 148.3 uA, the schematic's figure, since the new routing no longer degenerates the mirrors (the layout guide gives the figures). The offset rows draw their mismatch anew on each extraction: 300 samples at tt of this layout read 1.71 mV (the layout guide), so the 40-sample 1.79 mV here and 1.45 mV at 95a7e2b are both draws about the same sigma, and the two stretch rows at ff_hot and at vcm = 0.7 V are missed on this draw. pd_input_step, a row of the project's own outside CI (``make margins``), reads 12.6 mV to 15.5 mV against 1 mV at every corner (the run of the banded layout with the delayed enable, whose A1 is the same).
+Against the CI run of commit 95a7e2b, whose layout came before the rows followed the stages, the delay at the slow range end fell from 5.89 ns to 5.07 ns (15% under the limit), the wake-up glitch from 1.2 V to under 10 mV, and the chatter from up to 16 crossings to 2, while the current at the high range end rose from 146.7 uA to 148.3 uA, the schematic's figure, since the new routing no longer degenerates the mirrors (the layout guide gives the figures). The offset rows draw their mismatch anew on each extraction: 300 samples at tt and vcm = 0.6 V of this layout read 1.71 mV (the layout guide), so the 40-sample 1.79 mV here and 1.45 mV at 95a7e2b are both draws about the same sigma.
+
+The offset misses its limit at both hot corners, at every common mode. When hot, A1's gain falls (2.66 at ff_hot with vcm = 0.6 V, against 3.07 at tt), so the later stages weigh more; at vcm = 0.7 V the pair's drain also sits about 0.1 V above its tail (105 mV at ff_hot, 92 mV at ss_hot), so it nears triode and A1's gain falls further, to 2.15 at ff_hot and 1.95 at ss_hot (scratch operating points and 1 kHz AC of the sized schematic at the trip point, 1.2 V and 10 uA). Over 200 samples the rows of signoff/slicer_margins.toml (``make margins``) read 2.37 mV at ff_hot and 2.52 mV at ss_hot with vcm = 0.7 V, and 3.22 mV and 3.63 mV there with 8 uA and 1.14 V (the run of commit c35b0ed). A1's output level is one PMOS diode drop below ``vdd``, so more drain room needs loads of higher gm/ID, which lower A1's gain; the later stages' devices, grown to make up for it, cost delay that the low end of the ranges cannot give. The row stands in signoff/pending.
+
+pd_input_step, a row of the project's own outside CI (``make margins``), reads 12.6 mV to 15.5 mV against 1 mV at every corner (the run of the banded layout with the delayed enable, whose A1 is the same).
 
 The common-mode edges are searched by the cmr bench down to 0 V and up to vdd (the verify guide gives the method). The pass test asks only for the DC gain and the output levels, and the slicer meets it with its inputs at 0 V at every corner: there the input pair and its diode loads run in deep weak inversion, which should leave A1 a gain near one, the ratio of two transconductances at one current (A1's own gain there was not measured), and the later stages carry the chain (89.0 dB at tt and 90.1 dB at ff_hot at 0 V, from the bench's step lines in the same run). Its speed there was not measured. Towards vdd the pair's drain nears its tail, and the gain falls until it crosses 60 dB, at 1.125 V to 1.130 V at tt and 1.045 V to 1.050 V at ff_hot, the lowest upper edge. The trip point moves with the common mode as well, to 41 mV at 1.125 V at tt.
 

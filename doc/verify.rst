@@ -66,7 +66,7 @@ The figure of the pd_input_step row, step_mv, is the larger of the two. Both ste
 Runs
 ----
 
-verify reads the rows, corners and benches from signoff/slicer.toml and the limits file that it includes, so the locked rows and the rows of the project's own (the range ends, the offset at vcm = 0.7 V) are all measured. Each row runs at its corners that you chose, at every combination of its ``at`` parameters. A bench deck is made runnable alone by the kit's models at the corner's process section, the corner's temperature, the supply and the parameters that the sign-off command would set, and the netlist under test.
+verify reads the rows, corners and benches from signoff/slicer.toml and the limits file that it includes, so the locked rows and the rows of the project's own (the range ends, the wake-up glitch and the chatter) are all measured. Each row runs at its corners that you chose, at every combination of its ``at`` parameters. A bench deck is made runnable alone by the kit's models at the corner's process section, the corner's temperature, the supply and the parameters that the sign-off command would set, and the netlist under test.
 
 A row with mismatch samples runs at the typical corner, or at the corners that it names, once for each sample. Each sample is a fresh ngspice process that sets its seed with ``setseed`` and then sources the deck with the kit's mismatch section, so every device draws its mismatch when the netlist is parsed and sample N has seed ``--seed`` + N - 1. The same seed gives the same table. These are not the sign-off command's seeds, so the two sigmas of the same netlist differ by the spread of a 40-sample sigma, about 11%.
 
@@ -89,7 +89,7 @@ Measured
 
 ``make trip_check`` runs benches/slicer/trip_check.sp through ``signoff sim signoff/slicer_trip.toml trip`` on the extracted netlist. Each run finds the trip point with the bounded loop, opens the loop, and finds it again with the nested DC sweeps that the benches used before (1 mV steps over 50 mV either side of zero, then 25 uV, 1 uV and 0.03 uV steps about the crossing). On the extraction of commit b6e7f55, the two agreed within 0.0005 uV at each of the seven corners and within 0.005 uV on each of 20 mismatch samples at tt (whose trip points ranged from -2.16 mV to 3.30 mV), against the 20 uV that the check allows. The unit tests hold the same check on the sized schematic at tt.
 
-The table below gives each row's worst figure at each corner, on the schematic and then on the extracted netlist (schematic / extracted), from ``suwid verify build/slicer --corners typ,slow,fast --mc 40 --seed 11 --jobs 6`` and the same with ``--netlist build/extracted/slicer.spice``, with the sizes and layout of commit a9217fc (the same as those of 95a7e2b), six runs at once. The schematic run took about 1 minute and the extracted one 4 min 23 s, 315 ngspice runs each. The crossing finder measured 460 figures of each run again and found no disagreement. A row marked missed is a stretch row. The area, 1828 um2, is the layout's and the same in both runs.
+The table below gives each row's worst figure at each corner, on the schematic and then on the extracted netlist (schematic / extracted), from ``suwid verify build/slicer --corners typ,slow,fast --mc 40 --seed 11 --jobs 6`` and the same with ``--netlist build/extracted/slicer.spice``, with the sizes and layout of commit a9217fc (the same as those of 95a7e2b), six runs at once. The schematic run took about 1 minute and the extracted one 4 min 23 s, 315 ngspice runs each. The crossing finder measured 460 figures of each run again and found no disagreement. A row marked missed is a stretch row. At that commit the offset row was held at tt and vcm = 0.6 V, and offset_sigma_extremes (ss_cold and ff_hot) and offset_sigma_high_cm (vcm = 0.7 V) were stretch rows; the offset row now holds every corner at vcm = 0.5, 0.6 and 0.7 V, 21 cases of 40 samples, and verify runs it there. The area, 1828 um2, is the layout's and the same in both runs.
 
 .. list-table::
    :header-rows: 1
