@@ -14,7 +14,7 @@ Ports
      - Description
    * - ``inp``, ``inn``
      - input
-     - differential input, common mode 0.5 V to 0.7 V
+     - differential input, common mode 0.5 V to 0.7 V; the delay figures assume ``inn`` from a low-impedance source (see Measured figures)
    * - ``out``
      - output
      - logic output, high when ``inp`` > ``inn``, drives 20 fF
@@ -225,6 +225,8 @@ Measured figures
 
 The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extracted layout (the run's spec/values.csv). The offset row's come from the run of commit c35b0ed (``--only spec``), the others from the CI run of commit 8defbbb on two cores; both have the same sizes, layout and extraction, and a full run of commit c9a7c54 read the same figures for the other rows. The slicer's sign-off is open: every row but offset_sigma holds (20 of 21 items), offset_sigma stands in signoff/pending, and the 7 faults are caught. Each entry is the worst over the common modes of the row (vcm = 0.5, 0.6 and 0.7 V for delay, levels and gain; 0.5 and 0.7 V for current). The offset row gives the sigma of 40 mismatch samples, with the fixed seeds that the sign-off command draws, at vcm = 0.5, 0.6 and 0.7 V in that order.
 
+The delay figures hold with ``inn`` driven from a low-impedance source. A threshold held on a capacitor is pulled toward ``inp`` by each input step through A1's gate capacitance, which lowers the overdrive. Held on 2 pF, the rising delay at ss_hot with 8 uA and 1.14 V fails the 6 ns limit at vcm = 0.7 V: with ``inn`` on 2 pF fed through 1 MOhm and ``inp`` from 1 kOhm with 200 ps edges, the delay bench's 110 mV step moves ``inn`` by 3.2 mV to 5.0 mV, and the rising delay reads 6.38 ns there, against 5.46 ns at 1.2 V and 10 uA (a scratch copy of the delay bench on the extracted slicer of commit c35b0ed).
+
 .. list-table::
    :header-rows: 1
 
@@ -373,6 +375,8 @@ The figures below come from ``signoff run signoff/slicer.toml`` on the RC-extrac
      - 0.31
      - 0.86
 
+The chatter bench is a transient without device noise. The slicer has no hysteresis, so its own noise can still toggle ``out`` several times while a slow input passes the trip point.
+
 The other rows read as follows.
 
 .. list-table::
@@ -403,7 +407,7 @@ The offset misses its limit at both hot corners, at every common mode. When hot,
 
 pd_input_step, a row of the project's own outside CI (``make margins``), reads 12.6 mV to 15.5 mV against 1 mV at every corner (the run of the banded layout with the delayed enable, whose A1 is the same).
 
-The common-mode edges are searched by the cmr bench down to 0 V and up to vdd (the verify guide gives the method). The pass test asks only for the DC gain and the output levels, and the slicer meets it with its inputs at 0 V at every corner: there the input pair and its diode loads run in deep weak inversion, which should leave A1 a gain near one, the ratio of two transconductances at one current (A1's own gain there was not measured), and the later stages carry the chain (89.0 dB at tt and 90.1 dB at ff_hot at 0 V, from the bench's step lines in the same run). Its speed there was not measured. Towards vdd the pair's drain nears its tail, and the gain falls until it crosses 60 dB, at 1.125 V to 1.130 V at tt and 1.045 V to 1.050 V at ff_hot, the lowest upper edge. The trip point moves with the common mode as well, to 41 mV at 1.125 V at tt.
+The common-mode edges are searched by the cmr bench down to 0 V and up to vdd (the verify guide gives the method). The pass test asks only for the DC gain and the output levels, and the slicer meets it with its inputs at 0 V at every corner: there the input pair and its diode loads run in deep weak inversion, which should leave A1 a gain near one, the ratio of two transconductances at one current (A1's own gain there was not measured), and the later stages carry the chain (89.0 dB at tt and 90.1 dB at ff_hot at 0 V, from the bench's step lines in the same run). These edges give only where the gain and the output levels hold. The delay row fails outside 0.5 V to 0.7 V: at ss_hot with vcm = 0.9 V the rising delay reads 6.36 ns and the trip point sits at 10.9 mV, and at tt with vcm = 0.2 V it reads 5.95 ns at 1.2 V and 10 uA and 6.45 ns with 8 uA and 1.14 V (the delay bench on the extracted slicer of commit c35b0ed). The slicer's rows are therefore given from 0.5 V to 0.7 V only. Towards vdd the pair's drain nears its tail, and the gain falls until it crosses 60 dB, at 1.125 V to 1.130 V at tt and 1.045 V to 1.050 V at ff_hot, the lowest upper edge. The trip point moves with the common mode as well, to 41 mV at 1.125 V at tt.
 
 The wake-up row holds the case that the specification defines, with the input 10 mV above the trip point, and wakeup_glitch the case below it. In the earlier layout ``en``'s wiring coupled 3.5 fF onto ``o2p`` and 0.6 fF onto ``o2n``, so the edge of ``en`` lifted ``o2p`` by about 106 mV, A2 woke on the wrong side and ``out`` pulsed high for 1.1 ns to 1.7 ns. The banded layout has 0.56 fF and 0.30 fF there, and the glitch reads under 10 mV. A delayed output enable was tried as well and not kept (the design review's section on the margins plan, finding 7).
 

@@ -54,7 +54,7 @@ A common mode passes when the slicer has a trip point there and meets the pass t
 
 The wake-up bench's second run starts from the power-down operating point with the input held 10 mV below the trip point, and ``en`` rises at 20 ns as in the first run. Its figure glitch_v is the highest ``out`` from the moment ``en`` crosses half of vdd until 20 ns later. A slicer that wakes up cleanly reads near its low level there (0.1 mV on the present schematic).
 
-The chatter bench counts how often ``out`` crosses half of vdd while the input ramps through the trip point and back at 2 mV/us. A clean slicer crosses twice. The count is taken from the time points at which ``out`` changes side, and the toggles of the present extracted slicer come 7 ns to 10 ns apart at tt, so the largest step of 1 ns resolves each one. ``out`` must stand within a quarter of vdd of the rail that the input calls for at the start of the ramp, at its turn and at its end, or the count is undecided and the run fails with a line that starts with ``ramp:``. A waveform that starts and ends low crosses an even number of times, so an odd count always fails that way.
+The chatter bench counts how often ``out`` crosses half of vdd while the input ramps through the trip point and back at 2 mV/us. A clean slicer crosses twice. The count is taken from the time points at which ``out`` changes side, and the toggles of the present extracted slicer come 7 ns to 10 ns apart at tt, so the largest step of 1 ns resolves each one. ``out`` must stand within a quarter of vdd of the rail that the input calls for at the start of the ramp, at its turn and at its end, or the count is undecided and the run fails with a line that starts with ``ramp:``. A waveform that starts and ends low crosses an even number of times, so an odd count always fails that way. The chatter bench is a transient without device noise. The slicer has no hysteresis, so its own noise can still toggle ``out`` several times while a slow input passes the trip point.
 
 The pd_step bench holds ``inn`` on a capacitor, as the threshold capacitors of the receiver hold it. ``inp`` is driven at the common mode, and ``inn`` sits on 2 pF that an ideal switch charges to the common mode and releases 5 ns before the edge of ``en``. The step is v(inn) against its value 0.1 ns before the edge. The deck runs twice:
 
