@@ -38,6 +38,28 @@ The margins change added the wake-up bench's glitch run and the chatter bench to
 
 Core-seconds of the slicer's benches, from the run folders' file times, 8defbbb then 23c9a40: cmr 165 and 101, offset 660 and 450, delay 275 and 177, gain 160 and 108, supply 57 and 37, noise 22 and 14, wakeup 69 and 46, chatter 59 and 36, in all 1468 and 967 over 368 runs. The slicer's checks and benches took 776 s and 511 s against the 12 minutes that the architecture's CI budget gives them with the next release, and its faults 187 s and 113 s against their 6 minutes. The two runs of the same code differ by half on the sign-off steps while the tables took the same time, so the first run's sign-off was slowed by the other work: the slicer's benches met their budget in the second run and missed it by 56 s in the first.
 
+## The run of 8fa7554: the offset row at every corner
+
+The locked table now holds offset_sigma at the seven corners and at vcm = 0.5, 0.6 and 0.7 V, 40 samples each: 840 runs of the offset bench, where the runs above had 200. `.ci/run` ran on a clean clone of 8fa7554 beside a copy of shared/, pinned to `taskset -c 6,7` with an empty HOME, and ended with exit 0: SIGNOFF OPEN for the slicer (20 of 21 rows, offset_sigma in signoff/pending, 7 of 7 faults) and for the transconductor on its pending rows. For its first minute a 50 s scratch run shared the machine's cores 0 to 3; after that the machine had no other work.
+
+| CI step | 8fa7554 |
+|---|---|
+| virtual environments | 80 s |
+| tables and mismatch fit | 157 s |
+| `suwid size ctcomp` and `suwid layout` | 39 s |
+| `suwid size gmin` | 32 s |
+| unit tests (406) | 417 s |
+| tool proof | 363 s |
+| slicer: lock, DRC, LVS, extraction | 24 s |
+| slicer: benches | 2000 s |
+| slicer: 7 faults | 252 s |
+| transconductor | 32 s |
+| `make test` | 3374 s |
+
+Core-seconds of the slicer's benches, from the run folders' file times: offset 2853 over 840 runs (3.40 s a run), delay 398, cmr 201, gain 202, wakeup 103, chatter 79, supply 75, noise 31, in all 3942 over 1008 runs. `make test` took 56 minutes, 4 minutes under the 60-minute limit, and the slicer's checks and benches took 2024 s against the 12 minutes that the architecture's CI budget gives them: the offset row alone is over that budget. The machine was slow that day: the delay bench's 42 runs, the same deck on the same extraction, took 398 core-seconds against 275 and 177 in the runs of 8defbbb and 23c9a40, so on the day of 23c9a40 the same run would have taken about 40 minutes.
+
+The offset deck now skips ngspice's direct Newton iteration (`.option noopiter`). In `signoff run signoff/slicer.toml --only spec` with eight runs at once on the same extraction, the 840 offset runs took 2897 core-seconds with the option and 3978 without it (4.74 s a run), and the 21 sigmas agreed within 0.0002 mV. Over 40 samples each at ff_hot (vcm = 0.7 V), ss_cold (0.5 V) and tt (0.6 V), six at once, the deck with the option took 443 core-seconds, without it 570, and with the option set for the closed-loop operating point alone 512. Two other changes were tried and not kept: one sweep up and back down in place of two, where without the option some samples at ss_cold and ff_cold fell into ngspice's transient fallback and did not end, and with it five samples took 11% less (not run further); and a `.nodeset` of every stage at mid-rail, where one sample at ss_cold did not end.
+
 ## Slicer benches on the extracted netlist
 
 Core-seconds of each bench in the slicer's sign-off, summed over its runs from each run folder's file times (from the writing of run.sp to the last write of run.log). The runs are on different days, so the paired times after the table compare the two versions of each deck on the same day.
@@ -92,4 +114,4 @@ The extracted netlist is slow to solve because of its supply network: 330 of its
 
 ## Outside CI
 
-`make crossings`, `make trip_check`, `make rf_gm_crossings` and `make rf_gm_loops` are not part of CI. The first sizes and lays out the slicer again, extracts it and runs 40 offset samples at tt three times. `make trip_check` runs the trip-point check at 7 corners and on 20 samples at tt, 27 runs. The transconductor's crossings (8 cases of two benches) and its loop runs (28 ngspice runs) took under two minutes each on two cores at commit 2878f72.
+`make crossings`, `make trip_check`, `make margins`, `make rf_gm_crossings` and `make rf_gm_loops` are not part of CI. `make margins` runs the input-step bench at 7 corners and 960 offset runs at ff_hot and ss_hot (200 samples at vcm = 0.7 V with 1.2 V and 10 uA, whose first 40 are the binding row's, 200 with 1.14 V and 8 uA, and the binding row's 40 at vcm = 0.5 V and 0.6 V); its offset part took about 7 minutes with eight runs at once at commit c35b0ed. The first sizes and lays out the slicer again, extracts it and runs 40 offset samples at tt three times. `make trip_check` runs the trip-point check at 7 corners and on 20 samples at tt, 27 runs. The transconductor's crossings (8 cases of two benches) and its loop runs (28 ngspice runs) took under two minutes each on two cores at commit 2878f72.
