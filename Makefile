@@ -94,13 +94,15 @@ trip_check: layout
 
 # The rows of the project's own that the slicer does not meet yet, on the extracted slicer, outside CI: the input
 # step at the enable edges at every corner, and the offset at vcm = 0.7 V over 200 samples at ff_hot and ss_hot,
-# at the nominal supply and reference and at their low ends. signoff sim exits 1 on a missed row.
+# at the nominal supply and reference and at their low ends. signoff sim exits 1 on a missed row and 2 on a run
+# that failed; the target exits with the higher of the two runs' statuses.
 margins: layout
 	signoff extract signoff/slicer.toml slicer
-	status=0; \
-	signoff sim signoff/slicer_margins.toml pd_step --out build/margins > build/margins.txt || status=1; \
+	signoff sim signoff/slicer_margins.toml pd_step --out build/margins > build/margins.txt; \
+	status=$$?; \
 	signoff sim signoff/slicer_margins.toml offset --corner ff_hot,ss_hot --out build/margins_offset \
-	  >> build/margins.txt || status=1; \
+	  >> build/margins.txt; \
+	offset=$$?; [ $$offset -gt $$status ] && status=$$offset; \
 	grep -E "^row (pd_input_step|offset_sigma_hot)" build/margins.txt; exit $$status
 
 # Gm and supply benches of the transconductor with the passives set against the transistors, at both ends of

@@ -212,9 +212,9 @@ To hold the ends of the supply and reference ranges, the slicer changed in five 
      - Open. A1's output level is set by the diode loads' VSG, and a lower VSG costs A1's gain. Doubling the loads' width moved the pair's VDS only to 0.12 V. Loads that are not diodes, with common-mode feedback, would need a change of topology. The binding offset row now holds every corner at vcm = 0.5, 0.6 and 0.7 V, misses at ss_hot and ff_hot, and stands in signoff/pending (finding 5).
      - offset_sigma after extraction at every corner and common mode; the rows offset_sigma_hot_high_cm and offset_sigma_hot_high_cm_low_end of signoff/slicer_margins.toml (``make margins``).
    * - 2
-     - The stages after A1 add 1.39 mV in quadrature at tt, against the plan's 0.85 mV. The single-ended pair gives 0.75 mV, A2's pair 0.73 mV, A1's loads 0.61 mV and the single-ended mirror 0.51 mV. The sigma is 2.08 mV at ff_hot, where offset_sigma_extremes misses.
+     - The stages after A1 add 1.39 mV in quadrature at tt, against the plan's 0.85 mV. The single-ended pair gives 0.75 mV, A2's pair 0.73 mV, A1's loads 0.61 mV and the single-ended mirror 0.51 mV. The sigma is 2.08 mV at ff_hot, over the 2.0 mV limit.
      - high
-     - Partly open. Each larger device costs delay that the thin margin at the low end cannot give (the slicer datasheet lists the trades). ``suwid size`` now gives the later stages' share from the tables, 1.57 mV of the 1.83 mV, and sizes the pair for what is left. The binding row holds, and the 300-sample figures are printed in the datasheet beside the hand-sized slicer's.
+     - Partly open. Each larger device costs delay that the thin margin at the low end cannot give (the slicer datasheet lists the trades). ``suwid size`` now gives the later stages' share from the tables, 1.57 mV of the 1.83 mV, and sizes the pair for what is left, at tt and vcm = 0.6 V. The binding row misses at ss_hot and ff_hot and stands in signoff/pending (finding 5); the 300-sample figures are printed in the datasheet beside the hand-sized slicer's.
      - offset_sigma after extraction at every corner and common mode; the 300-sample run in the datasheet.
    * - 3
      - At ff_hot with 12 uA and 1.26 V the schematic draws 148.2 uA, 1.2% under the limit. A one-sigma threshold shift of the bias diode MB (2.8 mV) moves every mirror at once and gives 150.7 uA.

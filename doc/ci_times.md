@@ -56,7 +56,7 @@ The locked table now holds offset_sigma at the seven corners and at vcm = 0.5, 0
 | transconductor | 32 s |
 | `make test` | 3374 s |
 
-Core-seconds of the slicer's benches, from the run folders' file times: offset 2853 over 840 runs (3.40 s a run), delay 398, cmr 201, gain 202, wakeup 103, chatter 79, supply 75, noise 31, in all 3942 over 1008 runs. `make test` took 56 minutes, 4 minutes under the 60-minute limit, and the slicer's checks and benches took 2024 s against the 12 minutes that the architecture's CI budget gives them: the offset row alone is over that budget. The machine was slow that day: the delay bench's 42 runs, the same deck on the same extraction, took 398 core-seconds against 275 and 177 in the runs of 8defbbb and 23c9a40, so on the day of 23c9a40 the same run would have taken about 40 minutes.
+Core-seconds of the slicer's benches, from the run folders' file times: offset 2853 over 840 runs (3.40 s a run), delay 398, cmr 201, gain 202, wakeup 103, chatter 79, supply 75, noise 31, in all 3942 over 1008 runs. `make test` took 56 minutes, 4 minutes under the 60-minute limit, and the slicer's checks and benches took 2024 s against the 12 minutes that the architecture's CI budget gives them: the offset row alone is over that budget. The machine was slow that day: the delay bench's 42 runs, the same deck on the same extraction, took 398 core-seconds against 275 and 177 in the runs of 8defbbb and 23c9a40, so the machine's speed on the day of 23c9a40 would have given about 40 minutes: an estimate scaled by the delay bench's times, not a run.
 
 The offset deck now skips ngspice's direct Newton iteration (`.option noopiter`). In `signoff run signoff/slicer.toml --only spec` with eight runs at once on the same extraction, the 840 offset runs took 2897 core-seconds with the option and 3978 without it (4.74 s a run), and the 21 sigmas agreed within 0.0002 mV. Over 40 samples each at ff_hot (vcm = 0.7 V), ss_cold (0.5 V) and tt (0.6 V), six at once, the deck with the option took 443 core-seconds, without it 570, and with the option set for the closed-loop operating point alone 512. Two other changes were tried and not kept: one sweep up and back down in place of two, where without the option some samples at ss_cold and ff_cold fell into ngspice's transient fallback and did not end, and with it five samples took 11% less (not run further); and a `.nodeset` of every stage at mid-rail, where one sample at ss_cold did not end.
 
