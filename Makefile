@@ -147,9 +147,9 @@ rf_gm_loops: rf_gm
 	$(PYTHON) src/suwid/rf_gm_loops.py
 
 # Unit tests, which size slicers from the tables in build/lut, verify the one in build/slicer and read the
-# transconductor in build/rf_gm
+# transconductor in build/rf_gm; one worker a core, each test file whole on one worker so that its fixtures run once
 unit: venv hdl21
-	$(VENV)/bin/python -m pytest tests
+	$(VENV)/bin/python -m pytest tests -n auto --dist loadfile
 
 # Tables, the sized slicer and its layout, the sized transconductor, unit tests, the tool proof of both blocks,
 # then sign-off of both, all from source; the verify tests run on the slicer just built

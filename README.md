@@ -74,4 +74,4 @@ The slicer's design inputs live in specs/slicer.toml: the margins below each lim
 
 ## Packages
 
-The project imports numpy, scipy (the mismatch fit and the chi-square spread of a sampled sigma), matplotlib (the plots of the tables and of verify) and klayout from PyPI, and pytest for the tests. The generated slicer_hdl21.py and rf_gm_hdl21.py import hdl21 7.0.0 and ihp-hdl21 7.0.0, which `make` installs into their own environment `.venv-hdl21`. ngspice's binary raw files of the benches are read with spicelib's RawRead (its ngspice dialect), a maintained reader from PyPI. It gave the same vectors, bit for bit, as suwid's own reader on 166 raw files of the delay and offset benches, and the crossing finder refuses a file that it reads as cut short, garbled, complex or of more than one plot. suwid's own reader in src/suwid/spice.py still reads the large sweep files of the tables. KLayout's Python module from PyPI loads the kit's PCell library once the kit's `libs.tech/klayout/python` folders are on `sys.path`.
+The project imports numpy, scipy (the mismatch fit and the chi-square spread of a sampled sigma), matplotlib (the plots of the tables and of verify) and klayout from PyPI, and pytest with pytest-xdist for the tests, which run one worker a core, each test file on one worker. The generated slicer_hdl21.py and rf_gm_hdl21.py import hdl21 7.0.0 and ihp-hdl21 7.0.0, which `make` installs into their own environment `.venv-hdl21`. ngspice's binary raw files of the benches are read with spicelib's RawRead (its ngspice dialect), a maintained reader from PyPI. It gave the same vectors, bit for bit, as suwid's own reader on 166 raw files of the delay and offset benches, and the crossing finder refuses a file that it reads as cut short, garbled, complex or of more than one plot. suwid's own reader in src/suwid/spice.py still reads the large sweep files of the tables. KLayout's Python module from PyPI loads the kit's PCell library once the kit's `libs.tech/klayout/python` folders are on `sys.path`.

@@ -60,6 +60,12 @@ Core-seconds of the slicer's benches, from the run folders' file times: offset 2
 
 The offset deck now skips ngspice's direct Newton iteration (`.option noopiter`). In `signoff run signoff/slicer.toml --only spec` with eight runs at once on the same extraction, the 840 offset runs took 2897 core-seconds with the option and 3978 without it (4.74 s a run), and the 21 sigmas agreed within 0.0002 mV. Over 40 samples each at ff_hot (vcm = 0.7 V), ss_cold (0.5 V) and tt (0.6 V), six at once, the deck with the option took 443 core-seconds, without it 570, and with the option set for the closed-loop operating point alone 512. Two other changes were tried and not kept: one sweep up and back down in place of two, where without the option some samples at ss_cold and ff_cold fell into ngspice's transient fallback and did not end, and with it five samples took 11% less (not run further); and a `.nodeset` of every stage at mid-rail, where one sample at ss_cold did not end.
 
+## The run of 24c1c0e: over the limit, and the unit tests on two workers
+
+`.ci/run` on a clean clone of 24c1c0e (documents and the margins target only, after b9002c7), pinned to `taskset -c 6,7` with an empty HOME and no other work on the machine, ended with exit 0 but `make test` took 3623 s, 23 s over the 60-minute limit: the unit tests 448 s, the slicer's sign-off from its lock to its end 2354 s with its faults 240 s. The steps were as in the run of 8fa7554; the machine was slower.
+
+The unit tests ran on one core while the other waited. In the same clone, with the same pin, pytest with pytest-xdist on two workers, each test file whole on one worker (`-n 2 --dist loadfile`), ran the 406 tests in 310 s (553 s of user time) against 448 s on one. `make unit` now runs them so (`-n auto`, one worker a core). That takes about 2.3 minutes off `make test`, which leaves it about 2 minutes under the limit on a day like this one: the margin stays thin, and the offset row's 840 runs stay its largest part.
+
 ## Slicer benches on the extracted netlist
 
 Core-seconds of each bench in the slicer's sign-off, summed over its runs from each run folder's file times (from the writing of run.sp to the last write of run.log). The runs are on different days, so the paired times after the table compare the two versions of each deck on the same day.
